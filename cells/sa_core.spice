@@ -1,0 +1,205 @@
+* sa_core: double-tail latched sense amplifier with dynamic offset cancellation on per-side
+* source capacitors, its non-overlap phase generator and the bitline precharge clock PCHB.
+* Ports: INP INN VBP VBN CLK PCHB Q QB VDD VSS. INP on BLM, INN on BLMB; Q=1 when INP > INN.
+* PCHB is an output (low = bitline precharge on), loaded by pch x2 and wdrv through the column.
+*
+* First stage, per side (P shown; N the same on INN, VBN):
+*   M1P (gate INP) drain mdp, source sp; CcP between sp (top plate) and the plate pp (bottom);
+*   CsP from sp to VSS sets alpha = Cc/(Cc + Cs + Cpar); plate switches: pp->VBP (phib),
+*   pp->VSS (phig), break-before-make; source reset sp->VSS (phir); PMOS drain switch mdp->dip
+*   (dsb low = on); Di precharge PMOS (dpb low = on); C_Di on dip.
+* Cycle, with times at tt from CLK falling (each phase comes from a tap of one delay chain started
+* by CLK falling, so none depends on how long the clock stays low):
+*   0      phib opens, Di precharge off                           (evaluation starts)
+*   0.13   phig closes and the drain switches close: each plate steps from Vb to ground, its
+*          source drops alpha*Vb, and its device moves charge from Di onto the source until off
+*   0.40   phil fires the NMOS-input latch on dip/din; the SR latch takes Q, QB
+*   0.54   phil, phig and the drain switches open; PCHB falls (bitlines precharge); Di precharge on
+*   0.59   phir resets both sources to VSS (drain switches open: no path from VDD)
+*   0.67   phib closes: plates on their taps VBP/VBN
+*   0.77   storage: drain switches close; each source charges through its device from Di (held
+*          at VDD) until the device nearly turns off, storing its threshold with the plate at Vb
+*   1.26   storage ends: drain switches open, sources frozen until the next evaluation
+*   CLK high: PCHB rises, the bitlines are read onto INP/INN; the sources do not follow.
+* Sizes in um. ad/as/pd/ps of every device: single finger, 0.29 um diffusion each side.
+.subckt sa_core INP INN VBP VBN CLK PCHB Q QB VDD VSS
+* delay-chain stage strength: a weak device sets the rising-edge delay of each tap (about 45 ps a
+* stage at tt); the opposite device is strong so the chain resets within 0.5 ns of CLK rising
+.param lwn=0.15 lwp=0.15
+*
+* ---- clock input: CLK -> c (= CLK inverted, rises at CLK fall) -> ck (= CLK buffered) ----
+* 2:1 P/N for a balanced inverter; c drives the chain's first stage and four gates (~12 fF)
+XMI1P c CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMI1N c CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* ck drives one NOR input only: minimum
+XMI2P ck c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI2N ck c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+*
+* ---- delay chain d1..d28 from c: odd stages fall slowly (weak NMOS, l=lwn), even stages rise
+* slowly (weak PMOS, l=lwp); the strong devices (minimum length) reset the chain at CLK rise.
+* Odd taps are the inverted taps used in the decoders. ----
+XMD1P d1 c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD1N d1 c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD2P d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD2N d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD3P d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD3N d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD4P d4 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD4N d4 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD5P d5 d4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD5N d5 d4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD6P d6 d5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD6N d6 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD7P d7 d6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD7N d7 d6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD8P d8 d7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD8N d8 d7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD9P d9 d8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD9N d9 d8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD10P d10 d9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD10N d10 d9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD11P d11 d10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD11N d11 d10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD12P d12 d11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD12N d12 d11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD13P d13 d12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD13N d13 d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD14P d14 d13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD14N d14 d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD15P d15 d14 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD15N d15 d14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD16P d16 d15 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD16N d16 d15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD17P d17 d16 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD17N d17 d16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD18P d18 d17 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD18N d18 d17 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD19P d19 d18 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD19N d19 d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD20P d20 d19 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD20N d20 d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD21P d21 d20 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD21N d21 d20 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD22P d22 d21 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD22N d22 d21 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD23P d23 d22 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD23N d23 d22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD24P d24 d23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD24N d24 d23 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD25P d25 d24 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD25N d25 d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD26P d26 d25 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD26N d26 d25 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD27P d27 d26 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD27N d27 d26 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD28P d28 d27 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD28N d28 d27 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+*
+* ---- phase decoders: NOR2(odd tap a, even tap b) is high from tap a to tap b;
+* NAND2(c, odd tap b) is low from CLK fall to tap b. Series devices twice the parallel ones. ----
+* phig (plate to ground, and drain switches for the transfer): d3..d12; drives 2 NMOS w=1 + 1 gate
+XMGP1 xg1 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMGP2 phig d12 xg1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMGN1 phig d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMGN2 phig d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* phil (latch fire): d9..d12; drives the tail w=2 and four reset PMOS w=0.5 (~6 fF)
+XMLP1 xl1 d9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMLP2 phil d12 xl1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMLN1 phil d9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLN2 phil d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* dpb (Di precharge off while high): CLK fall..d12; drives two PMOS w=1.5 (~4 fF)
+XMPP1 xp1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPP2 dpb d12 xp1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPN1 dpb ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPN2 dpb d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* phir (source reset): d13..d16, after the drain switches open; drives two NMOS w=0.84 l=0.3
+XMRP1 xr1 d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMRP2 phir d16 xr1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMRN1 phir d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRN2 phir d16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* st (storage window): d17..d28; drives one NOR input: minimum
+XMSP1 xs1 d17 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSP2 st d28 xs1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSN1 st d17 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN2 st d28 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* dsb (drain switches on while low) = NOR(phig, st); drives two PMOS w=2 (~5 fF)
+XMDSP1 xd1 phig VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMDSP2 dsb st xd1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMDSN1 dsb phig VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDSN2 dsb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* phib (plate to its tap): low from CLK fall to d15, so it opens before phig closes (d3) and
+* closes after phig opens (d12), three stages each way; drives two NMOS w=1
+XMBP1 phib c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMBP2 phib d15 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMBN1 phib c xb1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMBN2 xb1 d15 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* pchi = NAND(c, d12): high while CLK is high and until d12; minimum, drives the buffer
+XMCP1 pchi c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMCP2 pchi d12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMCN1 pchi c xc1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMCN2 xc1 d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* PCHB buffer: fan-out of about 4 a stage into the column's PCHB load (~15 fF)
+XMQ1P pchn pchi VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMQ1N pchn pchi VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMQ2P PCHB pchn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQ2N PCHB pchn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+*
+* ---- first stage, side P (INP, VBP); side N below is its mirror; each pair is matched ----
+* input device: l=0.5 for a stored threshold that does not move with Di (low DIBL) and 3.5 mV
+* threshold mismatch (cancelled by the storage); w=4 keeps the transfer within 0.25 ns at ss_cold
+XM1P mdp INP sp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1N mdn INN sn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cc: 5x5 MIM (about 52 fF); the source on the top plate, the switched plate on the bottom
+XCCP sp pp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCCN sn pn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Cs: 2x2 MIM (about 9 fF) with the source's own parasitics (~6 fF) sets alpha near 0.78 and so
+* the trim gain g = n*alpha near 0.95 (n about 1.2, body effect)
+XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* plate switches: w=1 settles the plate (~55 fF) within 60 ps on a grounded plate; matched pairs
+XMBPP pp phib VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBPN pn phib VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGPP pp phig VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGPN pn phig VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* source reset: l=0.3 cuts its leakage off a frozen source; w=0.84 pulls 65 fF down in ~100 ps
+XMRSP sp phir VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRSN sn phir VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* drain switch: PMOS passes Di near VDD fully; w=2 is small against the input device's channel
+XMDP mdp dsb dip VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDN mdn dsb din VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Di precharge: w=1.5 holds Di at VDD while the storage current (up to ~0.3 mA) flows
+XMPDP dip dpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPDN din dpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* C_Di: 2.5x2.5 MIM (about 13.5 fF) plus ~4 fF of junctions and the latch gate: with the source's
+* ~65 fF the first-stage gain G1 is about 4 and the common drop of Di about 0.4 V
+XCDP dip VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCDN din VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+*
+* ---- second stage: clocked NMOS-input latch on dip/din, fired by phil ----
+* tail: w=2 resolves within 0.15 ns at ss_cold
+XMT tl phil VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inputs: w=3 l=0.5 (1.2 um2) for ~6 mV pair mismatch, 1.5 mV referred to the input through G1
+XMIP ap dip tl VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIN an din tl VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cross-coupled pair: w=1 NMOS / w=1 PMOS, regeneration ~40 ps into the SR gate
+XMXP op on ap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXN on op an VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYP op on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYN on op VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset: all four internal nodes to VDD while phil is low; w=0.5 restores them within 0.2 ns
+XMR1 op phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR2 on phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR3 ap phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR4 an phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+*
+* ---- SR output latch: Q = NAND(on, QB), QB = NAND(op, Q); on falls when INP > INN ----
+* w=0.84 series NMOS / 0.84 PMOS: drives the calibration logic and ~10 fF of bench load
+XMS1P Q on VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS2P Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS1N Q on xq1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS2N xq1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS3P QB op VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS4P QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS3N QB op xq2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS4N xq2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends sa_core
