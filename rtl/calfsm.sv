@@ -3,7 +3,10 @@
 // Ports in the plan's order: CLK RST_N CAL Q T[4:0] CAL_DONE.
 //
 // Everything acts on CLK's FALLING edge, when sa_core evaluates and its plates are grounded, so a
-// new code reaches trimdac before the next storage starts (design review DR4).
+// new code reaches trimdac before the next storage starts (plates back on their taps 0.67 ns after
+// CLK falls at tt). A code changed during CLK high would land while the plates hold their stored
+// levels: one side would be re-stored and the other not, and the next decision would see part of
+// the step.
 //
 // Pipeline of sa_core and its SR latch, by CLK fall number:
 //   fall n     calfsm sets a code; the storage after fall n uses it
@@ -22,9 +25,13 @@
 // So calibration takes 22 CLK falls (88 ns at 250 MHz). With CAL low at the release calfsm stays
 // idle: T = 10000, CAL_DONE = 0. CAL is read only at f1.
 //
-// Decision: with the inputs equal, Q = 1 means the code is already too high (a higher code raises
-// VBP, which makes Q = 1 more likely), so the trial bit is kept when the majority of Q is 0 and
-// cleared otherwise. An offset beyond the range thus ends at 11111 or 00000 by itself.
+// Decision polarity, from the circuits: trimdac puts VBP - VBN = (2*code - 31) mV on the plates, VBP
+// on the INP side. At evaluation each plate steps from its Vb to ground and its source drops
+// alpha*Vb, so a higher VBP gives the INP-side device more overdrive: it pulls its Di lower, the
+// latch's `on` falls and the SR latch sets Q = 1, as a positive input on INP would. So, with the
+// inputs equal, Q = 1 means the code is already too high: the trial bit is kept when the majority
+// of Q is 0 and cleared otherwise (the search ends at the largest code whose decision is 0). An
+// offset beyond the range thus ends at 11111 or 00000 by itself.
 
 `timescale 1ns/1ps
 

@@ -1,6 +1,7 @@
 // calfsm_cosim: calfsm with one input vector and one output vector, for ngspice's d_cosim (Icarus,
-// simulation="ivlng"). Built into build/calfsm.vvp by mk/calfsm.mk; the subcircuit calfsm_x in
-// benches/calfsm_cosim.inc instantiates it. d_cosim lists a vector's bits MSB first:
+// simulation="ivlng"). Built into build/calfsm.vvp by `make build/calfsm.vvp`; the subcircuit
+// calfsm_x in benches/calfsm_cosim.inc runs it. d_cosim lists a vector's bits MSB first (shown by
+// benches/fsmcosim.sp: T3, not T1, rises at the first code change):
 //   din  = {CLK, RST_N, CAL, Q}          ([3] first in the instance's input list)
 //   dout = {T[4:0], CAL_DONE}            ([5] = T4 first in the output list)
 

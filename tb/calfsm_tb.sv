@@ -1,9 +1,13 @@
 // calfsm_tb: self-checking Icarus bench of rtl/calfsm.sv around a behavioural comparator with
-// sa_core's pipeline. Run: make calfsm-tb (or iverilog -g2012 -o build/calfsm_tb.vvp
-// rtl/calfsm.sv tb/calfsm_tb.sv && vvp -n build/calfsm_tb.vvp). Exits non-zero on any failure.
+// sa_core's pipeline. Run: make test-logic. Prints "failures = N" (failed cases) and exits
+// non-zero on any failure.
 //
 // Comparator (inputs equal, as in a calibration cycle), evaluated at every CLK fall k:
-//   decision(k) = (vos + g*(2*code_stored(k-1) - 31) > 0) xor flip(k)
+//   decision(k) = (vos + g*(2*code_stored(k-1) - 31) mV > 0) xor flip(k)
+// g is the input-referred trim gain (mV per half step), swept over 0.75, 0.85, 0.92, 0.96 and
+// 1.0 (the design band is 0.75 to 0.95; 1.0 is the ideal plate, above the band). Offsets are
+// fixed values of both signs, the edges of the range at each g (31g +- 0.3 mV: the last code
+// inside, the first outside) and far beyond it, where the code must saturate at 00000 or 11111.
 // code_stored(k-1) is T as it stands after fall k-1 (the storage between falls k-1 and k);
 // Q takes decision(k) 0.8 ns after fall k and holds it (the SR latch). Before the first
 // evaluation Q is unknown, and the first stored code is a power-up code on the wrong side, so an
@@ -22,7 +26,7 @@ module calfsm_tb;
 
     localparam real TCLK = 4.0;    // 250 MHz
     localparam real TCH  = 1.2;    // access phase (CLK high)
-    localparam real G    = 0.85;   // input-referred trim gain, mV (mid of 0.75 to 0.95)
+    real            G    = 0.85;   // input-referred trim gain, mV; set by each sweep step
     localparam int  FALLS_TO_DONE = 22;
 
     logic       CLK = 1'b0, RST_N = 1'b0, CAL = 1'b0, Q = 1'bx;
@@ -79,7 +83,7 @@ module calfsm_tb;
         end
     endtask
 
-    int total_pass = 0, total_fail = 0;
+    int total_pass = 0, total_fail = 0, failed_cases = 0, cases = 0;
 
     // One calibration: reset, release with CAL, run to done and on; then judge.
     task automatic run_case(input real v, input bit with_noise, input int fphase, input string name);
@@ -123,9 +127,10 @@ module calfsm_tb;
         check(t_done == expect_code, $sformatf("code %0d, expected %0d", t_done, expect_code));
         check(held, "code or CAL_DONE moved after the end");
         check(!in_range || resid <= 2.0 * G, $sformatf("residual %.3f mV above 2g", resid));
-        $display("case %-22s vos %+8.2f mV: %0d passed, %0d failed (code %0d, expected %0d, residual %.2f mV)",
-                 name, v, passes_case, fails_case, t_done, expect_code, resid);
+        $display("case %-22s g %.2f vos %+8.2f mV: %0d passed, %0d failed (code %0d, expected %0d, residual %.2f mV)",
+                 name, G, v, passes_case, fails_case, t_done, expect_code, resid);
         total_pass += passes_case; total_fail += fails_case;
+        cases++; if (fails_case != 0) failed_cases++;
         running = 1'b0; comparing = 1'b0;
         #(2 * TCLK);
     endtask
@@ -149,6 +154,7 @@ module calfsm_tb;
         $display("case %-22s                  : %0d passed, %0d failed (code %0d)", "cal_low_at_release",
                  passes_case, fails_case, T);
         total_pass += passes_case; total_fail += fails_case;
+        cases++; if (fails_case != 0) failed_cases++;
         running = 1'b0; comparing = 1'b0; CAL = 1'b0;
         #(2 * TCLK);
     endtask
@@ -156,14 +162,25 @@ module calfsm_tb;
     real offsets [] = '{0.0, 0.4, -0.4, 0.85, -0.85, 5.1, -5.1, 13.3, -13.3, 20.7, -20.7,
                         25.9, -25.9, 26.35, -26.35, 27.0, -27.0, 40.0, -40.0, 200.0, -200.0};
 
+    real gains [] = '{0.75, 0.85, 0.92, 0.96, 1.0};
+    real edges [] = '{-0.3, 0.3};     // 31g - 0.3: last code inside; 31g + 0.3: beyond, saturates
+
     initial begin
-        foreach (offsets[i]) run_case(offsets[i], 1'b0, 0, "clean");
-        foreach (offsets[i]) if (i % 3 == 0) begin
-            for (int p = 0; p < 4; p++) run_case(offsets[i], 1'b1, p, $sformatf("one_flip_in_4_phase%0d", p));
+        foreach (gains[j]) begin
+            G = gains[j];
+            foreach (offsets[i]) run_case(offsets[i], 1'b0, 0, "clean");
+            foreach (edges[e]) begin
+                run_case( 31.0 * G + edges[e], 1'b0, 0, "range_edge");
+                run_case(-31.0 * G - edges[e], 1'b0, 0, "range_edge");
+            end
+            foreach (offsets[i]) if (i % 3 == 0) begin
+                for (int p = 0; p < 4; p++) run_case(offsets[i], 1'b1, p, $sformatf("one_flip_in_4_phase%0d", p));
+            end
         end
         run_idle();
-        $display("calfsm_tb: %0d passed, %0d failed", total_pass, total_fail);
-        if (total_fail != 0) $fatal(1, "calfsm_tb: failures");
+        $display("calfsm_tb: %0d cases, %0d checks passed, %0d failed", cases, total_pass, total_fail);
+        $display("failures = %0d", failed_cases);
+        if (failed_cases != 0) $fatal(1, "calfsm_tb: failures");
         $finish;
     end
 
