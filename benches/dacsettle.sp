@@ -2,7 +2,7 @@
 * trimdac with one stand-in of the sense amplifier's plate load per side: a 5x5 um MIM Cc whose
 * bottom plate is switched by kit NMOS (w=1, the plate switch) to its tap from storage start to the
 * next CLK fall and to ground otherwise. Its top plate is an input device's source, as in sa_core:
-* a kit nfet 4/0.3 with its gate at VDD (bitlines precharged) is reset to ground before storage,
+* a kit nfet 4/0.5 (sa_core's input device) with its gate at VDD (bitlines precharged) is reset to ground before storage,
 * then charges Cc towards VDD - Vth (~0.9 V a cycle pumped into the tap) until storage ends, when
 * its drain is cut (pfet) and the source freezes. What the plate holds at that instant is its Vb.
 * Timing of one cycle (T = 4 ns, CLK high 0..1.2 ns, falls at 1.2 ns; all edges 60 ps):
@@ -18,7 +18,8 @@
 *   vdiff_code0_mv, vdiff_code31_mv, step_min_mv, step_max_mv, dnl_max_lsb
 *                    static sweep of all 32 codes (one operating point each, plates off their taps;
 *                    DNL against the end-point step)
-*   tau_ns           plate settling time constant, cycle 0: (t80 - t30)/ln(0.7/0.2) on plate P
+*   tau_ns           plate settling time constant, cycle 0: (t80 - t30)/ln(0.7/0.2) on plate P,
+*                    crossings taken after 1.7 ns (the plate floats before the first phase)
 *   settle_err_mv    worst plate: plate voltage at the end of storage minus its tap's static value
 *   settle_diff_mv   the same for the differential (plate P - plate N against VBP - VBN static)
 *   ip_ref_ua        mean current the VREFH source delivers into the DAC over cycle 4
@@ -74,13 +75,14 @@ XMd2 pd2 pd1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XMd3 phdb pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd4 phdb pd2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* side P. Input-device stand-in 4/0.3 (gate at VDD), drain cut by a pfet 4/0.15 (on-resistance
+* side P. Input-device stand-in 4/0.5 as in sa_core (gate at VDD), drain cut by a pfet 4/0.15 (on-resistance
 * well under the device's own), source reset by an nfet 2/0.15 (grounds Cc within the 0.3 ns reset).
 XMdp dip phdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMip dip vdd srcp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMip dip vdd srcp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrp srcp phr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cc 5x5 um MIM; source wiring 5 fF, plate wiring 10 fF (estimates)
+* Cc 5x5 um MIM and Cs 2x2 um MIM as in sa_core; source wiring 5 fF, plate wiring 10 fF (estimates)
 XCp srcp botp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCsp srcp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Csp srcp 0 5f
 Cwp botp 0 10f
 * plate switches w=1 (the sense amplifier's own pair): to the tap, and to ground
@@ -88,9 +90,10 @@ XMsp botp phs vbp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMgp botp phg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * side N: the same
 XMdn din phdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMin din vdd srcn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMin din vdd srcn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrn srcn phr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCn srcn botn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCsn srcn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Csn srcn 0 5f
 Cwn botn 0 10f
 XMsn botn phs vbn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -157,8 +160,8 @@ foreach code 16 31
   meas tran tend when v(phdb)={$vh/2} rise=4
   meas tran vpe find v(botp) at=tend
   meas tran vne find v(botn) at=tend
-  meas tran t30 when v(botp)={0.3*$vbp0} rise=1
-  meas tran t80 when v(botp)={0.8*$vbp0} rise=1
+  meas tran t30 when v(botp)={0.3*$vbp0} td=1.7n rise=1
+  meas tran t80 when v(botp)={0.8*$vbp0} td=1.7n rise=1
   meas tran ih avg i(vrh) from={tend-4n} to=tend
   meas tran il avg i(vrl) from={tend-4n} to=tend
   let e1 = max(abs(vpe - $vbp0), abs(vne - $vbn0))*1e3

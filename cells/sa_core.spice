@@ -25,7 +25,7 @@
 .subckt sa_core INP INN VBP VBN CLK PCHB Q QB VDD VSS
 * delay-chain stage strength: a weak device sets the rising-edge delay of each tap (about 45 ps a
 * stage at tt); the opposite device is strong so the chain resets within 0.5 ns of CLK rising
-.param lwn=0.15 lwp=0.15
+.param lwns=0.3 lwps=0.25
 *
 * ---- clock input: CLK -> c (= CLK inverted, rises at CLK fall) -> ck (= CLK buffered) ----
 * 2:1 P/N for a balanced inverter; c drives the chain's first stage and four gates (~12 fF)
@@ -35,123 +35,122 @@ XMI1N c CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XMI2P ck c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMI2N ck c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- delay chain d1..d28 from c: odd stages fall slowly (weak NMOS, l=lwn), even stages rise
-* slowly (weak PMOS, l=lwp); the strong devices (minimum length) reset the chain at CLK rise.
-* Odd taps are the inverted taps used in the decoders. ----
+* ---- delay chain from c: d1..d23 fast (about 40 ps a stage at tt), d24..d28 slow (about 150 ps a
+* stage) for the storage window. Odd stages fall slowly after CLK falls (weak NMOS), even stages
+* rise slowly (weak PMOS); the strong devices reset the chain within 0.4 ns of CLK rising. ----
 XMD1P d1 c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD1N d1 c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD2P d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD1N d1 c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD2P d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD2N d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD3P d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD3N d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD4P d4 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD3N d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD4P d4 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD4N d4 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD5P d5 d4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD5N d5 d4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD6P d6 d5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD5N d5 d4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD6P d6 d5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD6N d6 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD7P d7 d6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD7N d7 d6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD8P d8 d7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD7N d7 d6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD8P d8 d7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD8N d8 d7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD9P d9 d8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD9N d9 d8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD10P d10 d9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD9N d9 d8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD10P d10 d9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD10N d10 d9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD11P d11 d10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD11N d11 d10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD12P d12 d11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD11N d11 d10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD12P d12 d11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD12N d12 d11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD13P d13 d12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD13N d13 d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD14P d14 d13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD13N d13 d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD14P d14 d13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD14N d14 d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD15P d15 d14 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD15N d15 d14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD16P d16 d15 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD15N d15 d14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD16P d16 d15 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD16N d16 d15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD17P d17 d16 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD17N d17 d16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD18P d18 d17 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD17N d17 d16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD18P d18 d17 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD18N d18 d17 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD19P d19 d18 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD19N d19 d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD20P d20 d19 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD19N d19 d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD20P d20 d19 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD20N d20 d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD21P d21 d20 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD21N d21 d20 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD22P d22 d21 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD21N d21 d20 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD22P d22 d21 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD22N d22 d21 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD23P d23 d22 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD23N d23 d22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD24P d24 d23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD23N d23 d22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD24P d24 d23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwps} ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD24N d24 d23 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD25P d25 d24 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD25N d25 d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD26P d26 d25 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD25N d25 d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwns} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD26P d26 d25 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwps} ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD26N d26 d25 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD27P d27 d26 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD27N d27 d26 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwn} ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD28P d28 d27 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwp} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD27N d27 d26 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwns} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD28P d28 d27 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwps} ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD28N d28 d27 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- phase decoders: NOR2(odd tap a, even tap b) is high from tap a to tap b;
-* NAND2(c, odd tap b) is low from CLK fall to tap b. Series devices twice the parallel ones. ----
-* phig (plate to ground, and drain switches for the transfer): d3..d12; drives 2 NMOS w=1 + 1 gate
-XMGP1 xg1 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMGP2 phig d12 xg1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* ---- phase decoders: NOR2(odd tap a, even tap b) is high from tap a to tap b; NAND2(c, even
+* tap b) is low from tap b until CLK rises. Series devices are twice the parallel ones. ----
+* phig (plates to ground; drain switches on for the transfer): d3..d18; drives 2 NMOS w=1 + 2 gates
+XMGP1 xG d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMGP2 phig d18 xG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMGN1 phig d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMGN2 phig d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* phil (latch fire): d9..d12; drives the tail w=2 and four reset PMOS w=0.5 (~6 fF)
-XMLP1 xl1 d9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMLP2 phil d12 xl1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMLN1 phil d9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLN2 phil d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* dpb (Di precharge off while high): CLK fall..d12; drives two PMOS w=1.5 (~4 fF)
-XMPP1 xp1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMPP2 dpb d12 xp1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMGN2 phig d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* phil (fires the latch): d15..d18, twelve stages (about 0.4 ns) after phig so the transfer has
+* settled to most of its differential; drives the tail w=2 and four reset PMOS w=0.5 (~8 fF)
+XMLP1 xL d15 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMLP2 phil d18 xL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMLN1 phil d15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLN2 phil d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* dpb (Di precharge off while high): CLK fall..d18; drives two PMOS w=1.5 (~4 fF)
+XMPP1 xP ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPP2 dpb d18 xP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMPN1 dpb ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMPN2 dpb d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* phir (source reset): d13..d16, after the drain switches open; drives two NMOS w=0.84 l=0.3
-XMRP1 xr1 d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMRP2 phir d16 xr1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMRN1 phir d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMRN2 phir d16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* st (storage window): d17..d28; drives one NOR input: minimum
-XMSP1 xs1 d17 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMSP2 st d28 xs1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMSN1 st d17 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPN2 dpb d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* phir (source reset): d19..d22, after the drain switches open (d18): no path from VDD
+XMRP1 xR d19 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMRP2 phir d22 xR VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMRN1 phir d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRN2 phir d22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* st (storage window): d23..d28, the five slow stages (about 0.9 ns at tt); one NOR input: minimum
+XMSP1 xS d23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSP2 st d28 xS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSN1 st d23 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSN2 st d28 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * dsb (drain switches on while low) = NOR(phig, st); drives two PMOS w=2 (~5 fF)
-XMDSP1 xd1 phig VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMDSP2 dsb st xd1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMDSP1 xDS phig VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMDSP2 dsb st xDS VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMDSN1 dsb phig VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMDSN2 dsb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* phib (plate to its tap): low from CLK fall to d15, so it opens before phig closes (d3) and
-* closes after phig opens (d12), three stages each way; drives two NMOS w=1
+* phib (plates to their taps): NAND(c, d21) is low from CLK fall to d21, so the tap switches open
+* three stages before phig closes (d3) and close three stages after phig opens (d18): break
+* before make both ways; drives two NMOS w=1
 XMBP1 phib c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMBP2 phib d15 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMBN1 phib c xb1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMBN2 xb1 d15 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* pchi = NAND(c, d12): high while CLK is high and until d12; minimum, drives the buffer
-XMCP1 pchi c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCP2 pchi d12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCN1 pchi c xc1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCN2 xc1 d12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* PCHB buffer: fan-out of about 4 a stage into the column's PCHB load (~15 fF)
-XMQ1P pchn pchi VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMQ1N pchn pchi VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMQ2P PCHB pchn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQ2N PCHB pchn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMBP2 phib d21 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMBN1 phib c xB VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMBN2 xB d21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* PCHB = NAND(c, d18): low (bitline precharge on) from d18 until CLK rises; two gate delays from
+* CLK rising to PCHB rising, so the bitlines are released before the wordline (CLK + 0.15 ns).
+* Sized to drive the column's PCHB load (pch x2 and wdrv gates, ~15 fF) in about 50 ps
+XMCP1 PCHB c VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCP2 PCHB d18 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCN1 PCHB c xC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCN2 xC d18 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *
 * ---- first stage, side P (INP, VBP); side N below is its mirror; each pair is matched ----
 * input device: l=0.5 for a stored threshold that does not move with Di (low DIBL) and 3.5 mV
 * threshold mismatch (cancelled by the storage); w=4 keeps the transfer within 0.25 ns at ss_cold
-XM1P mdp INP sp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1N mdn INN sn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1P mdp INP sp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1N mdn INN sn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Cc: 5x5 MIM (about 52 fF); the source on the top plate, the switched plate on the bottom
-XCCP sp pp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCCN sn pn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCCP sp pp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCCN sn pn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Cs: 2x2 MIM (about 9 fF) with the source's own parasitics (~6 fF) sets alpha near 0.78 and so
 * the trim gain g = n*alpha near 0.95 (n about 1.2, body effect)
 XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -167,13 +166,21 @@ XMRSN sn phir VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=
 * drain switch: PMOS passes Di near VDD fully; w=2 is small against the input device's channel
 XMDP mdp dsb dip VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDN mdn dsb din VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drain-source short while the drain switch is open (dsb high): after storage the floating drain
+* would otherwise keep discharging into the source through the device for as long as the access
+* lasts, faster on the side with the higher gate (the source would follow the input). Shorted, the
+* drain dumps its fixed charge at once and the device carries no current until evaluation. It
+* opens (dsb below ~1.7 V) before the drain switch closes (dsb below ~0.9 V). Minimum size: it only
+* equalizes ~6 fF within the access; matched pair
+XMZP mdp dsb sp VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMZN mdn dsb sn VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Di precharge: w=1.5 holds Di at VDD while the storage current (up to ~0.3 mA) flows
 XMPDP dip dpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPDN din dpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * C_Di: 2.5x2.5 MIM (about 13.5 fF) plus ~4 fF of junctions and the latch gate: with the source's
 * ~65 fF the first-stage gain G1 is about 4 and the common drop of Di about 0.4 V
-XCDP dip VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCDN din VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCDP dip VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCDN din VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 *
 * ---- second stage: clocked NMOS-input latch on dip/din, fired by phil ----
 * tail: w=2 resolves within 0.15 ns at ss_cold

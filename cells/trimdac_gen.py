@@ -37,6 +37,8 @@ RES_PAR = 2
 #   w = 2.0 um: 390 ohm each at ss_cold (1.62 V, -40 C; kit op point, gate 1.62 V, channel at
 #     0.12 V), so five in series give 1.95 kohm. With R_ref 20 ohm and the string's 370 ohm the
 #     tap resistance is 2.34 kohm: x (Cc + C_plate, ~70 fF) = 0.16 ns, inside 0.4 ns at ss_cold.
+#     With sa_core's w=1 plate switch in series dacsettle measures 0.32 ns (tt), 0.37 ns (ss_cold).
+#     w=4 halves the tree but doubles the code-31 differential residue (notes/141).
 #     Wider would add junction charge on every tree node (each internal node carries two to
 #     three junctions) for little gain: at w = 4 the series part is 1.0 kohm but the node
 #     capacitance doubles.
@@ -132,7 +134,8 @@ def netlist():
         "*",
         f"* ---- tap trees: NMOS pass switches w={SW_W:g} l={SW_L:g}, body at VSS ----",
         "* w=2: 390 ohm each at ss_cold with the gate at VDD and the channel near 0.12 V; five in",
-        "* series are most of the 2.3 kohm tap resistance, tau ~0.16 ns with the plate (<= 0.4 ns).",
+        "* series are most of the 2.3 kohm tap resistance; tau 0.32 ns tt, 0.37 ns ss_cold with the plate",
+        "* and its switch (dacsettle; limit 0.4 ns).",
         "* l=0.15: no DC current flows, so Vth mismatch sets no static error; minimum length is fastest.",
         "* Level 0 (T0) sits at the taps; level 4 (T4) drives the output.",
         "* tree P: tap k on VBP",

@@ -1,0 +1,205 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,
+sense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ: during calibration the precharge
+and equalizer stay on through evaluation.} 0 -300 0 0 0.3 0.3 {}
+C {bitcol.sym} 0 0 0 0 {name=xbca}
+C {lab_pin.sym} -80 0 0 0 {name=l_xbca_0 lab=BLA}
+C {lab_pin.sym} -80 20 0 0 {name=l_xbca_1 lab=BLBA}
+C {lab_pin.sym} -80 40 0 0 {name=l_xbca_2 lab=WL0A}
+C {lab_pin.sym} -80 60 0 0 {name=l_xbca_3 lab=WL1A}
+C {lab_pin.sym} -80 80 0 0 {name=l_xbca_4 lab=VDD}
+C {lab_pin.sym} -80 100 0 0 {name=l_xbca_5 lab=VSS}
+C {bitcol.sym} 400 0 0 0 {name=xbcb}
+C {lab_pin.sym} 320 0 0 0 {name=l_xbcb_0 lab=BLB}
+C {lab_pin.sym} 320 20 0 0 {name=l_xbcb_1 lab=BLBB}
+C {lab_pin.sym} 320 40 0 0 {name=l_xbcb_2 lab=WL0B}
+C {lab_pin.sym} 320 60 0 0 {name=l_xbcb_3 lab=WL1B}
+C {lab_pin.sym} 320 80 0 0 {name=l_xbcb_4 lab=VDD}
+C {lab_pin.sym} 320 100 0 0 {name=l_xbcb_5 lab=VSS}
+C {pch.sym} 800 0 0 0 {name=xpcha}
+C {lab_pin.sym} 720 0 0 0 {name=l_xpcha_0 lab=BLA}
+C {lab_pin.sym} 720 20 0 0 {name=l_xpcha_1 lab=BLBA}
+C {lab_pin.sym} 720 40 0 0 {name=l_xpcha_2 lab=PCHG}
+C {lab_pin.sym} 720 60 0 0 {name=l_xpcha_3 lab=VDD}
+C {pch.sym} 1200 0 0 0 {name=xpchb}
+C {lab_pin.sym} 1120 0 0 0 {name=l_xpchb_0 lab=BLB}
+C {lab_pin.sym} 1120 20 0 0 {name=l_xpchb_1 lab=BLBB}
+C {lab_pin.sym} 1120 40 0 0 {name=l_xpchb_2 lab=PCHG}
+C {lab_pin.sym} 1120 60 0 0 {name=l_xpchb_3 lab=VDD}
+C {cmux.sym} 0 400 0 0 {name=xmux}
+C {lab_pin.sym} -80 400 0 0 {name=l_xmux_0 lab=BLA}
+C {lab_pin.sym} -80 420 0 0 {name=l_xmux_1 lab=BLBA}
+C {lab_pin.sym} -80 440 0 0 {name=l_xmux_2 lab=BLB}
+C {lab_pin.sym} -80 460 0 0 {name=l_xmux_3 lab=BLBB}
+C {lab_pin.sym} -80 480 0 0 {name=l_xmux_4 lab=BLM}
+C {lab_pin.sym} -80 500 0 0 {name=l_xmux_5 lab=BLMB}
+C {lab_pin.sym} -80 520 0 0 {name=l_xmux_6 lab=SEL}
+C {lab_pin.sym} -80 540 0 0 {name=l_xmux_7 lab=VDD}
+C {lab_pin.sym} -80 560 0 0 {name=l_xmux_8 lab=VSS}
+C {wdrv.sym} 400 400 0 0 {name=xwd}
+C {lab_pin.sym} 320 400 0 0 {name=l_xwd_0 lab=BLM}
+C {lab_pin.sym} 320 420 0 0 {name=l_xwd_1 lab=BLMB}
+C {lab_pin.sym} 320 440 0 0 {name=l_xwd_2 lab=WE}
+C {lab_pin.sym} 320 460 0 0 {name=l_xwd_3 lab=DIN}
+C {lab_pin.sym} 320 480 0 0 {name=l_xwd_4 lab=PCHG}
+C {lab_pin.sym} 320 500 0 0 {name=l_xwd_5 lab=VDD}
+C {lab_pin.sym} 320 520 0 0 {name=l_xwd_6 lab=VSS}
+C {sa_core.sym} 800 400 0 0 {name=xsa}
+C {lab_pin.sym} 720 400 0 0 {name=l_xsa_0 lab=BLM}
+C {lab_pin.sym} 720 420 0 0 {name=l_xsa_1 lab=BLMB}
+C {lab_pin.sym} 720 440 0 0 {name=l_xsa_2 lab=VBP}
+C {lab_pin.sym} 720 460 0 0 {name=l_xsa_3 lab=VBN}
+C {lab_pin.sym} 720 480 0 0 {name=l_xsa_4 lab=CLK}
+C {lab_pin.sym} 720 500 0 0 {name=l_xsa_5 lab=PCHB}
+C {lab_pin.sym} 720 520 0 0 {name=l_xsa_6 lab=Q}
+C {lab_pin.sym} 720 540 0 0 {name=l_xsa_7 lab=QB}
+C {lab_pin.sym} 720 560 0 0 {name=l_xsa_8 lab=VDD}
+C {lab_pin.sym} 720 580 0 0 {name=l_xsa_9 lab=VSS}
+C {trimdac.sym} 1200 400 0 0 {name=xdac}
+C {lab_pin.sym} 1120 400 0 0 {name=l_xdac_0 lab=VREFL}
+C {lab_pin.sym} 1120 420 0 0 {name=l_xdac_1 lab=VREFH}
+C {lab_pin.sym} 1120 440 0 0 {name=l_xdac_2 lab=T4}
+C {lab_pin.sym} 1120 460 0 0 {name=l_xdac_3 lab=T3}
+C {lab_pin.sym} 1120 480 0 0 {name=l_xdac_4 lab=T2}
+C {lab_pin.sym} 1120 500 0 0 {name=l_xdac_5 lab=T1}
+C {lab_pin.sym} 1120 520 0 0 {name=l_xdac_6 lab=T0}
+C {lab_pin.sym} 1120 540 0 0 {name=l_xdac_7 lab=VBP}
+C {lab_pin.sym} 1120 560 0 0 {name=l_xdac_8 lab=VBN}
+C {lab_pin.sym} 1120 580 0 0 {name=l_xdac_9 lab=VDD}
+C {lab_pin.sym} 1120 600 0 0 {name=l_xdac_10 lab=VSS}
+C {iopin.sym} -600 0 0 0 {name=p1 lab=WL0A}
+C {iopin.sym} -600 20 0 0 {name=p2 lab=WL1A}
+C {iopin.sym} -600 40 0 0 {name=p3 lab=WL0B}
+C {iopin.sym} -600 60 0 0 {name=p4 lab=WL1B}
+C {iopin.sym} -600 80 0 0 {name=p5 lab=SEL}
+C {iopin.sym} -600 100 0 0 {name=p6 lab=WE}
+C {iopin.sym} -600 120 0 0 {name=p7 lab=DIN}
+C {iopin.sym} -600 140 0 0 {name=p8 lab=CLK}
+C {iopin.sym} -600 160 0 0 {name=p9 lab=T4}
+C {iopin.sym} -600 180 0 0 {name=p10 lab=T3}
+C {iopin.sym} -600 200 0 0 {name=p11 lab=T2}
+C {iopin.sym} -600 220 0 0 {name=p12 lab=T1}
+C {iopin.sym} -600 240 0 0 {name=p13 lab=T0}
+C {iopin.sym} -600 260 0 0 {name=p14 lab=VREFL}
+C {iopin.sym} -600 280 0 0 {name=p15 lab=VREFH}
+C {iopin.sym} -600 300 0 0 {name=p16 lab=CALEQ}
+C {iopin.sym} -600 320 0 0 {name=p17 lab=Q}
+C {iopin.sym} -600 340 0 0 {name=p18 lab=QB}
+C {iopin.sym} -600 360 0 0 {name=p19 lab=VDD}
+C {iopin.sym} -600 380 0 0 {name=p20 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MIP
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=0.244
+pd=2.26
+as=0.244
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1030 0 0 {name=l_XMIP_d lab=PCHBN}
+C {lab_pin.sym} -20 1000 0 0 {name=l_XMIP_g lab=PCHB}
+C {lab_pin.sym} 20 970 0 0 {name=l_XMIP_s lab=VDD}
+C {lab_pin.sym} 20 1000 0 0 {name=l_XMIP_b lab=VDD}
+T {inverter: minimum 2:1, drives two NOR gates (~3 fF)} 0 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MIN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 970 0 0 {name=l_XMIN_d lab=PCHBN}
+C {lab_pin.sym} 180 1000 0 0 {name=l_XMIN_g lab=PCHB}
+C {lab_pin.sym} 220 1030 0 0 {name=l_XMIN_s lab=VSS}
+C {lab_pin.sym} 220 1000 0 0 {name=l_XMIN_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MP1
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1030 0 0 {name=l_XMP1_d lab=pn1}
+C {lab_pin.sym} 380 1000 0 0 {name=l_XMP1_g lab=CALEQ}
+C {lab_pin.sym} 420 970 0 0 {name=l_XMP1_s lab=VDD}
+C {lab_pin.sym} 420 1000 0 0 {name=l_XMP1_b lab=VDD}
+T {NOR series PMOS: w=4 each, PCHG rises into ~25 fF (2 pch + wdrv tail) in ~60 ps} 400 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MP2
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1030 0 0 {name=l_XMP2_d lab=PCHG}
+C {lab_pin.sym} 580 1000 0 0 {name=l_XMP2_g lab=PCHBN}
+C {lab_pin.sym} 620 970 0 0 {name=l_XMP2_s lab=pn1}
+C {lab_pin.sym} 620 1000 0 0 {name=l_XMP2_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN1
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 970 0 0 {name=l_XMN1_d lab=PCHG}
+C {lab_pin.sym} 780 1000 0 0 {name=l_XMN1_g lab=PCHBN}
+C {lab_pin.sym} 820 1030 0 0 {name=l_XMN1_s lab=VSS}
+C {lab_pin.sym} 820 1000 0 0 {name=l_XMN1_b lab=VSS}
+T {NOR parallel NMOS: w=1 each, PCHG falls (precharge on) in ~40 ps} 800 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 970 0 0 {name=l_XMN2_d lab=PCHG}
+C {lab_pin.sym} 980 1000 0 0 {name=l_XMN2_g lab=CALEQ}
+C {lab_pin.sym} 1020 1030 0 0 {name=l_XMN2_s lab=VSS}
+C {lab_pin.sym} 1020 1000 0 0 {name=l_XMN2_b lab=VSS}

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Types out xschem/column.sch and the leaf symbols xschem/*.sym (generated files: edit this script,
+not them). Run from the project root: python3 xschem/column_gen.py"""
+# types out xschem/column.sch and the leaf symbols (regular layout: one label per pin)
+import os
+D=os.path.dirname(os.path.abspath(__file__))
+cells={
+ 'bitcol':['BL','BLB','WL0','WL1','VDD','VSS'],
+ 'pch':['BL','BLB','PCHB','VDD'],
+ 'cmux':['BL0','BLB0','BL1','BLB1','BLM','BLMB','SEL','VDD','VSS'],
+ 'wdrv':['BLM','BLMB','WE','DIN','PCHB','VDD','VSS'],
+ 'sa_core':['INP','INN','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS'],
+ 'trimdac':['VREFL','VREFH','T4','T3','T2','T1','T0','VBP','VBN','VDD','VSS'],
+}
+desc={'bitcol':'bit column: 2 accessed kit cells, 62 held rows, estimated bitline load',
+ 'pch':'bitline precharge and equalizer, PCHB low = on',
+ 'cmux':'2:1 transmission-gate column mux, SEL=0 picks column A',
+ 'wdrv':'NMOS write driver, pulls while WE and PCHB are high',
+ 'sa_core':'double-tail sense amplifier with dynamic offset cancellation',
+ 'trimdac':'5-bit trim DAC on the plate taps'}
+HDR='v {xschem version=3.4.5 file_version=1.2}\n'
+def sym(name,pins):
+    h=20*len(pins)+20
+    s=HDR+'G {}\nK {type=primitive\nformat="@name @pinlist '+name+'"\ntemplate="name=x1"\n}\nV {}\nS {}\nE {}\n'
+    s+=f'B 4 -60 -10 60 {h-10} {{}}\n'
+    for i,p in enumerate(pins):
+        y=20*i
+        s+=f'B 5 -62.5 {y-2.5} -57.5 {y+2.5} {{name={p} dir=inout}}\n'
+        s+=f'L 4 -80 {y} -60 {y} {{}}\n'
+        s+=f'T {{{p}}} -55 {y-6} 0 0 0.15 0.15 {{}}\n'
+    s+=f'T {{@name}} 0 -30 0 0 0.2 0.2 {{}}\nT {{{name}}} 0 {h-5} 0 0 0.2 0.2 {{}}\n'
+    # pin stubs end at x=-80: move boxes there
+    s=s.replace('-62.5','-82.5').replace('-57.5','-77.5')
+    open(f'{D}/{name}.sym','w').write(s)
+for c,p in cells.items(): sym(c,p)
+# column symbol (port order of the top)
+ports='WL0A WL1A WL0B WL1B SEL WE DIN CLK T4 T3 T2 T1 T0 VREFL VREFH CALEQ Q QB VDD VSS'.split()
+h=20*len(ports)+20
+s=HDR+'G {}\nK {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\nV {}\nS {}\nE {}\n'
+s+=f'B 4 -60 -10 60 {h-10} {{}}\n'
+for i,p in enumerate(ports):
+    y=20*i
+    s+=f'B 5 -82.5 {y-2.5} -77.5 {y+2.5} {{name={p} dir=inout}}\nL 4 -80 {y} -60 {y} {{}}\nT {{{p}}} -55 {y-6} 0 0 0.15 0.15 {{}}\n'
+s+='T {@name} 0 -30 0 0 0.2 0.2 {}\nT {column} 0 '+str(h-5)+' 0 0 0.2 0.2 {}\n'
+open(f'{D}/column.sym','w').write(s)
+# schematic
+inst=[
+ ('xbca','bitcol',['BLA','BLBA','WL0A','WL1A','VDD','VSS']),
+ ('xbcb','bitcol',['BLB','BLBB','WL0B','WL1B','VDD','VSS']),
+ ('xpcha','pch',['BLA','BLBA','PCHG','VDD']),
+ ('xpchb','pch',['BLB','BLBB','PCHG','VDD']),
+ ('xmux','cmux',['BLA','BLBA','BLB','BLBB','BLM','BLMB','SEL','VDD','VSS']),
+ ('xwd','wdrv',['BLM','BLMB','WE','DIN','PCHG','VDD','VSS']),
+ ('xsa','sa_core',['BLM','BLMB','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS']),
+ ('xdac','trimdac',['VREFL','VREFH','T4','T3','T2','T1','T0','VBP','VBN','VDD','VSS']),
+]
+out=HDR+'G {}\nK {}\nV {}\nS {}\nE {}\n'
+out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ: during calibration the precharge\nand equalizer stay on through evaluation.} 0 -300 0 0 0.3 0.3 {}\n'
+x0=0
+for k,(n,c,nets) in enumerate(inst):
+    x=(k%4)*400; y=(k//4)*400
+    out+=f'C {{{c}.sym}} {x} {y} 0 0 {{name={n}}}\n'
+    for i,net in enumerate(nets):
+        out+=f'C {{lab_pin.sym}} {x-80} {y+20*i} 0 0 {{name=l_{n}_{i} lab={net}}}\n'
+# ports, in order
+for i,p in enumerate(ports):
+    out+=f'C {{iopin.sym}} -600 {20*i} 0 0 {{name=p{i+1} lab={p}}}\n'
+# PCHG gate from kit transistors: pchbn = NOT PCHB; PCHG = NOR(pchbn, CALEQ)
+fets=[
+ # name, sym, D, G, S, B, W, comment
+ ('XMIP','pfet_01v8','PCHBN','PCHB','VDD','VDD',0.84,'inverter: minimum 2:1, drives two NOR gates (~3 fF)'),
+ ('XMIN','nfet_01v8','PCHBN','PCHB','VSS','VSS',0.42,''),
+ ('XMP1','pfet_01v8','pn1','CALEQ','VDD','VDD',4,'NOR series PMOS: w=4 each, PCHG rises into ~25 fF (2 pch + wdrv tail) in ~60 ps'),
+ ('XMP2','pfet_01v8','PCHG','PCHBN','pn1','VDD',4,''),
+ ('XMN1','nfet_01v8','PCHG','PCHBN','VSS','VSS',1,'NOR parallel NMOS: w=1 each, PCHG falls (precharge on) in ~40 ps'),
+ ('XMN2','nfet_01v8','PCHG','CALEQ','VSS','VSS',1,''),
+]
+for k,(n,m,d,g,s_,b,w,cm) in enumerate(fets):
+    x=k*200; y=1000
+    ad=round(w*0.29,3); pd=round(2*(w+0.29),2)
+    out+=(f'C {{sky130_fd_pr/{m}.sym}} {x} {y} 0 0 {{name={n[1:]}\nW={w}\nL=0.15\nnf=1\nmult=1\n'
+          f'ad={ad}\npd={pd}\nas={ad}\nps={pd}\nnrd=0 nrs=0\nsa=0 sb=0 sd=0\nmodel={m}\nspiceprefix=X\n}}\n')
+    # pins: pfet D (20,30) S (20,-30); nfet D (20,-30) S (20,30); G (-20,0); B (20,0)
+    dy_d = 30 if m.startswith('p') else -30
+    for pn,(dx,dy),net in (('d',(20,dy_d),d),('g',(-20,0),g),('s',(20,-dy_d),s_),('b',(20,0),b)):
+        out+=f'C {{lab_pin.sym}} {x+dx} {y+dy} 0 0 {{name=l_{n}_{pn} lab={net}}}\n'
+    if cm: out+=f'T {{{cm}}} {x} {y+60+ (k%2)*20} 0 0 0.15 0.15 {{}}\n'
+open(f'{D}/column.sch','w').write(out)
