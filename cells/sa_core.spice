@@ -7,25 +7,29 @@
 *   M1P (gate INP) drain mdp, source sp; CcP between sp (top plate) and the plate pp (bottom);
 *   CsP from sp to VSS sets alpha = Cc/(Cc + Cs + Cpar); plate switches: pp->VBP (phib),
 *   pp->VSS (phig), break-before-make; source reset sp->VSS (phir); PMOS drain switch mdp->dip
-*   (dsb low = on); Di precharge PMOS (dpb low = on); C_Di on dip.
-* Cycle, with times at tt from CLK falling (each phase comes from a tap of one delay chain started
-* by CLK falling, so none depends on how long the clock stays low):
-*   0      phib opens, Di precharge off                           (evaluation starts)
-*   0.13   phig closes and the drain switches close: each plate steps from Vb to ground, its
-*          source drops alpha*Vb, and its device moves charge from Di onto the source until off
-*   0.40   phil fires the NMOS-input latch on dip/din; the SR latch takes Q, QB
-*   0.54   phil, phig and the drain switches open; PCHB falls (bitlines precharge); Di precharge on
-*   0.59   phir resets both sources to VSS (drain switches open: no path from VDD)
-*   0.67   phib closes: plates on their taps VBP/VBN
-*   0.77   storage: drain switches close; each source charges through its device from Di (held
+*   (dsb low = on); drain-source short mdp->sp while the drain switch is open; Di precharge
+*   PMOS (dpb low = on); C_Di on dip.
+* Cycle, with times at tt measured from CLK falling through VDD/2 (benches/offset.sp, nominal
+* run, 250 MHz); each phase comes from a tap of one delay chain started by CLK falling, so none
+* depends on how long the clock stays low:
+*   0.10   phib opens (plates leave their taps); Di precharge off            (evaluation starts)
+*   0.25   phig closes: each plate steps from Vb to ground and its source drops alpha*Vb
+*   0.35   the drain switches close (phie): each device moves charge from Di onto its source
+*   0.70   phil fires the NMOS-input latch on Di+/Di-; the SR latch takes Q, QB by about 1.1
+*   1.05   the evaluation ends (d18): latch reset, drain switches open, Di precharge on, PCHB falls
+*   1.15   phir resets both sources to VSS (drain switches open: no path from VDD; plates grounded)
+*   1.35   phig opens; 1.5 phib closes: plates on their taps VBP/VBN
+*   1.6    storage: the drain switches close; each source charges through its device from Di (held
 *          at VDD) until the device nearly turns off, storing its threshold with the plate at Vb
-*   1.26   storage ends: drain switches open, sources frozen until the next evaluation
+*   2.3    storage ends (d30): drain switches open, each drain is shorted to its source, and the
+*          sources are frozen until the next evaluation
 *   CLK high: PCHB rises, the bitlines are read onto INP/INN; the sources do not follow.
+* At ss_cold the chain is about 1.4 times slower: storage then reaches CLK rising at 250 MHz and the
+* CLK-fall-to-Q part of the access time exceeds its 1.0 ns share (see signoff/pending).
 * Sizes in um. ad/as/pd/ps of every device: single finger, 0.29 um diffusion each side.
 .subckt sa_core INP INN VBP VBN CLK PCHB Q QB VDD VSS
-* delay-chain stage strength: a weak device sets the rising-edge delay of each tap (about 45 ps a
-* stage at tt); the opposite device is strong so the chain resets within 0.5 ns of CLK rising
-.param lwns=0.3 lwps=0.25
+* length of the weak device in the five slow stages d26..d30 that set the storage window
+.param lwns=0.6 lwps=0.5
 *
 * ---- clock input: CLK -> c (= CLK inverted, rises at CLK fall) -> ck (= CLK buffered) ----
 * 2:1 P/N for a balanced inverter; c drives the chain's first stage and four gates (~12 fF)
@@ -35,7 +39,7 @@ XMI1N c CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XMI2P ck c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMI2N ck c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- delay chain from c: d1..d23 fast (about 40 ps a stage at tt), d24..d28 slow (about 150 ps a
+* ---- delay chain from c: d1..d25 fast (about 50 ps a stage at tt), d26..d30 slow (about 150 ps a
 * stage) for the storage window. Odd stages fall slowly after CLK falls (weak NMOS), even stages
 * rise slowly (weak PMOS); the strong devices reset the chain within 0.4 ns of CLK rising. ----
 XMD1P d1 c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -84,24 +88,34 @@ XMD22P d22 d21 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMD22N d22 d21 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD23P d23 d22 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMD23N d23 d22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD24P d24 d23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwps} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD24P d24 d23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD24N d24 d23 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD25P d25 d24 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMD25N d25 d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwns} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD25N d25 d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD26P d26 d25 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwps} ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD26N d26 d25 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD27P d27 d26 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMD27N d27 d26 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwns} ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD28P d28 d27 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwps} ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD28N d28 d27 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD29P d29 d28 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD29N d29 d28 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lwns} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD30P d30 d29 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={lwps} ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD30N d30 d29 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
 * ---- phase decoders: NOR2(odd tap a, even tap b) is high from tap a to tap b; NAND2(c, even
 * tap b) is low from tap b until CLK rises. Series devices are twice the parallel ones. ----
-* phig (plates to ground; drain switches on for the transfer): d3..d18; drives 2 NMOS w=1 + 2 gates
+* phig (plates to ground): d3..d22, so the plates stay grounded while phir resets the sources
+* (a floating plate would be dragged below ground); drives two NMOS w=3
 XMGP1 xG d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMGP2 phig d18 xG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMGP2 phig d22 xG VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMGN1 phig d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMGN2 phig d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMGN2 phig d22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* phie (drain switches on for the transfer): d3..d18, the evaluation; drives one NOR input
+XMEP1 xE d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMEP2 phie d18 xE VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMEN1 phie d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEN2 phie d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * phil (fires the latch): d15..d18, twelve stages (about 0.4 ns) after phig so the transfer has
 * settled to most of its differential; drives the tail w=2 and four reset PMOS w=0.5 (~8 fF)
 XMLP1 xL d15 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -118,23 +132,24 @@ XMRP1 xR d19 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 XMRP2 phir d22 xR VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMRN1 phir d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMRN2 phir d22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* st (storage window): d23..d28, the five slow stages (about 0.9 ns at tt); one NOR input: minimum
-XMSP1 xS d23 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMSP2 st d28 xS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMSN1 st d23 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSN2 st d28 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* dsb (drain switches on while low) = NOR(phig, st); drives two PMOS w=2 (~5 fF)
-XMDSP1 xDS phig VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* st (storage window): d25..d30, from the plates reaching their taps through the five slow stages
+* (about 0.8 ns at tt); one NOR input: minimum
+XMSP1 xS d25 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSP2 st d30 xS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSN1 st d25 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN2 st d30 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* dsb (drain switches on while low) = NOR(phie, st); drives two PMOS w=2 and two NMOS (~6 fF)
+XMDSP1 xDS phie VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMDSP2 dsb st xDS VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMDSN1 dsb phig VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDSN1 dsb phie VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMDSN2 dsb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* phib (plates to their taps): NAND(c, d21) is low from CLK fall to d21, so the tap switches open
-* three stages before phig closes (d3) and close three stages after phig opens (d18): break
+* phib (plates to their taps): NAND(c, d25) is low from CLK fall to d25, so the tap switches open
+* three stages before phig closes (d3) and close three stages after phig opens (d22): break
 * before make both ways; drives two NMOS w=1
 XMBP1 phib c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMBP2 phib d21 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMBP2 phib d25 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMBN1 phib c xB VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMBN2 xB d21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMBN2 xB d25 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * PCHB = NAND(c, d18): low (bitline precharge on) from d18 until CLK rises; two gate delays from
 * CLK rising to PCHB rising, so the bitlines are released before the wordline (CLK + 0.15 ns).
 * Sized to drive the column's PCHB load (pch x2 and wdrv gates, ~15 fF) in about 50 ps
@@ -144,25 +159,27 @@ XMCN1 PCHB c xC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 XMCN2 xC d18 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *
 * ---- first stage, side P (INP, VBP); side N below is its mirror; each pair is matched ----
-* input device: l=0.5 for a stored threshold that does not move with Di (low DIBL) and 3.5 mV
-* threshold mismatch (cancelled by the storage); w=4 keeps the transfer within 0.25 ns at ss_cold
+* input device: w=8 at minimum length for a fast transfer at the ~0.1 V overdrive of evaluation
+* (w=3..6 at l=0.3..0.5 left the transfer a quarter done at latch fire); its threshold mismatch
+* is what the storage cancels
 XM1P mdp INP sp VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1N mdn INN sn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Cc: 5x5 MIM (about 52 fF); the source on the top plate, the switched plate on the bottom
+* Cc: 6x6 MIM (about 75 fF); the source on the top plate, the switched plate on the bottom
 XCCP sp pp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCCN sn pn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cs: 2x2 MIM (about 9 fF) with the source's own parasitics (~6 fF) sets alpha near 0.78 and so
-* the trim gain g = n*alpha near 0.95 (n about 1.2, body effect)
-XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* plate switches: w=1 settles the plate (~55 fF) within 60 ps on a grounded plate; matched pairs
-XMBPP pp phib VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBPN pn phib VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGPP pp phig VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGPN pn phig VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cs: 3x3 MIM (about 19 fF) with the source's own parasitics sets alpha near 0.7 and so the trim
+* gain g = n*alpha near 0.95 (n about 1.35, body effect; 2x2 gave g = 1.03 at tt)
+XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* plate switches: w=3 (about 200 ohm) so the plate (~80 fF) follows its tap within the storage while
+* the charging source pumps it; matched pairs
+XMBPP pp phib VBP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBPN pn phib VBN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMGPP pp phig VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMGPN pn phig VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * source reset: l=0.3 cuts its leakage off a frozen source; w=0.84 pulls 65 fF down in ~100 ps
-XMRSP sp phir VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMRSN sn phir VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRSP sp phir VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSN sn phir VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * drain switch: PMOS passes Di near VDD fully; w=2 is small against the input device's channel
 XMDP mdp dsb dip VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDN mdn dsb din VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -177,10 +194,10 @@ XMZN mdn dsb sn VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 
 * Di precharge: w=1.5 holds Di at VDD while the storage current (up to ~0.3 mA) flows
 XMPDP dip dpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPDN din dpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* C_Di: 2.5x2.5 MIM (about 13.5 fF) plus ~4 fF of junctions and the latch gate: with the source's
-* ~65 fF the first-stage gain G1 is about 4 and the common drop of Di about 0.4 V
-XCDP dip VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-XCDN din VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* C_Di: 3x3 MIM (about 19 fF) plus ~10 fF of junctions and the latch gate: 1.5x1.5 let Di fall
+* onto the sources (DR1's floor) once the dump of the shorted drain adds to the transfer
+XCDP dip VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCDN din VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 *
 * ---- second stage: clocked NMOS-input latch on dip/din, fired by phil ----
 * tail: w=2 resolves within 0.15 ns at ss_cold
