@@ -1,17 +1,20 @@
 # sabreadpath: build everything from source into build/ (nothing generated is edited by hand).
 #   make            netlist the column top and compile the calibration FSM
+#   make setup      install what the project uses and is missing (Debian packages; .ci/setup)
+#   make demo       the main job: the column calibrates, writes and reads back at typical
 #   make test       the project's own tests (measurement scripts, logic benches)
 #   make signoff    the project's sign-off, whole
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all test signoff clean
+.PHONY: all setup demo test signoff clean
 all: build/column.spice build/calfsm.vvp
 
 # column top: xschem schematic -> SPICE subcircuit (leaf cells come from cells/)
 build/column.spice: xschem/column.sch $(wildcard xschem/*.sym)
-	mkdir -p build $$HOME/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/xschem/xschemrc \
+	mkdir -p build
+	export HOME=$$( [ -n "$$HOME" ] && [ -w "$$HOME" ] && echo "$$HOME" || mktemp -d ); \
+	mkdir -p $$HOME/.xschem && cd xschem && xschem -n -s -q -x --rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/xschem/xschemrc \
 	  --tcl "append XSCHEM_LIBRARY_PATH :[pwd]; set top_is_subckt 1" \
 	  -o $(CURDIR)/build -N column.xschem.spice column.sch
 	awk '/^\.subckt column /{on=1} on{print} on&&/^\.ends/{exit}' build/column.xschem.spice > $@.tmp
@@ -31,6 +34,18 @@ test-logic:
 	iverilog -g2012 -o build/calfsm_tb.vvp -s calfsm_tb rtl/calfsm.sv tb/calfsm_tb.sv
 	set -o pipefail; vvp -n build/calfsm_tb.vvp | grep -v '^case '
 	bash benches/fsmreset.sh
+
+setup:
+	bash .ci/setup
+
+# the main job: start-up calibration, checkerboard written, 1 us stop, read back at 250 MHz, tt
+demo: all
+	signoff sim signoff/sabreadpath.toml rw250 --corner tt --samples 0
+
+# own tests: the measurement scripts' unit tests, then the logic benches
+test: build/calfsm.vvp
+	$(PYTHON) -m unittest discover -s tests -v
+	$(MAKE) test-logic
 
 signoff: all
 	signoff run signoff/sabreadpath.toml
