@@ -167,10 +167,12 @@ XM1N mdn INN sn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 * Cc: 6x6 MIM (about 75 fF); the source on the top plate, the switched plate on the bottom
 XCCP sp pp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCCN sn pn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cs: 3x3 MIM (about 19 fF) with the source's own parasitics sets alpha near 0.7 and so the trim
-* gain g = n*alpha near 0.95 (n about 1.35, body effect; 2x2 gave g = 1.03 at tt)
-XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Cs: 2.6x2.6 MIM (about 14 fF) with the source's own parasitics sets alpha and so the trim gain
+* g = n*alpha near 0.96, inside 0.92..1.0 with the smaller half-range above 28.5 mV and the
+* larger half-range gain times the step under 1 mV (trim at tt: 2x2 gave g = 1.03, 2.5x2.5 0.974
+* with a half-range gain of 1.031, 3x3 0.903)
+XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * plate switches: w=3 (about 200 ohm) so the plate (~80 fF) follows its tap within the storage while
 * the charging source pumps it; matched pairs
 XMBPP pp phib VBP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
