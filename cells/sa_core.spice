@@ -16,9 +16,10 @@
 *   0.25   phig closes: each plate steps from Vb to ground and its source drops alpha*Vb
 *   0.35   the drain switches close (phie): each device moves charge from Di onto its source
 *   0.70   phil fires the NMOS-input latch on Di+/Di-; the SR latch takes Q, QB by about 1.1
-*   1.05   the evaluation ends (d18): latch reset, drain switches open, Di precharge on, PCHB falls
+*   1.05   the evaluation ends (d18): drain switches open, Di precharge on, PCHB falls
 *   1.15   phir resets both sources to VSS (drain switches open: no path from VDD; plates grounded)
-*   1.35   phig opens; 1.5 phib closes: plates on their taps VBP/VBN
+*   1.35   phig opens; 1.45 phil ends (d24): the latch resets, having resolved even a small input;
+*          1.5 phib closes: plates on their taps VBP/VBN
 *   1.6    storage: the drain switches close; each source charges through its device from Di (held
 *          at VDD) until the device nearly turns off, storing its threshold with the plate at Vb
 *   2.3    storage ends (d30): drain switches open, each drain is shorted to its source, and the
@@ -116,12 +117,14 @@ XMEP1 xE d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XMEP2 phie d18 xE VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMEN1 phie d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMEN2 phie d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* phil (fires the latch): d15..d18, twelve stages (about 0.4 ns) after phig so the transfer has
-* settled to most of its differential; drives the tail w=2 and four reset PMOS w=0.5 (~8 fF)
+* phil (fires the latch): d15..d24, twelve stages (about 0.4 ns) after phig so the transfer has
+* settled to most of its differential, and held to d24 (about 0.75 ns) so that a small input
+* resolves fully before the reset (ending at d18 cut it off unresolved and the SR latch kept its
+* old state; notes/008); drives the tail w=2 and four reset PMOS w=0.5 (~8 fF)
 XMLP1 xL d15 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMLP2 phil d18 xL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMLP2 phil d24 xL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMLN1 phil d15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLN2 phil d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLN2 phil d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * dpb (Di precharge off while high): CLK fall..d18; drives two PMOS w=1.5 (~4 fF)
 XMPP1 xP ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMPP2 dpb d18 xP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
