@@ -105,6 +105,14 @@ bitlines while the amplifier decides). CALEQ is high during calibration (CALEQ =
 bitline precharge and equalizer then stay on through the evaluations, so the held cells' leakage
 is not trimmed out as offset.
 
+**Clock stops.** The clock may stop low (precharge) for any length, but in a stop each input
+device's source floats and leakage moves it, fastest at ff_hot (about 140 mV/us, upward, through
+the off drain switch), so the first evaluation after a long stop is decided by chance. **After a
+stop longer than 1 us, or after power-up, one cycle with every wordline low comes before the first
+read**; its Q is discarded, and its storage restarts from the source reset. Stops up to 1 us need
+no such cycle: a 20 mV read still passes after 2.10 us at ff_hot, and after the 20 us simulated at
+every other corner (benches/longstop.sp; rows long_stop_time and long_stop_recovery).
+
 ## CI
 
 `.ci/run` prints its own time on its last line. On a clean clone with an empty HOME on this
