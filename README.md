@@ -45,38 +45,43 @@ pending list), notes/ (design failures, each with cause and fix), docs/ (review 
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet; no model exists yet). "CI" is
-the sign-off run in CI (`signoff run signoff/sabreadpath.toml`, 2026-12-24, on the commit that
-set Cs to 2.6 x 2.6 um); "sim" is `signoff sim signoff/sabreadpath.toml BENCH --corner tt
---samples 0` on the same netlist. Nominal devices unless a sigma or sample count is named. The
-worst corner is named where a row is judged at every corner. Unmet rows stand in signoff/pending.
+the sign-off run of a CI run on a clean clone (`signoff run signoff/sabreadpath.toml`,
+2026-12-25, commit "sa_core: phil held to d24 ..."); "sim" is `signoff sim
+signoff/sabreadpath.toml BENCH --corner C --samples 0` on the same cells. Nominal devices unless
+a sigma or sample count is named. The worst corner is named where a row is judged at every
+corner. Unmet rows stand in signoff/pending with their figures.
 
 | row | limit | tt | worst corner | run | state |
 |---|---|---|---|---|---|
-| offset_pretrim (sigma, 20 samples) | <= 8 mV | 11.5 mV (vicm = VDD), 6.4 (1.3 V) | 58.7 mV ss_cold | CI, offset | unmet |
-| residual_offset (every sample) | <= 2.5 mV | 23.3 mV worst of 20 | 31.9 mV ss_cold, sf_hot | CI, calres | unmet |
-| trim_quantization | <= 1 mV | 0.99 mV | 1.05 mV ff_hot; none at ss_cold, sf_hot | CI, trim | met at tt only |
-| trim_range (reported) | - | 28.8 mV | 28.45 mV fs_cold | CI, trim | reported |
-| trim_range_floor (own) | >= 28.5 mV | 28.8 mV | 28.45 mV fs_cold | CI, trim | met at tt only |
-| trim_gain_window (own) | 0.92 .. 1.0 | g = 0.960 | 1.018 ff_hot | CI, trim | met at tt only |
-| access_time | <= 2.5 ns | 2.12 ns (1.09 tCH part + 1.03 CLK fall to Q) | 2.72 ns ss_cold | CI, access | met at tt |
+| offset_pretrim (sigma, 20 samples) | <= 8 mV | 10.9 mV (vicm = VDD), 6.5 (1.3 V) | 60.8 mV ss_cold | CI, offset | unmet |
+| residual_offset (every sample of 20) | <= 2.5 mV | 4.06 mV (5 of 20 over) | 31.9 mV ss_cold, sf_hot | CI, calres | unmet |
+| trim_quantization | <= 1 mV | 0.98 mV | 1.02 mV ff_hot; none at ss_cold, sf_hot | CI, trim | met at tt |
+| trim_range (reported) | - | 29.4 mV | 29.2 mV fs_cold; none at ss_cold, sf_hot | CI, trim | reported |
+| trim_range_floor (own) | >= 28.5 mV | 29.4 mV | none at ss_cold, sf_hot | CI, trim | met at tt, ff_hot, fs_cold |
+| trim_gain_window (own) | 0.92 .. 1.0 | g = 0.963 | 1.010 ff_hot | CI, trim | met at tt, fs_cold |
+| access_time | <= 2.5 ns | 2.12 ns (1.09 tCH part + 1.03 CLK fall to Q) | 2.72 ns ss_cold | CI, access | met at 4 of 5 corners |
 | readback_tt | 0 bits | 0 | - | CI, rw250 | met |
 | readback_250mhz | 0 bits | 0 | 4 bits ss_cold | CI, rw250 | met at 4 of 5 corners |
 | read_400mhz (stretch, tt) | 0 bits | 0 | - | CI, rw400 | met |
 | idle_current (ff_hot) | <= 1 uA | 0.008 uA (sim) | 2.91 uA ff_hot | CI, idle | unmet |
-| column_power (tt) | <= 400 uW | 333 uW | - | CI, power | met |
-| small_input_gain A (own) | >= 0.9 | 0.91 (VDD), 0.93 (1.3 V) | 0.43 ss_cold | CI, offset | met at tt |
-| first_stage_gain G1 (own) | >= 4 | 1.38 | -0.17 ss_cold | CI, offset | unmet |
-| di_common_drop (own) | <= 450 mV | 492 mV (VDD), 348 (1.3 V) | 629 mV sf_hot | CI, offset | unmet |
+| column_power (tt) | <= 400 uW | 340 uW | - | CI, power | met |
+| small_input_gain A (own) | >= 0.9 | 0.92 (VDD), 0.94 (1.3 V) | 0.36 ss_cold | CI, offset | met at tt, ff_hot, sf_hot |
+| first_stage_gain G1 (own) | >= 4 | 1.38 | -0.24 ss_cold | CI, offset | unmet |
+| di_common_drop (own) | <= 450 mV | 483 mV (VDD), 346 (1.3 V) | 608 mV sf_hot | CI, offset | unmet |
 | plate_settling (own) | <= 0.2 mV | 0.28 mV | 1.20 mV fs_cold | CI, dacsettle | unmet |
 | held_cells_leak_62x (own, tt) | 61.4 .. 62.6 | 62.0 | - | CI, leak62 | met |
-| bitline read swing (bitline bench) | >= 150 mV | 580 mV | 300 mV fs_cold | sim, bitline, each corner | met |
-| held-row leakage / read current | < 0.1 | 3.9e-6 | 9.7e-4 ff_hot | sim, bitline, each corner | met |
-| write time, wordline to flip | < 1.2 ns | 0.21 ns | 0.32 ns fs_cold | sim, bitline, each corner | met |
+| bitline_read_swing (own) | >= 150 mV | 580 mV | 300 mV fs_cold | CI, bitline | met |
+| held_leak_fraction (own) | < 0.1 | 3.9e-6 | 9.7e-4 ff_hot | CI, bitline | met |
+| write_time (own) | <= 1.2 ns | 0.21 ns | 0.32 ns fs_cold | CI, bitline | met |
+| fsm_code_top / bottom (own, tt) | 31 / 0 | 31 / 0 | - | CI, fsmcosim | met |
 | fsm_reset (Icarus) | 0 unknown | 0 | - | CI, fsmreset | met |
-| calibration in the column (rw250) | - | code 15, CAL_DONE at 93.6 ns | - | CI, rw250 | runs |
+| column_residual (own) | <= 2.5 mV | 1.29 mV | none at sf_hot; 1.75 mV ff_hot | sim, calcol | unmet at sf_hot |
+| calibration_false_input (own) | <= 0.25 mV | 0.053 mV | 0.17 mV sf_hot | sim, calcol | met |
+| long_stop_recovery (own) | 0 errors | 0 | 0 at every corner | sim, longstop | met |
+| long_stop_time (own) | >= 1 us | - | 2.10 us ff_hot | sim, longstop | met |
 
-The last four transistor rows were added to the configuration after that CI run; their figures
-are from `signoff sim` at each corner on the same netlist.
+The last four rows were added after that CI run; their figures are from `signoff sim` at each
+corner named, on the same cells.
 
 ## Use
 
