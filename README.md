@@ -45,9 +45,9 @@ pending list), notes/ (design failures, each with cause and fix), docs/ (review 
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet; no model exists yet). "CI" is
-the sign-off run of a CI run on a clean clone (`signoff run signoff/sabreadpath.toml`,
-2026-12-25, commit "sa_core: phil held to d24 ..."); "sim" is `signoff sim
-signoff/sabreadpath.toml BENCH --corner C --samples 0` on the same cells. Nominal devices unless
+the sign-off run inside `.ci/run` on a clean clone (`signoff run signoff/sabreadpath.toml`,
+2026-12-25, on the cells of the commit "sa_core: phil held to d24 ..."; it ended SIGNOFF OPEN);
+"sim" is `signoff sim signoff/sabreadpath.toml BENCH --corner tt --samples 0` on the same cells. Nominal devices unless
 a sigma or sample count is named. The worst corner is named where a row is judged at every
 corner. Unmet rows stand in signoff/pending with their figures.
 
@@ -75,13 +75,10 @@ corner. Unmet rows stand in signoff/pending with their figures.
 | write_time (own) | <= 1.2 ns | 0.21 ns | 0.32 ns fs_cold | CI, bitline | met |
 | fsm_code_top / bottom (own, tt) | 31 / 0 | 31 / 0 | - | CI, fsmcosim | met |
 | fsm_reset (Icarus) | 0 unknown | 0 | - | CI, fsmreset | met |
-| column_residual (own) | <= 2.5 mV | 1.29 mV | none at sf_hot; 1.75 mV ff_hot | sim, calcol | unmet at sf_hot |
-| calibration_false_input (own) | <= 0.25 mV | 0.053 mV | 0.17 mV sf_hot | sim, calcol | met |
-| long_stop_recovery (own) | 0 errors | 0 | 0 at every corner | sim, longstop | met |
-| long_stop_time (own) | >= 1 us | - | 2.10 us ff_hot | sim, longstop | met |
-
-The last four rows were added after that CI run; their figures are from `signoff sim` at each
-corner named, on the same cells.
+| column_residual (own) | <= 2.5 mV | 1.29 mV | none at sf_hot; 1.75 mV ff_hot | CI, calcol | unmet at sf_hot |
+| calibration_false_input (own) | <= 0.25 mV | 0.053 mV | 0.17 mV sf_hot | CI, calcol | met |
+| long_stop_recovery (own) | 0 errors | 0 | 0 at every corner | CI, longstop | met |
+| long_stop_time (own) | >= 1 us | - | 2.10 us ff_hot | CI, longstop | met |
 
 ## Use
 
@@ -120,9 +117,9 @@ every other corner (benches/longstop.sp; rows long_stop_time and long_stop_recov
 
 ## CI
 
-`.ci/run` prints its own time on its last line. On a clean clone with an empty HOME on this
-machine (8 cores), the whole run took 24 min 58 s on 2026-12-24 (set-up, build, tests, and the
-sign-off of about 360 ngspice runs, the offset bench's 200 mismatch runs the largest share),
-inside the 30 minute aim. Its verdict then was SIGNOFF FAIL only because signoff/pending still
-lacked the rows of the figures it had just printed; with those rows in, the verdict is SIGNOFF
-OPEN.
+`.ci/run` prints its own time on its last line. The last whole run, on a clean clone with an empty
+HOME on this machine (8 cores, otherwise quiet), took 27 min 36 s on 2026-12-25: set-up, build,
+tests, and the sign-off (1653 s, about 370 ngspice runs; the offset bench's 200 mismatch runs and
+calres's 100 are the largest share), inside the 30 minute aim. Its verdict: SIGNOFF OPEN, every
+failing item on signoff/pending. An earlier run with three more simulations running beside it
+took 35 min 49 s.

@@ -15,7 +15,7 @@ is drawn yet). Open items stand in signoff/pending, which CI prints.
 | DR6 | sf and fs were swapped | corners fs_cold (fs, 1.62 V, -40 C) and sf_hot (sf, 1.98 V, 105 C) in the locked limits | rw250 and access run at both corners in CI | CI run, schematic: fs_cold rw250 0 errors, access 2.33 ns; sf_hot 0 errors, 2.01 ns |
 | DR7 | the trim DAC can neither use a reservoir nor settle with narrow segments | no reservoir; two 5.73 um res_high_po a segment; tree switches 2 um; plate switches 3 um | dacsettle prints settle_diff_mv, tau_ns and the reference currents (row plate_settling) | CI run, schematic: differential error 0.28 mV tt, 0.72 ss_cold, 1.20 fs_cold, 0.098 ff_hot (budget 0.2): unmet, listed; tau 0.32 ns tt (sim) |
 | DR8 | the access budget left out the phase generator | tCH = 1.2 ns; CLK-fall-to-Q share 1.0 ns at ss_cold | access prints t_wl_q_ns and both parts | CI run, schematic: tt 2.12 ns = 1.09 (tCH part) + 1.03 (CLK fall to Q); ss_cold 2.72 ns over 2.5: listed |
-| DR9 | the CI time did not close | searches inside one transient (offset, calres, trim); one ngspice a point | .ci/run prints its own time; the README gives it | 24 min 58 s for the whole CI on a clean clone (README, CI) |
+| DR9 | the CI time did not close | searches inside one transient (offset, calres, trim); one ngspice a point | .ci/run prints its own time; the README gives it | 27 min 36 s for the whole CI on a clean clone, SIGNOFF OPEN (README, CI) |
 | case 1 | the frozen sources leak away in a long clock stop | rule (README, Clock stops): after a stop in precharge longer than 1 us, or after power-up, one cycle with every wordline low before the first read; the drift comes from the off drain switch (notes/201) | longstop: drift 140 mV/us at ff_hot, a 20 mV read first fails after 2.10 us (row long_stop_time, at least 1 us, ff_hot and sf_hot); both sources started at ground and at the supply, then one discarded cycle: 0 wrong of 8 reads at every corner (row long_stop_recovery); with no discarded cycle 2 to 5 of 8 wrong | fixed by the rule: sim, schematic, nominal, each corner |
 | case 2 | SEL, WE and DIN timing not given; changing them at CLK fall corrupts the read | rule: SEL, WE and DIN change only while PCHB is low, and hold from before CLK rises until PCHB next falls (README, Ports) | rw250 runs back-to-back read-write-read across both columns | fixed: CI run, schematic, rw250 0 errors at tt, ff_hot, fs_cold, sf_hot; ss_cold's 4 errors come from the storage window (listed under readback_250mhz) |
 | case 3 | calibration trims out the held-off cells' leakage as offset | CALEQ input of the column: PCHG = PCHB and not CALEQ keeps precharge and equalizer on through the calibration's evaluations (xschem/column.sch) | calcol: the column calibrates with every cell of both columns holding 1, then the trip point at the amplifier's inputs; false input during calibration 0.053 mV tt, 0.070 ff_hot, 0.17 sf_hot (2.1 mV at ff_hot with CALEQ held low), row calibration_false_input; residual 1.29 mV tt, 1.75 ff_hot (row column_residual) | fixed in the circuit (sim, schematic, nominal); the residual at sf_hot prints no figure because the first stage has no gain there (listed under column_residual) |
