@@ -117,9 +117,10 @@ every other corner (benches/longstop.sp; rows long_stop_time and long_stop_recov
 
 ## CI
 
-`.ci/run` prints its own time on its last line. The last whole run, on a clean clone with an empty
+`.ci/run` prints its own time on its last line. A whole run, on a clean clone with an empty
 HOME on this machine (8 cores, otherwise quiet), took 27 min 36 s on 2026-12-25: set-up, build,
 tests, and the sign-off (1653 s, about 370 ngspice runs; the offset bench's 200 mismatch runs and
 calres's 100 are the largest share), inside the 30 minute aim. Its verdict: SIGNOFF OPEN, every
-failing item on signoff/pending. An earlier run with three more simulations running beside it
-took 35 min 49 s.
+failing item on signoff/pending. A rerun after rw250 and rw400 came to share
+one body (benches/rw_column.inc) took 26 min 47 s, again SIGNOFF OPEN with the same items. An
+earlier run with three more simulations running beside it took 35 min 49 s.
