@@ -73,7 +73,7 @@ Cint vd 0 1p
 Rint vd 0 1e15
 
 xsa inp inn vbp vbn clk pchb q qb vdd vss sa_core
-xdac vrefl vrefh t4 t3 t2 t1 t0 vbp vbn vdd vss trimdac
+xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd vss trimdac
 xfsm clk rst_n cal q t4 t3 t2 t1 t0 done vdd vss calfsm_x
 * PCHB's load in the column: pch x2 and wdrv gates (about 15 fF)
 Cpchb pchb 0 15f

@@ -44,7 +44,7 @@ Rt3 c3 t3 1k
 Rt2 c2 t2 1k
 Rt1 c1 t1 1k
 Rt0 c0 t0 1k
-Xdac vrefl vrefh t4 t3 t2 t1 t0 vbp vbn vdd 0 trimdac
+Xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd 0 trimdac
 *
 * phases: sources through 200 ohm into two kit inverters each (equal delay on every phase)
 Vps ps0 0 pulse(0 {vdd} 1.77n {tedge} {tedge} 3.34n 4n)

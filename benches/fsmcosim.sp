@@ -39,7 +39,7 @@ Rrl rl vrefl 20
 Vrh rh 0 0.1355
 Rrh rh vrefh 20
 Xfsm clk rst_n cal q t4 t3 t2 t1 t0 done vdd 0 calfsm_x
-Xdac vrefl vrefh t4 t3 t2 t1 t0 vbp vbn vdd 0 trimdac
+Xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd 0 trimdac
 Cdone done 0 10f
 .save v(clk) v(rst_n) v(q) v(t4) v(t3) v(t2) v(t1) v(t0) v(done) v(vbp) v(vbn) v(vdd)
 .control

@@ -22,7 +22,7 @@ Rt3 0 t3 1k
 Rt2 0 t2 1k
 Rt1 0 t1 1k
 Rt0 0 t0 1k
-Xdac vrefl vrefh t4 t3 t2 t1 t0 vbp vbn vdd 0 trimdac
+Xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd 0 trimdac
 * clock: three pulses (tCH 1.2 ns, 70 ps edges, 4 ns period), low from 9.4 ns on; through 200 ohm
 Vclk clks 0 pwl(0 0 0.2n 0 0.27n {vdd} 1.4n {vdd} 1.47n 0 4.2n 0 4.27n {vdd} 5.4n {vdd}
 + 5.47n 0 8.2n 0 8.27n {vdd} 9.4n {vdd} 9.47n 0)

@@ -135,9 +135,9 @@ Cp1n inn1 0 70f
 Cp2p inp2 0 70f
 Cp2n inn2 0 70f
 Xp1 inp1 inn1 vbp1 vbn1 clkp1 pchb1 q1 qb1 vdd vss sa_core
-Xd1 vrefl1 vrefh1 t4 t3 t2 t1 t0 vbp1 vbn1 vdd vss trimdac
+Xd1 vrefl1 vrefh1 t4 t3 t2 t1 t0 0 vbp1 vbn1 vdd vss trimdac
 Xp2 inp2 inn2 vbp2 vbn2 clkp2 pchb2 q2 qb2 vdd vss sa_core
-Xd2 vrefl2 vrefh2 t4 t3 t2 t1 t0 vbp2 vbn2 vdd vss trimdac
+Xd2 vrefl2 vrefh2 t4 t3 t2 t1 t0 0 vbp2 vbn2 vdd vss trimdac
 * PCHB's load in the column (pch x2 and wdrv gates, about 15 fF); Q, QB as the column's
 Cpb1 pchb1 0 15f
 Cpb2 pchb2 0 15f

@@ -51,7 +51,7 @@ Cint vd 0 1p
 Rint vd 0 1e15
 
 xsa inp inn vbp vbn clk pchb q qb vdd vss sa_core
-xdac vrefl vrefh t4 t3 t2 t1 t0n vbp vbn vdd vss trimdac
+xdac vrefl vrefh t4 t3 t2 t1 t0n 0 vbp vbn vdd vss trimdac
 * PCHB's load in the column: pch x2 and wdrv gates (about 15 fF)
 Cpchb pchb 0 15f
 * Q and QB drive the calibration logic's input: 5 fF each

@@ -45,7 +45,7 @@ Rt3 c3 t3 1k
 Rt2 c2 t2 1k
 Rt1 c1 t1 1k
 Rt0 c0 t0 1k
-Xdac vrefl vrefh t4 t3 t2 t1 t0 vbp vbn vdd 0 trimdac
+Xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd 0 trimdac
 * clock: 250 MHz, 1.2 ns high at mid-swing, 70 ps edges, through 200 ohm
 Vclk clks 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tch-tedge} 4n)
 Rclk clks clk 200

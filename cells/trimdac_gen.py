@@ -108,8 +108,8 @@ def netlist():
         "* No reservoir capacitor: each plate settles through R_ref + R_string + R_tree (5 switches).",
         "* Code inputs T[4:0] are static CMOS levels (calfsm, changed while the plates are grounded);",
         "* their complements are made here. No DC path but the string.",
-        "* Ports: VREFL VREFH T4 T3 T2 T1 T0 VBP VBN VDD VSS",
-        ".subckt trimdac VREFL VREFH T4 T3 T2 T1 T0 VBP VBN VDD VSS",
+        "* Ports: VREFL VREFH T4 T3 T2 T1 T0 CALEQ VBP VBN VDD VSS (CALEQ: the half step, high during the search)",
+        ".subckt trimdac VREFL VREFH T4 T3 T2 T1 T0 CALEQ VBP VBN VDD VSS",
         "*",
         f"* ---- string: {NSEG} segments, each {RES_PAR} x {RES_MODEL} l={RES_L:g} in parallel "
         "(50.6 ohm at tt) ----",

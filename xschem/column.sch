@@ -68,10 +68,11 @@ C {lab_pin.sym} 1120 460 0 0 {name=l_xdac_3 lab=T3}
 C {lab_pin.sym} 1120 480 0 0 {name=l_xdac_4 lab=T2}
 C {lab_pin.sym} 1120 500 0 0 {name=l_xdac_5 lab=T1}
 C {lab_pin.sym} 1120 520 0 0 {name=l_xdac_6 lab=T0}
-C {lab_pin.sym} 1120 540 0 0 {name=l_xdac_7 lab=VBP}
-C {lab_pin.sym} 1120 560 0 0 {name=l_xdac_8 lab=VBN}
-C {lab_pin.sym} 1120 580 0 0 {name=l_xdac_9 lab=VDD}
-C {lab_pin.sym} 1120 600 0 0 {name=l_xdac_10 lab=VSS}
+C {lab_pin.sym} 1120 540 0 0 {name=l_xdac_7 lab=CALEQ}
+C {lab_pin.sym} 1120 560 0 0 {name=l_xdac_8 lab=VBP}
+C {lab_pin.sym} 1120 580 0 0 {name=l_xdac_9 lab=VBN}
+C {lab_pin.sym} 1120 600 0 0 {name=l_xdac_10 lab=VDD}
+C {lab_pin.sym} 1120 620 0 0 {name=l_xdac_11 lab=VSS}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=WL0A}
 C {iopin.sym} -600 20 0 0 {name=p2 lab=WL1A}
 C {iopin.sym} -600 40 0 0 {name=p3 lab=WL0B}

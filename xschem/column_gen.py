@@ -10,7 +10,7 @@ cells={
  'cmux':['BL0','BLB0','BL1','BLB1','BLM','BLMB','SEL','VDD','VSS'],
  'wdrv':['BLM','BLMB','WE','DIN','PCHB','VDD','VSS'],
  'sa_core':['INP','INN','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS'],
- 'trimdac':['VREFL','VREFH','T4','T3','T2','T1','T0','VBP','VBN','VDD','VSS'],
+ 'trimdac':['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS'],
 }
 desc={'bitcol':'bit column: 2 accessed kit cells, 62 held rows, estimated bitline load',
  'pch':'bitline precharge and equalizer, PCHB low = on',
@@ -52,7 +52,7 @@ inst=[
  ('xmux','cmux',['BLA','BLBA','BLB','BLBB','BLM','BLMB','SEL','VDD','VSS']),
  ('xwd','wdrv',['BLM','BLMB','WE','DIN','PCHG','VDD','VSS']),
  ('xsa','sa_core',['BLM','BLMB','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS']),
- ('xdac','trimdac',['VREFL','VREFH','T4','T3','T2','T1','T0','VBP','VBN','VDD','VSS']),
+ ('xdac','trimdac',['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS']),
 ]
 out=HDR+'G {}\nK {}\nV {}\nS {}\nE {}\n'
 out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ: during calibration the precharge\nand equalizer stay on through evaluation.} 0 -300 0 0 0.3 0.3 {}\n'

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 230 {}
+B 4 -60 -10 60 250 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VREFL dir=inout}
 L 4 -80 0 -60 0 {}
 T {VREFL} -55 -6 0 0 0.15 0.15 {}
@@ -29,17 +29,20 @@ T {T1} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=T0 dir=inout}
 L 4 -80 120 -60 120 {}
 T {T0} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=VBP dir=inout}
+B 5 -82.5 137.5 -77.5 142.5 {name=CALEQ dir=inout}
 L 4 -80 140 -60 140 {}
-T {VBP} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=VBN dir=inout}
+T {CALEQ} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=VBP dir=inout}
 L 4 -80 160 -60 160 {}
-T {VBN} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=VDD dir=inout}
+T {VBP} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=VBN dir=inout}
 L 4 -80 180 -60 180 {}
-T {VDD} -55 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=VSS dir=inout}
+T {VBN} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=VDD dir=inout}
 L 4 -80 200 -60 200 {}
-T {VSS} -55 194 0 0 0.15 0.15 {}
+T {VDD} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=VSS dir=inout}
+L 4 -80 220 -60 220 {}
+T {VSS} -55 214 0 0 0.15 0.15 {}
 T {@name} 0 -30 0 0 0.2 0.2 {}
-T {trimdac} 0 235 0 0 0.2 0.2 {}
+T {trimdac} 0 255 0 0 0.2 0.2 {}
