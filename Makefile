@@ -1,5 +1,5 @@
 # sabreadpath: build everything from source into build/ (nothing generated is edited by hand).
-#   make            netlist the column top and compile the calibration FSM
+#   make            netlist the column top, compile the calibration FSM, draw sa_core's layout
 #   make setup      install what the project uses and is missing (Debian packages; .ci/setup)
 #   make demo       the main job: the column calibrates, writes and reads back at typical
 #   make test       the project's own tests (measurement scripts, logic benches)
@@ -8,7 +8,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 
 .PHONY: all setup demo test signoff clean
-all: build/column.spice build/calfsm.vvp
+all: build/column.spice build/calfsm.vvp layout
 
 # column top: xschem schematic -> SPICE subcircuit (leaf cells come from cells/)
 build/column.spice: xschem/column.sch $(wildcard xschem/*.sym)
@@ -21,6 +21,14 @@ build/column.spice: xschem/column.sch $(wildcard xschem/*.sym)
 	grep -q '^\.subckt column WL0A WL1A WL0B WL1B SEL WE DIN CLK T4 T3 T2 T1 T0 VREFL VREFH CALEQ Q QB VDD VSS$$' $@.tmp
 	grep -q '^\.ends' $@.tmp
 	rm -f build/column.xschem.spice && mv $@.tmp $@
+
+# sa_core's layout: the script draws it from the schematic's sizes (build/layout/sa_core.gds)
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: layout
+layout: build/layout/sa_core.gds
+build/layout/sa_core.gds: layout/sa_core_layout.py cells/sa_core.spice
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/sa_core_layout.py cells/sa_core.spice $@
 
 # calibration FSM for ngspice's d_cosim (Icarus; benches/calfsm_cosim.inc runs $ROOT/build/calfsm.vvp)
 build/calfsm.vvp: rtl/calfsm.sv rtl/calfsm_cosim.sv

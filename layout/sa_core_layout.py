@@ -1,0 +1,821 @@
+#!/usr/bin/env python3
+"""sa_core layout: draws the sense-amplifier core into a GDS from cells/sa_core.spice.
+
+Usage: sa_core_layout.py NETLIST OUT.gds
+
+Every size comes from the netlist when the script runs (devices found by instance name), so a
+size change needs no edit here. Floor plan, bottom to top, mirrored about the axis x = 0 (side P
+left, side N right; every phase line rises near the axis):
+  MIM row A (pins up) | channel C0 | MIM row B (pins down)      Cc, Cs, C_Di unit arrays
+  NMOS row (pins up)  | channel C1 | PMOS row (pins down)       first stage, both sides
+  PMOS row (pins up)  | channel C2 | NMOS row (pins down)       latch, buffers, SR latch
+  NMOS row (pins up)  | channel C3 | PMOS row (pins down) ...   phase generator, CMOS gates
+Each row holds diffusion strips with vertical poly gates; every terminal that leaves its strip
+rises on a first-metal stub into the channel that the row faces, where each net has a
+second-metal track (tracks shared left to right where nets do not overlap). A net used in more
+than one channel rises on a third-metal spine; the C0 nets rise beside the MIM rows. VSS: the
+substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps and
+third-metal edge spines.
+"""
+import math
+import re
+import sys
+
+import klayout.db as db
+
+G = 0.005  # drawing grid, um
+
+
+def sn(v):
+    return round(v / G) * G
+
+
+# ---------------------------------------------------------------------------- netlist
+def parse_netlist(path):
+    """Devices of the first .subckt: name -> dict(nets, model, w, l); ports; order."""
+    raw = open(path).read().splitlines()
+    lines = []
+    for ln in raw:
+        if ln.startswith('+') and lines:
+            lines[-1] += ' ' + ln[1:]
+        else:
+            lines.append(ln)
+    params, devs, order, ports = {}, {}, [], []
+    for ln in lines:
+        s = ln.strip()
+        if not s or s.startswith('*'):
+            continue
+        low = s.lower()
+        if low.startswith('.subckt'):
+            ports = s.split()[2:]
+            continue
+        if low.startswith('.param'):
+            for k, v in re.findall(r'(\w+)\s*=\s*(\S+)', s[6:]):
+                params[k] = float(v)
+            continue
+        if low.startswith('.ends'):
+            break
+        if s[0] in 'Xx':
+            toks = s.split()
+            kv = dict(t.split('=', 1) for t in toks[1:] if '=' in t)
+            pos = [t for t in toks[1:] if '=' not in t]
+
+            def val(v):
+                v = v.strip('{}')
+                return params[v] if v in params else float(v)
+            devs[toks[0]] = dict(name=toks[0], nets=pos[:-1], model=pos[-1],
+                                 w=val(kv['w']), l=val(kv['l']))
+            order.append(toks[0])
+    return devs, order, ports
+
+
+# ---------------------------------------------------------------------------- layers
+L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
+         li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44),
+         m3=(70, 20), via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44),
+         psdm=(94, 20), npc=(95, 20), lvtn=(125, 44),
+         m1pin=(68, 16), m2pin=(69, 16), m1lbl=(68, 5), m2lbl=(69, 5))
+
+# rule-derived dimensions (um)
+LIC = 0.17          # licon, mcon size
+SGC = 0.18          # diffusion contact edge to gate edge
+DIFF_END = 0.06     # diffusion beyond the last contact
+DIFF_Y0 = 0.62      # diffusion edge from the rail centre
+HEAD_GAP = 0.27     # tallest diffusion to the gate contact's licon
+TRACK_H = 0.28      # second-metal track height
+TRACK_P = 0.46      # track pitch
+STUB_W = 0.14
+SPINE_P = 0.70      # third-metal spine pitch
+SPINE_W = 0.34
+STRIP_GAP = 0.56    # diffusion gap between strips of one row
+WMAX_ANALOG = 2.0   # widest finger in the analog rows
+
+
+class Canvas:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell('sa_core')
+        self.li = {k: self.ly.layer(*v) for k, v in L.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.top.shapes(self.li[layer]).insert(
+            db.Box(int(round(sn(x0) * 1000)), int(round(sn(y0) * 1000)),
+                   int(round(sn(x1) * 1000)), int(round(sn(y1) * 1000))))
+
+    def text(self, layer, s, x, y):
+        self.top.shapes(self.li[layer]).insert(
+            db.Text(s, db.Trans(int(round(sn(x) * 1000)), int(round(sn(y) * 1000)))))
+
+
+# ---------------------------------------------------------------------------- strips
+class Strip:
+    """One diffusion strip: seq = [c0, g1, c1, ..., gk, ck] (contact and gate nets).
+    kind 'n'/'p'; w: finger width; ls: gate lengths; lvt: low-threshold implant."""
+
+    def __init__(self, kind, seq, w, ls, lvt=False, tag=''):
+        self.kind, self.seq, self.w, self.ls, self.lvt, self.tag = kind, list(seq), sn(w), ls, lvt, tag
+        self.contacts = seq[0::2]
+        self.gates = seq[1::2]
+        # contact centre positions from the strip's left diffusion edge
+        xs = [DIFF_END + LIC / 2]
+        for l in ls:
+            xs.append(xs[-1] + LIC + 2 * SGC + l)
+        self.cx = [sn(x) for x in xs]
+        self.gx = [sn((a + b) / 2) for a, b in zip(self.cx, self.cx[1:])]
+        self.width = sn(self.cx[-1] + LIC / 2 + DIFF_END)
+
+    def mirrored(self, netmap=None):
+        m = netmap or {}
+        seq = [m.get(n, n) for n in reversed(self.seq)]
+        return Strip(self.kind, seq, self.w, list(reversed(self.ls)), self.lvt, self.tag)
+
+
+def fingers(d, nf, first='d'):
+    """Contact/gate sequence for device d in nf fingers, starting with its drain or source."""
+    dn, g, s = d['nets'][0], d['nets'][1], d['nets'][2]
+    a, b = (dn, s) if first == 'd' else (s, dn)
+    seq = [a]
+    for i in range(nf):
+        seq += [g, b if i % 2 == 0 else a]
+    return seq
+
+
+def kind_of(d):
+    return 'p' if 'pfet' in d['model'] else 'n'
+
+
+def nf_for(w, wmax):
+    return max(1, int(math.ceil(w / wmax - 1e-9)))
+
+
+def dev_strip(d, wmax, first='d', nf=None, wscale=1.0):
+    nf = nf or nf_for(d['w'] * wscale, wmax)
+    return Strip(kind_of(d), fingers(d, nf, first), d['w'] * wscale / nf, [d['l']] * nf,
+                 lvt='lvt' in d['model'], tag=d['name'])
+
+
+def abba_islands(dA, dB, wmax, rail):
+    """Interdigitated common-centroid A B B A with shorted dummies at both ends; A and B share no
+    net, so each letter is its own island. Returns the strips left to right."""
+    n = nf_for(dA['w'], wmax)
+    n += n % 2
+    wf = dA['w'] / n
+    half = n // 2
+    a_left = Strip(kind_of(dA), fingers(dA, half, 'd'), wf, [dA['l']] * half, tag=dA['name'])
+    b_mid = Strip(kind_of(dB), fingers(dB, n, 'd'), wf, [dB['l']] * n, tag=dB['name'])
+    a_right = a_left.mirrored()
+    dummy = Strip(kind_of(dA), [rail, rail, rail], wf, [dA['l']], tag='dummy')
+    return [dummy, a_left, b_mid, a_right, dummy]
+
+
+def abba_shared(dA, dB, rail):
+    """A B B A in one strip for a pair sharing its source (the latch's input pair on the tail):
+    [dA gA s gB dB gB s gA dA], with shorted dummy islands at both ends."""
+    dA_, gA, s = dA['nets'][:3]
+    dB_, gB, sB = dB['nets'][:3]
+    assert s == sB, 'shared ABBA needs a common source'
+    wf = dA['w'] / 2
+    l = dA['l']
+    seq = [dA_, gA, s, gB, dB_, gB, s, gA, dA_]
+    dummy = Strip(kind_of(dA), [rail, rail, rail], wf, [l], tag='dummy')
+    return [dummy, Strip(kind_of(dA), seq, wf, [l] * 4, tag=dA['name'] + dB['name']), dummy]
+
+
+# ---------------------------------------------------------------------------- CMOS gates
+RAILS = ('VDD', 'VSS')
+
+
+def group_gates(devs, names):
+    """Union of devices through their non-rail drain/source nets: one group per CMOS gate."""
+    parent = {n: n for n in names}
+
+    def find(a):
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    bynet = {}
+    for n in names:
+        d = devs[n]
+        for net in (d['nets'][0], d['nets'][2]):
+            if net not in RAILS:
+                bynet.setdefault(net, []).append(n)
+    for lst in bynet.values():
+        for b in lst[1:]:
+            parent[find(b)] = find(lst[0])
+    groups = {}
+    for n in names:
+        groups.setdefault(find(n), []).append(n)
+    return sorted(groups.values(), key=lambda g: names.index(g[0]))
+
+
+def chain_seq(ds, rail):
+    """Contact/gate sequence of one or two devices of one type: [rail g out] for one; for two,
+    series [rail g1 x g2 out] or parallel [rail g1 out g2 rail]."""
+    def sd(d):
+        return d['nets'][0], d['nets'][2]
+    if len(ds) == 1:
+        a, b = sd(ds[0])
+        out = b if a == rail else a
+        return [rail, ds[0]['nets'][1], out], 'single'
+    assert len(ds) == 2, 'a gate of more than two devices a type: %s' % [d['name'] for d in ds]
+    d1, d2 = ds
+    on_rail = [d for d in ds if rail in sd(d)]
+    if len(on_rail) == 2:
+        o1 = [n for n in sd(d1) if n != rail][0]
+        return [rail, d1['nets'][1], o1, d2['nets'][1], rail], 'parallel'
+    first = on_rail[0]
+    second = d2 if first is d1 else d1
+    x = [n for n in sd(first) if n != rail][0]
+    out = [n for n in sd(second) if n != x][0]
+    return [rail, first['nets'][1], x, second['nets'][1], out], 'series'
+
+
+def gate_strips(devs, group):
+    """Aligned NMOS and PMOS strips of one CMOS gate (equal slot positions)."""
+    ns = [devs[n] for n in group if kind_of(devs[n]) == 'n']
+    ps = [devs[n] for n in group if kind_of(devs[n]) == 'p']
+    sN, tN = chain_seq(ns, 'VSS')
+    sP, tP = chain_seq(ps, 'VDD')
+    # the parallel side takes the gate order of the series side, so each slot has one input
+    if tP == 'parallel' and tN == 'series':
+        g1, g2 = sN[1], sN[3]
+        o = sP[2]
+        sP = ['VDD', g1, o, g2, 'VDD']
+    if tN == 'parallel' and tP == 'series':
+        g1, g2 = sP[1], sP[3]
+        o = sN[2]
+        sN = ['VSS', g1, o, g2, 'VSS']
+
+    def lens(seq, ds):
+        out = []
+        for g in seq[1::2]:
+            out.append([d['l'] for d in ds if d['nets'][1] == g][0])
+        return out
+    lN, lP = lens(sN, ns), lens(sP, ps)
+    lmax = [max(a, b) for a, b in zip(lN, lP)]
+    wN = {d['w'] for d in ns}
+    wP = {d['w'] for d in ps}
+    assert len(wN) == 1 and len(wP) == 1, 'unequal widths in one strip: %s' % group
+    stN = Strip('n', sN, wN.pop(), lN, tag='+'.join(group))
+    stP = Strip('p', sP, wP.pop(), lP, tag='+'.join(group))
+    # equal contact positions: both strips use the longer gate at each slot for spacing
+    for st in (stN, stP):
+        xs = [DIFF_END + LIC / 2]
+        for l in lmax:
+            xs.append(xs[-1] + LIC + 2 * SGC + l)
+        st.cx = [sn(x) for x in xs]
+        st.gx = [sn((a + b) / 2) for a, b in zip(st.cx, st.cx[1:])]
+        st.width = sn(st.cx[-1] + LIC / 2 + DIFF_END)
+    return stN, stP
+
+
+# ---------------------------------------------------------------------------- rows
+class Row:
+    """A row of strips of one kind ('n', 'p') or of MIM units ('mim'); face +1: pins up."""
+
+    def __init__(self, kind, face):
+        self.kind, self.face = kind, face
+        self.items = []          # (x_left, strip)
+        self.units = []          # MIM: (x_left, dev, bottom-plate group id)
+        self.pins = []           # (x, net, y_start)
+        self.y = 0.0             # rail centre (MOS) or capm base (MIM)
+
+    def place(self, x, st):
+        self.items.append((sn(x), st))
+
+    def halfwidth(self):
+        xs = [abs(x) for x, st in self.items] + [abs(x + st.width) for x, st in self.items]
+        xs += [abs(x) for x, d, _ in self.units] + [abs(x + d['w']) for x, d, _ in self.units]
+        return max(xs) if xs else 0.0
+
+    def wmax(self):
+        return max([st.w for _, st in self.items] or [0.42])
+
+    def extent(self):
+        """Distance from the rail centre (or capm base) to the row's channel-side edge."""
+        if self.kind == 'mim':
+            return max(d['l'] for _, d, _ in self.units) + 2.35
+        return DIFF_Y0 + self.wmax() + HEAD_GAP + LIC + 0.1 + 0.05
+
+
+def place_mirrored(row, center, pairs, gap=STRIP_GAP, start=0.0):
+    """center: strips laid left to right about x = 0; pairs: (left, right) strips placed outward,
+    the left one a mirror image of the right."""
+    wc = sum(st.width for st in center) + gap * max(0, len(center) - 1)
+    x = -wc / 2
+    for st in center:
+        row.place(x, st)
+        x += st.width + gap
+    xr = max(start, wc / 2 + gap if center else gap / 2)
+    for left, right in pairs:
+        g = gap + (0.5 if right.lvt else 0.0)
+        xr += (g - gap)
+        row.place(xr, right)
+        row.place(-xr - left.width, left)
+        xr += right.width + g
+    return xr
+
+
+# ---------------------------------------------------------------------------- pins
+def row_pins(row):
+    """Pins of a row as (x, net): every terminal that leaves its strip."""
+    pins = []
+    if row.kind == 'mim':
+        for xu, d, _ in row.units:
+            pins.append((sn(xu + d['w'] / 2), d['nets'][0]))
+            pins.append((sn(xu + 0.3), d['nets'][1]))
+        return pins
+    rail = 'VSS' if row.kind == 'n' else 'VDD'
+    for xl, st in row.items:
+        for cx, net in zip(st.cx, st.contacts):
+            if net != rail and net not in row.internal:
+                pins.append((sn(xl + cx), net))
+        for gx, net in zip(st.gx, st.gates):
+            pins.append((sn(xl + gx), net))
+    return pins
+
+
+# ---------------------------------------------------------------------------- drawing
+def draw_mos_row(cv, row, halfw):
+    """Rail, taps, implants, well, strips; returns {(x, net): y of the pin's pad edge}."""
+    f, y0 = row.face, row.y
+
+    def Y(v):
+        return y0 + f * v
+    pads = {}
+    wmax = row.wmax()
+    tapimp, devimp = ('psdm', 'nsdm') if row.kind == 'n' else ('nsdm', 'psdm')
+    rail = 'VSS' if row.kind == 'n' else 'VDD'
+    cv.box('tap', -halfw, Y(-0.235), halfw, Y(0.235))
+    cv.box(tapimp, -halfw - 0.125, Y(-0.36), halfw + 0.125, Y(0.495))
+    x = -halfw + 0.12
+    while x + LIC <= halfw - 0.12:
+        cv.box('licon', x, Y(-0.085), x + LIC, Y(0.085))
+        cv.box('mcon', x, Y(-0.085), x + LIC, Y(0.085))
+        x += 0.5
+    cv.box('li', -halfw, Y(-0.165), halfw, Y(0.165))
+    yhead = DIFF_Y0 + wmax + HEAD_GAP
+    top_diff = DIFF_Y0 + wmax
+    cv.box(devimp, -halfw - 0.125, Y(0.495), halfw + 0.125, Y(top_diff + 0.125))
+    cv.box('npc', -halfw, Y(yhead - 0.1), halfw, Y(yhead + LIC + 0.1))
+    if row.kind == 'p':
+        cv.box('nwell', -halfw - 0.2, Y(-0.42), halfw + 0.2, Y(top_diff + 0.18))
+    for xl, st in row.items:
+        d0, d1 = DIFF_Y0, DIFF_Y0 + st.w
+        cv.box('diff', xl, Y(d0), xl + st.width, Y(d1))
+        if st.lvt:
+            cv.box('lvtn', xl - 0.18, Y(d0 - 0.18), xl + st.width + 0.18, Y(d1 + 0.18))
+        nlic = max(1, int((st.w - 2 * DIFF_END - LIC) / 0.34 + 1e-9) + 1)
+        span = LIC + (nlic - 1) * 0.34
+        ly0 = sn(d0 + (st.w - span) / 2)
+        for cx, net in zip(st.cx, st.contacts):
+            x = sn(xl + cx)
+            for k in range(nlic):
+                cv.box('licon', x - LIC / 2, Y(ly0 + k * 0.34), x + LIC / 2, Y(ly0 + k * 0.34 + LIC))
+            ltop, lbot = ly0 + span + 0.08, ly0 - 0.08
+            if net == rail:
+                cv.box('li', x - LIC / 2, Y(0.0), x + LIC / 2, Y(ltop))
+                continue
+            cv.box('li', x - LIC / 2, Y(lbot), x + LIC / 2, Y(ltop))
+            if net in row.internal:
+                continue
+            yt = ly0 + span - LIC
+            cv.box('mcon', x - LIC / 2, Y(yt), x + LIC / 2, Y(yt + LIC))
+            cv.box('m1', x - 0.115, Y(yt - 0.06), x + 0.115, Y(yt + LIC + 0.06))
+            pads[(x, net)] = Y(yt + LIC / 2)
+        for gx, net, l in zip(st.gx, st.gates, st.ls):
+            x = sn(xl + gx)
+            cv.box('poly', x - l / 2, Y(d0 - 0.13), x + l / 2, Y(yhead))
+            pw = max(0.27, l)
+            cv.box('poly', x - pw / 2, Y(yhead - 0.08), x + pw / 2, Y(yhead + LIC + 0.08))
+            cv.box('licon', x - LIC / 2, Y(yhead), x + LIC / 2, Y(yhead + LIC))
+            cv.box('li', x - LIC / 2, Y(yhead - 0.08), x + LIC / 2, Y(yhead + LIC + 0.08))
+            cv.box('mcon', x - LIC / 2, Y(yhead), x + LIC / 2, Y(yhead + LIC))
+            cv.box('m1', x - 0.115, Y(yhead - 0.06), x + 0.115, Y(yhead + LIC + 0.06))
+            pads[(x, net)] = Y(yhead + LIC / 2)
+    return pads
+
+
+def draw_mim_row(cv, row, plates):
+    """MIM units: third-metal bottom plates (one plate for neighbours on one net), capm, via3 on
+    the top plate, a fourth-metal strap to a landing 1.4 um clear of every capm, and both pins."""
+    f, y0 = row.face, row.y
+
+    def Y(v):
+        return y0 + f * v
+    pads = {}
+    for (x0, x1, top) in plates:
+        cv.box('m3', x0 - 0.14, Y(-0.14), x1 + 0.14, Y(top + 0.14))
+    for xu, d, _ in row.units:
+        w, l = d['w'], d['l']
+        top, bot = d['nets'][0], d['nets'][1]
+        cv.box('capm', xu, Y(0), xu + w, Y(l))
+        nx = max(1, int((w - 0.48) / 0.4) + 1)
+        ny = max(1, int((l - 0.48) / 0.4) + 1)
+        sx = sn(xu + (w - (0.2 + (nx - 1) * 0.4)) / 2)
+        sy = sn((l - (0.2 + (ny - 1) * 0.4)) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                cv.box('via3', sx + i * 0.4, Y(sy + j * 0.4), sx + i * 0.4 + 0.2, Y(sy + j * 0.4 + 0.2))
+        cv.box('m4', sx - 0.065, Y(sy - 0.065), sx + (nx - 1) * 0.4 + 0.265, Y(sy + (ny - 1) * 0.4 + 0.265))
+        xc = sn(xu + w / 2)
+        cv.box('m4', xc - 0.2, Y(l / 2), xc + 0.2, Y(l + 2.265))
+        cv.box('m3', xc - 0.25, Y(l + 1.40), xc + 0.25, Y(l + 2.30))
+        cv.box('via3', xc - 0.1, Y(l + 2.0), xc + 0.1, Y(l + 2.2))
+        cv.box('via2', xc - 0.1, Y(l + 1.5), xc + 0.1, Y(l + 1.7))
+        cv.box('m2', xc - 0.14, Y(l + 1.415), xc + 0.14, Y(l + 2.25))
+        cv.box('via1', xc - 0.075, Y(l + 2.0), xc + 0.075, Y(l + 2.15))
+        cv.box('m1', xc - 0.13, Y(l + 1.915), xc + 0.13, Y(l + 2.235))
+        pads[(xc, top)] = Y(l + 2.075)
+        xb = sn(xu + 0.3)
+        cv.box('m3', xb - 0.165, Y(l), xb + 0.165, Y(l + 0.565))
+        cv.box('via2', xb - 0.1, Y(l + 0.3), xb + 0.1, Y(l + 0.5))
+        cv.box('m2', xb - 0.14, Y(l + 0.215), xb + 0.14, Y(l + 0.935))
+        cv.box('via1', xb - 0.075, Y(l + 0.7), xb + 0.075, Y(l + 0.85))
+        cv.box('m1', xb - 0.13, Y(l + 0.615), xb + 0.13, Y(l + 0.935))
+        pads[(xb, bot)] = Y(l + 0.775)
+    return pads
+
+
+# ---------------------------------------------------------------------------- channels
+def assign_tracks(ch, spine_x, edge):
+    """Tracks of one channel: each net's span on second metal, nets packed left to right on
+    shared tracks; a pin from below must land lower than a pin from above at the same x."""
+    below, above = ch['below'], ch['above']
+    nets = {}
+    for x, n in below + above:
+        nets.setdefault(n, set()).add(x)
+    need = {}
+    straight = {}
+    for n, xs in nets.items():
+        span = set(xs)
+        if n in spine_x:
+            span.add(spine_x[n])
+        if n in edge:
+            span |= set(edge[n])
+        if len(span) >= 2 or n in spine_x or n in edge:
+            need[n] = (min(span) - 0.2, max(span) + 0.2)
+        else:
+            straight[n] = min(xs)
+    preds = {n: set() for n in need}
+    for xb, nb in below:
+        for xa, na in above:
+            if nb != na and abs(xb - xa) < 0.335:
+                if nb in straight or na in straight:
+                    raise SystemExit('channel: pin %s at %.3f over a straight stub %s at %.3f' % (na, xa, nb, xb))
+                preds[na].add(nb)
+    track = {}
+    t = 0
+    left = set(need)
+    while left:
+        done = set(track)
+        cands = sorted((n for n in left if preds[n] <= done), key=lambda n: need[n][0])
+        last = -1e9
+        placed = []
+        for n in cands:
+            if need[n][0] >= last + 0.3:
+                track[n] = t
+                last = need[n][1]
+                placed.append(n)
+        if not placed:
+            for n in sorted(left):
+                print('  ', n, need[n], sorted(preds[n] - done))
+            raise SystemExit('channel: cyclic constraints among %s' % sorted(left))
+        left -= set(placed)
+        t += 1
+    ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
+    return t
+
+
+def build(netlist, out):
+    devs, order, ports = parse_netlist(netlist)
+    cv = Canvas()
+    netmirror = {}
+
+    def mirror_nets(a, b):
+        for x, y in zip(a, b):
+            if x != y:
+                netmirror[x], netmirror[y] = y, x
+
+    def pair(nameP, nameN, first='d', nf=None, wscale=1.0):
+        right = dev_strip(devs[nameN], WMAX_ANALOG, first, nf, wscale)
+        left = dev_strip(devs[nameP], WMAX_ANALOG, first, nf, wscale).mirrored()
+        mirror_nets(devs[nameP]['nets'], devs[nameN]['nets'])
+        return (left, right)
+
+    # ---- first stage: NMOS row (input pair ABBA in the centre, switch pairs outward) ----
+    fsn = Row('n', +1)
+    mirror_nets(devs['XM1P']['nets'], devs['XM1N']['nets'])
+    center = abba_islands(devs['XM1P'], devs['XM1N'], WMAX_ANALOG, 'VSS')
+    place_mirrored(fsn, center, [pair('XMZP', 'XMZN'), pair('XMRSP', 'XMRSN'),
+                                 pair('XMGPP', 'XMGPN'), pair('XMBPP', 'XMBPN')])
+    # ---- first stage: PMOS row (drain switches, Di precharge) ----
+    fsp = Row('p', -1)
+    place_mirrored(fsp, [], [pair('XMDP', 'XMDN'), pair('XMPDP', 'XMPDN')])
+    # ---- latch: PMOS row (pins up), NMOS row (pins down), output gates at both ends ----
+    lp, ln = Row('p', +1), Row('n', -1)
+    mirror_nets(devs['XMIP']['nets'], devs['XMIN']['nets'])
+    t_right = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
+    xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'),
+                        [(t_right.mirrored(), t_right), pair('XMXP', 'XMXN')])
+    xp = place_mirrored(lp, [], [pair('XMYP', 'XMYN'), pair('XMR3', 'XMR4'), pair('XMR1', 'XMR2')])
+    outs = [n for n in order if re.match(r'XM[OS]\d', n)]
+    ogroups = group_gates(devs, outs)
+    x = max(xn, xp)
+    for i in range(0, len(ogroups) - 1, 2):
+        nl, pl = gate_strips(devs, ogroups[i])
+        nr, pr = gate_strips(devs, ogroups[i + 1])
+        mirror_nets(nl.seq + pl.seq, nr.seq + pr.seq)
+        ln.place(x, nr)
+        lp.place(x, pr)
+        ln.place(-x - nl.width, nl.mirrored())
+        lp.place(-x - pl.width, pl.mirrored())
+        x += max(nr.width, pr.width) + STRIP_GAP
+    assert len(ogroups) % 2 == 0, 'output gates come in mirrored pairs'
+
+    analog_names = {'XM1P', 'XM1N', 'XMIP', 'XMIN', 'XMT', 'XMZP', 'XMZN', 'XMRSP', 'XMRSN',
+                    'XMGPP', 'XMGPN', 'XMBPP', 'XMBPN', 'XMDP', 'XMDN', 'XMPDP', 'XMPDN',
+                    'XMXP', 'XMXN', 'XMYP', 'XMYN', 'XMR1', 'XMR2', 'XMR3', 'XMR4'}
+    pg = [n for n in order if n not in analog_names and n not in outs
+          and 'cap_mim' not in devs[n]['model']]
+    gates = [gate_strips(devs, g) for g in group_gates(devs, pg)]
+    halfw = max(r.halfwidth() for r in (fsn, fsp, lp, ln))
+
+    # ---- MIM units: two facing rows; each row mirrored about the axis ----
+    mims = [n for n in order if 'cap_mim' in devs[n]['model']]
+    groups = {}
+    for n in mims:
+        d = devs[n]
+        groups.setdefault((d['nets'][0], d['nets'][1]), []).append(n)
+    rows_items = [[], []]
+    for kp in [k for k in groups if k[0] in ('sp', 'dip')]:
+        kn = (netmirror.get(kp[0], kp[0]), netmirror.get(kp[1], kp[1]))
+        up, un = list(groups[kp]), list(groups.get(kn, []))
+        assert len(up) == len(un), 'unequal MIM units on the two sides: %s' % (kp,)
+        while len(up) >= 2:
+            # a double of side P in one row and of side N in the other: A B B A over B A A B
+            r = min((0, 1), key=lambda i: len(rows_items[i]))
+            rows_items[r].append((up.pop(0), up.pop(0)))
+            rows_items[1 - r].append((un.pop(0), un.pop(0)))
+        if up:
+            r = min((0, 1), key=lambda i: len(rows_items[i]))
+            rows_items[r].append((up.pop(0), un.pop(0)))
+    mrows = [Row('mim', +1), Row('mim', -1)]
+    plates = [[], []]
+    for r in (0, 1):
+        xr, prev = 0.0, None
+        for a, b in rows_items[r]:
+            da, dbv = devs[a], devs[b]
+            if prev is None:
+                xr = (0.84 if da['nets'][1] == dbv['nets'][1] else 1.48) / 2
+            else:
+                xr += 0.84 if prev == dbv['nets'][1] else 1.48
+            mrows[r].units.append((sn(xr), dbv, None))
+            mrows[r].units.append((sn(-xr - da['w']), da, None))
+            xr += dbv['w']
+            prev = dbv['nets'][1]
+        cur = None
+        for xu, d, _ in sorted(mrows[r].units, key=lambda u: u[0]):
+            if cur and cur[3] == d['nets'][1] and xu - cur[1] < 1.0:
+                cur[1], cur[2] = xu + d['w'], max(cur[2], d['l'])
+            else:
+                if cur:
+                    plates[r].append(tuple(cur[:3]))
+                cur = [xu, xu + d['w'], d['l'], d['nets'][1]]
+        plates[r].append(tuple(cur[:3]))
+    mim_half = max(r.halfwidth() for r in mrows)
+    keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
+
+    # ---- phase generator rows, snaked, about as wide as the core ----
+    target = max(2 * halfw, 2 * (keep + 3 * SPINE_P))
+    total = sum(max(a.width, b.width) + STRIP_GAP for a, b in gates)
+    npair = max(1, int(math.ceil(total / target)))
+    per = total / npair
+    pgrows, cur, acc = [], [], 0.0
+    for gp in gates:
+        w = max(gp[0].width, gp[1].width) + STRIP_GAP
+        if acc + w > per * 1.02 and cur:
+            pgrows.append(cur)
+            cur, acc = [], 0.0
+        cur.append(gp)
+        acc += w
+    pgrows.append(cur)
+    pgpairs = []
+    for i, rg in enumerate(pgrows):
+        lowkind = 'n' if i % 2 == 0 else 'p'
+        low, high = Row(lowkind, +1), Row('p' if lowkind == 'n' else 'n', -1)
+        nrow, prow = (low, high) if lowkind == 'n' else (high, low)
+        wtot = sum(max(a.width, b.width) for a, b in rg) + STRIP_GAP * (len(rg) - 1)
+        x = -wtot / 2
+        for stN, stP in (rg if i % 2 == 0 else list(reversed(rg))):
+            w = max(stN.width, stP.width)
+            if i % 2:
+                stN, stP = stN.mirrored(), stP.mirrored()
+            nrow.place(x, stN)
+            prow.place(x, stP)
+            x += w + STRIP_GAP
+        pgpairs.append((low, high))
+    halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] +
+                   [r.halfwidth() for p in pgpairs for r in p]) + 0.3)
+
+    # ---- series nodes inside one strip need no pin ----
+    mosrows = [fsn, fsp, lp, ln] + [r for p in pgpairs for r in p]
+    count = {}
+    for r in mosrows:
+        for _, st in r.items:
+            for c in set(st.contacts):
+                count[c] = count.get(c, 0) + 1
+    gatenets = set(g for r in mosrows for _, st in r.items for g in st.gates)
+    capnets = set(n for d in devs.values() if 'cap_mim' in d['model'] for n in d['nets'])
+    for r in mosrows + mrows:
+        r.internal = set()
+        for _, st in r.items:
+            for c in st.contacts:
+                if (count[c] == 1 and c not in gatenets and c not in ports and c not in capnets
+                        and st.contacts.count(c) == 1):
+                    r.internal.add(c)
+
+    # ---- channels, spines and tracks ----
+    rowpairs = [tuple(mrows), (fsn, fsp), (lp, ln)] + pgpairs
+    chans = []
+    for low, high in rowpairs:
+        chans.append(dict(low=low, high=high, below=row_pins(low), above=row_pins(high)))
+    where = {}
+    for i, ch in enumerate(chans):
+        for x, n in ch['below'] + ch['above']:
+            where.setdefault(n, {}).setdefault(i, []).append(x)
+    spine_nets = [n for n, d in where.items() if len(d) > 1 and n not in RAILS]
+    slots = {}                      # slot index -> list of (ch_lo, ch_hi)
+    spine_x = {}
+    kmax = int((halfw - 0.4) / SPINE_P)
+
+    def free(k, lo, hi):
+        return all(hi < a - 0 or lo > b + 0 for a, b in slots.get(k, []))
+
+    def take(n, k):
+        lo, hi = min(where[n]), max(where[n])
+        slots.setdefault(k, []).append((lo, hi))
+        spine_x[n] = sn(k * SPINE_P)
+
+    def mean_x(n):
+        xs = [x for lst in where[n].values() for x in lst]
+        return sum(xs) / len(xs)
+    # mirrored nets first, in pairs at mirrored slots; then the nets of the axis
+    done = set()
+    order_nets = sorted(spine_nets, key=lambda n: (abs(mean_x(n)) < 0.5, -(max(where[n]) - min(where[n]))))
+    for n in order_nets:
+        if n in done:
+            continue
+        m = netmirror.get(n)
+        lo, hi = min(where[n]), max(where[n])
+        minx = keep if 0 in where[n] else 0.0
+        if m and m in where and m != n and len(where[m]) > 1:
+            lo, hi = min(lo, min(where[m])), max(hi, max(where[m]))
+            k0 = max(1, int(round(abs(mean_x(n)) / SPINE_P)))
+            ks = sorted(range(1, kmax + 1), key=lambda k: abs(k - k0))
+            for k in ks:
+                if k * SPINE_P >= minx and free(k, lo, hi) and free(-k, lo, hi):
+                    s = -1 if mean_x(n) < 0 else 1
+                    take(n, s * k)
+                    take(m, -s * k)
+                    done |= {n, m}
+                    break
+            else:
+                raise SystemExit('no spine slot for %s / %s' % (n, m))
+        else:
+            k0 = int(round(mean_x(n) / SPINE_P))
+            ks = sorted(range(-kmax, kmax + 1), key=lambda k: (abs(k - k0), k))
+            for k in ks:
+                if abs(k) * SPINE_P >= minx and free(k, lo, hi):
+                    take(n, k)
+                    done.add(n)
+                    break
+            else:
+                raise SystemExit('no spine slot for %s' % n)
+    xe_vdd, xe_vss = sn(halfw + 0.6), sn(halfw + 1.5)
+    edge = {'VSS': [-xe_vss, xe_vss], 'VDD': [-xe_vdd, xe_vdd]}
+    for ch in chans:
+        assign_tracks(ch, {n: x for n, x in spine_x.items()
+                           if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge)
+
+    # ---- vertical stacking ----
+    y = 0.0
+    prev = None
+    for i, (ch, (low, high)) in enumerate(zip(chans, rowpairs)):
+        if prev is None:
+            low.y = 0.0
+        elif prev.kind == 'mim':
+            low.y = prev.y + 0.14 + 0.6
+        else:
+            assert prev.kind == low.kind, 'rows back to back must share a rail'
+            low.y = prev.y
+        ch['ybot'] = low.y + low.extent()
+        ch['ytop'] = ch['ybot'] + 0.3 + max(1, ch['ntracks']) * TRACK_P + 0.1
+        high.y = ch['ytop'] + high.extent()
+        prev = high
+
+    # ---- draw rows ----
+    rowpads = {}
+    for r, pl in zip(mrows, plates):
+        rowpads[id(r)] = draw_mim_row(cv, r, pl)
+    for r in mosrows:
+        rowpads[id(r)] = draw_mos_row(cv, r, halfw)
+    xe_vdd, xe_vss = edge['VDD'][1], edge['VSS'][1]
+    use = {'VDD': [], 'VSS': []}
+    for r in mosrows:
+        rail = 'VSS' if r.kind == 'n' else 'VDD'
+        xe = xe_vss + 0.25 if rail == 'VSS' else xe_vdd + 0.2
+        cv.box('m1', -xe, r.y - 0.2, xe, r.y + 0.2)
+        use[rail].append(r.y)
+        if rail == 'VDD':
+            for s in (-1, 1):
+                x = s * xe_vdd
+                cv.box('via1', x - 0.075, r.y - 0.075, x + 0.075, r.y + 0.075)
+                cv.box('m2', x - 0.2, r.y - 0.14, x + 0.2, r.y + 0.55)
+                cv.box('via2', x - 0.1, r.y + 0.25, x + 0.1, r.y + 0.45)
+    # ---- channels: tracks, stubs, vias, spines ----
+    spine_y = {}
+    labels = {}
+    for ch in chans:
+        low, high = ch['low'], ch['high']
+        pl, ph = rowpads[id(low)], rowpads[id(high)]
+
+        def ty(t):
+            return sn(ch['ybot'] + 0.3 + TRACK_H / 2 + t * TRACK_P)
+        vias = {}
+        for n, (a, b) in ch['need'].items():
+            yt = ty(ch['track'][n])
+            cv.box('m2', a, yt - TRACK_H / 2, b, yt + TRACK_H / 2)
+            labels.setdefault(n, (('m2pin', (a + b) / 2 if n not in spine_x else spine_x[n], yt)))
+            if n in spine_x:
+                xs = spine_x[n]
+                cv.box('via2', xs - 0.1, yt - 0.1, xs + 0.1, yt + 0.1)
+                spine_y.setdefault(n, []).append(yt)
+            if n in edge:
+                for xe in edge[n]:
+                    if n == 'VSS':
+                        cv.box('via1', xe - 0.075, yt - 0.075, xe + 0.075, yt + 0.075)
+                    else:
+                        cv.box('via2', xe - 0.1, yt - 0.1, xe + 0.1, yt + 0.1)
+                    use[n].append(yt)
+        for side, pins, pads in (('below', ch['below'], pl), ('above', ch['above'], ph)):
+            for x, n in pins:
+                yp = pads[(x, n)]
+                if n in ch['need']:
+                    yt = ty(ch['track'][n])
+                    cv.box('m1', x - STUB_W / 2, yp, x + STUB_W / 2, yt)
+                    vias.setdefault(yt, []).append(x)
+                    cv.box('m1', x - 0.13, yt - 0.16, x + 0.13, yt + 0.16)
+                else:
+                    # one x in this channel: a straight stub between the facing pins
+                    other = ph if side == 'below' else pl
+                    if (x, n) in other:
+                        cv.box('m1', x - STUB_W / 2, yp, x + STUB_W / 2, other[(x, n)])
+                    else:
+                        # a lone pin (a port): a short stub gives its metal the minimum area
+                        dy = 0.6 if side == 'below' else -0.6
+                        cv.box('m1', x - STUB_W / 2, yp, x + STUB_W / 2, yp + dy)
+                    labels.setdefault(n, ('m1pin', x, yp))
+        for yt, xs in vias.items():
+            xs = sorted(set(xs))
+            last = -1e9
+            for x in xs:
+                # pins of one net closer than a via pitch share one via and a joined pad
+                if x - last >= 0.32:
+                    cv.box('via1', x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+                    last = x
+            for a, b in zip(xs, xs[1:]):
+                if b - a < 0.40:
+                    cv.box('m1', a - 0.13, yt - 0.16, b + 0.13, yt + 0.16)
+    for n, ys in spine_y.items():
+        xs = spine_x[n]
+        cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
+    for s in (-1, 1):
+        cv.box('m1', s * xe_vss - 0.25, min(use['VSS']) - 0.2, s * xe_vss + 0.25, max(use['VSS']) + 0.2)
+        cv.box('m3', s * xe_vdd - 0.25, min(use['VDD']) - 0.2, s * xe_vdd + 0.25, max(use['VDD']) + 0.6)
+    # ---- port labels on metal, in the top cell ----
+    for p in ports:
+        if p in RAILS:
+            yr = use[p][0]
+            cv.box('m1pin', -0.1, yr - 0.1, 0.1, yr + 0.1)
+            cv.text('m1pin', p, 0.0, yr)
+            continue
+        if p not in labels:
+            raise SystemExit('port %s has no metal to label' % p)
+        lay, x, yv = labels[p]
+        cv.box(lay, x - 0.07, yv - 0.07, x + 0.07, yv + 0.07)
+        cv.text(lay, p, x, yv)
+    cv.ly.write(out)
+    bb = cv.top.bbox()
+    print('sa_core layout: %.2f x %.2f um, %d channels, %d spines -> %s' % (
+        bb.width() / 1000, bb.height() / 1000, len(chans), len(spine_x), out))
+
+
+if __name__ == '__main__':
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    build(sys.argv[1], sys.argv[2])
