@@ -46,9 +46,9 @@ Rrst rsts rst_n 1k
 Vcal cals 0 {vdd}
 Rcal cals cal 1k
 
-* references for the trim string: vbmid 0.15 V +- 15.5 mV, through 20 ohm
-Vrl vrls 0 {0.15 - 0.0155}
-Vrh vrhs 0 {0.15 + 0.0155}
+* references for the trim string: vbmid 0.09 V +- 15.5 mV, through 20 ohm
+Vrl vrls 0 {0.09 - 0.0155}
+Vrh vrhs 0 {0.09 + 0.0155}
 Rrl vrls vrefl 20
 Rrh vrhs vrefh 20
 

@@ -7,7 +7,7 @@
 * Figures (from this simulation):
 *   i_sa_ua       mean current out of sa_core's supply, 900 ns .. 1 us after the last CLK fall, uA
 *   i_sa_peak_ua  largest current out of that supply over the same window (a DC path shows here)
-.param vbmid=0.15
+.param vbmid=0.09
 .param tedge=70p
 Vdd vdd 0 {vdd}
 * sa_core's own supply (the measured one)

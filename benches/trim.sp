@@ -23,7 +23,7 @@
 *   g_ok             1 if 0.92 <= g <= 1.0, else 0
 * Each search: 10 halvings of +-48 mV (0.09 mV final bracket, vos its middle). One that ends on an
 * end of the bracket found no trip point: then no figure is printed, and the rows fail as missing.
-.param vbmid=0.15
+.param vbmid=0.09
 .param rref=20
 .param tch=1.2n
 .param tedge=70p
