@@ -1,6 +1,7 @@
-* idle: sense-amplifier supply current with the clock stopped in precharge (sa_core + trimdac)
-* sa_core has its own supply source; trimdac (code inverters) another, and the string is fed by
-* the references, so neither the string nor the DAC is counted. Three cycles at 250 MHz, then CLK
+* idle: sense-amplifier supply current with the clock stopped in precharge (sa_core alone)
+* sa_core has its own supply source; its plate taps VBP/VBN come from two bench references through
+* 1 kohm each (about the trim DAC's tap resistance), so neither the string nor the DAC is counted,
+* and the bench holds sa_core alone (it serves the drawn core's own configuration too). Three cycles at 250 MHz, then CLK
 * stays low: the cycle's storage ends, PCHB stays low (precharge), the plates sit on their taps and
 * the frozen sources hold. The current is a transient average (no operating point: its latches
 * and floating nodes would be guessed), over the last 100 ns of a 1 us stop.
@@ -12,17 +13,11 @@
 Vdd vdd 0 {vdd}
 * sa_core's own supply (the measured one)
 Vdds vdds 0 {vdd}
-Vrl rl 0 {vbmid-15.5m}
-Rrl rl vrefl 20
-Vrh rh 0 {vbmid+15.5m}
-Rrh rh vrefh 20
-* mid code 16 through 1 kohm
-Rt4 vdd t4 1k
-Rt3 0 t3 1k
-Rt2 0 t2 1k
-Rt1 0 t1 1k
-Rt0 0 t0 1k
-Xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd 0 trimdac
+* plate taps: the mid code's levels (vbmid -+ 0.5 mV) through 1 kohm each
+Vbp vbps 0 {vbmid+0.5m}
+Vbn vbns 0 {vbmid-0.5m}
+Rbp vbps vbp 1k
+Rbn vbns vbn 1k
 * clock: three pulses (tCH 1.2 ns, 70 ps edges, 4 ns period), low from 9.4 ns on; through 200 ohm
 Vclk clks 0 pwl(0 0 0.2n 0 0.27n {vdd} 1.4n {vdd} 1.47n 0 4.2n 0 4.27n {vdd} 5.4n {vdd}
 + 5.47n 0 8.2n 0 8.27n {vdd} 9.4n {vdd} 9.47n 0)
