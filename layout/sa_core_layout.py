@@ -17,6 +17,7 @@ than one channel rises on a third-metal spine; the C0 nets rise beside the MIM r
 substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps and
 third-metal edge spines.
 """
+import itertools
 import math
 import re
 import sys
@@ -24,6 +25,7 @@ import sys
 import klayout.db as db
 
 G = 0.005  # drawing grid, um
+DEBUG = False
 
 
 def sn(v):
@@ -31,8 +33,9 @@ def sn(v):
 
 
 # ---------------------------------------------------------------------------- netlist
-def parse_netlist(path):
-    """Devices of the first .subckt: name -> dict(nets, model, w, l); ports; order."""
+def parse_netlist(path, top='sa_core'):
+    """Devices of subcircuit top, with instances of the file's own subcircuits flattened
+    (XD1 + XMP -> XD1.XMP): name -> dict(nets, model, w, l); ports; order of appearance."""
     raw = open(path).read().splitlines()
     lines = []
     for ln in raw:
@@ -40,33 +43,42 @@ def parse_netlist(path):
             lines[-1] += ' ' + ln[1:]
         else:
             lines.append(ln)
-    params, devs, order, ports = {}, {}, [], []
+    params, subs, cur = {}, {}, None
     for ln in lines:
         s = ln.strip()
         if not s or s.startswith('*'):
             continue
         low = s.lower()
         if low.startswith('.subckt'):
-            ports = s.split()[2:]
-            continue
-        if low.startswith('.param'):
+            t = s.split()
+            cur = subs[t[1]] = dict(ports=t[2:], body=[])
+        elif low.startswith('.ends'):
+            cur = None
+        elif low.startswith('.param'):
             for k, v in re.findall(r'(\w+)\s*=\s*(\S+)', s[6:]):
                 params[k] = float(v)
-            continue
-        if low.startswith('.ends'):
-            break
-        if s[0] in 'Xx':
-            toks = s.split()
+        elif cur is not None and s[0] in 'Xx':
+            cur['body'].append(s.split())
+
+    def val(v):
+        v = v.strip('{}')
+        return params[v] if v in params else float(v)
+    devs, order = {}, []
+
+    def expand(sub, prefix, netmap):
+        for toks in subs[sub]['body']:
             kv = dict(t.split('=', 1) for t in toks[1:] if '=' in t)
             pos = [t for t in toks[1:] if '=' not in t]
-
-            def val(v):
-                v = v.strip('{}')
-                return params[v] if v in params else float(v)
-            devs[toks[0]] = dict(name=toks[0], nets=pos[:-1], model=pos[-1],
-                                 w=val(kv['w']), l=val(kv['l']))
-            order.append(toks[0])
-    return devs, order, ports
+            nets = [netmap.get(n, prefix + n if prefix else n) for n in pos[:-1]]
+            model = pos[-1]
+            if model in subs:
+                expand(model, prefix + toks[0] + '.', dict(zip(subs[model]['ports'], nets)))
+                continue
+            name = prefix + toks[0]
+            devs[name] = dict(name=name, nets=nets, model=model, w=val(kv['w']), l=val(kv['l']))
+            order.append(name)
+    expand(top, '', {})
+    return devs, order, subs[top]['ports']
 
 
 # ---------------------------------------------------------------------------- layers
@@ -89,6 +101,7 @@ SPINE_P = 0.70      # third-metal spine pitch
 SPINE_W = 0.34
 STRIP_GAP = 0.56    # diffusion gap between strips of one row
 WMAX_ANALOG = 2.0   # widest finger in the analog rows
+PITCH = 0.34        # every pin on this grid: facing pins meet exactly or not at all
 
 
 class Canvas:
@@ -113,16 +126,23 @@ class Canvas:
 # ---------------------------------------------------------------------------- strips
 class Strip:
     """One diffusion strip: seq = [c0, g1, c1, ..., gk, ck] (contact and gate nets).
-    kind 'n'/'p'; w: finger width; ls: gate lengths; lvt: low-threshold implant."""
+    kind 'n'/'p'; w: finger width (one, or one a gate); ls: gate lengths; lvt: low-threshold
+    implant. Fingers of unequal width step their diffusion at the contact between them."""
 
     def __init__(self, kind, seq, w, ls, lvt=False, tag=''):
-        self.kind, self.seq, self.w, self.ls, self.lvt, self.tag = kind, list(seq), sn(w), ls, lvt, tag
-        self.contacts = seq[0::2]
-        self.gates = seq[1::2]
-        # contact centre positions from the strip's left diffusion edge
+        self.kind, self.seq, self.ls, self.lvt, self.tag = kind, list(seq), list(ls), lvt, tag
+        self.ws = [sn(v) for v in w] if isinstance(w, (list, tuple)) else [sn(w)] * len(ls)
+        self.w = max(self.ws)
+        self.contacts = self.seq[0::2]
+        self.gates = self.seq[1::2]
+        self.space(self.ls)
+
+    def space(self, lmax):
+        """Contact centres from the left diffusion edge, with the gate lengths lmax between."""
         xs = [DIFF_END + LIC / 2]
-        for l in ls:
-            xs.append(xs[-1] + LIC + 2 * SGC + l)
+        for l in lmax:
+            m = math.ceil((LIC / 2 + SGC + l / 2) / PITCH - 1e-6)
+            xs.append(xs[-1] + 2 * m * PITCH)
         self.cx = [sn(x) for x in xs]
         self.gx = [sn((a + b) / 2) for a, b in zip(self.cx, self.cx[1:])]
         self.width = sn(self.cx[-1] + LIC / 2 + DIFF_END)
@@ -130,7 +150,30 @@ class Strip:
     def mirrored(self, netmap=None):
         m = netmap or {}
         seq = [m.get(n, n) for n in reversed(self.seq)]
-        return Strip(self.kind, seq, self.w, list(reversed(self.ls)), self.lvt, self.tag)
+        st = Strip(self.kind, seq, list(reversed(self.ws)), list(reversed(self.ls)), self.lvt, self.tag)
+        gaps = [b - a for a, b in zip(self.cx, self.cx[1:])]
+        xs = [self.cx[0]]
+        for g in reversed(gaps):
+            xs.append(xs[-1] + g)
+        st.cx = [sn(x) for x in xs]
+        st.gx = [sn((a + b) / 2) for a, b in zip(st.cx, st.cx[1:])]
+        st.width = self.width
+        return st
+
+    def joined(self, other):
+        """This strip and other as one diffusion sharing the contact where they meet."""
+        assert self.contacts[-1] == other.contacts[0] and self.kind == other.kind
+        st = Strip(self.kind, self.seq + other.seq[1:], self.ws + other.ws, self.ls + other.ls,
+                   self.lvt, self.tag + '+' + other.tag)
+        gaps = ([b - a for a, b in zip(self.cx, self.cx[1:])] +
+                [b - a for a, b in zip(other.cx, other.cx[1:])])
+        xs = [self.cx[0]]
+        for g in gaps:
+            xs.append(xs[-1] + g)
+        st.cx = [sn(x) for x in xs]
+        st.gx = [sn((a + b) / 2) for a, b in zip(st.cx, st.cx[1:])]
+        st.width = sn(st.cx[-1] + LIC / 2 + DIFF_END)
+        return st
 
 
 def fingers(d, nf, first='d'):
@@ -212,64 +255,65 @@ def group_gates(devs, names):
     return sorted(groups.values(), key=lambda g: names.index(g[0]))
 
 
-def chain_seq(ds, rail):
-    """Contact/gate sequence of one or two devices of one type: [rail g out] for one; for two,
-    series [rail g1 x g2 out] or parallel [rail g1 out g2 rail]."""
-    def sd(d):
-        return d['nets'][0], d['nets'][2]
-    if len(ds) == 1:
-        a, b = sd(ds[0])
-        out = b if a == rail else a
-        return [rail, ds[0]['nets'][1], out], 'single'
-    assert len(ds) == 2, 'a gate of more than two devices a type: %s' % [d['name'] for d in ds]
-    d1, d2 = ds
-    on_rail = [d for d in ds if rail in sd(d)]
-    if len(on_rail) == 2:
-        o1 = [n for n in sd(d1) if n != rail][0]
-        return [rail, d1['nets'][1], o1, d2['nets'][1], rail], 'parallel'
-    first = on_rail[0]
-    second = d2 if first is d1 else d1
-    x = [n for n in sd(first) if n != rail][0]
-    out = [n for n in sd(second) if n != x][0]
-    return [rail, first['nets'][1], x, second['nets'][1], out], 'series'
+def euler_seq(ds, rail, gorder):
+    """Contact/gate sequence through all devices ds (one type) with gates in gorder: a path
+    over the devices as edges between their drain and source nets, rail ends preferred."""
+    edges = {d['nets'][1]: d for d in ds}
+    if sorted(edges) != sorted(gorder) or len(edges) != len(ds):
+        return None
+    nodes = set(n for d in ds for n in (d['nets'][0], d['nets'][2]))
+    starts = sorted(nodes, key=lambda n: (n != rail, n))
+    for st in starts:
+        seq, at = [st], st
+        for g in gorder:
+            d = edges[g]
+            a, b = d['nets'][0], d['nets'][2]
+            if at == a:
+                at = b
+            elif at == b:
+                at = a
+            else:
+                break
+            seq += [g, at]
+        else:
+            return seq
+    return None
 
 
-def gate_strips(devs, group):
-    """Aligned NMOS and PMOS strips of one CMOS gate (equal slot positions)."""
+def gate_strips(devs, group, wmax=None):
+    """Aligned NMOS and PMOS strips of one CMOS gate: one gate order that both networks can
+    follow in one diffusion each, so each slot has one input on both rows."""
     ns = [devs[n] for n in group if kind_of(devs[n]) == 'n']
     ps = [devs[n] for n in group if kind_of(devs[n]) == 'p']
-    sN, tN = chain_seq(ns, 'VSS')
-    sP, tP = chain_seq(ps, 'VDD')
-    # the parallel side takes the gate order of the series side, so each slot has one input
-    if tP == 'parallel' and tN == 'series':
-        g1, g2 = sN[1], sN[3]
-        o = sP[2]
-        sP = ['VDD', g1, o, g2, 'VDD']
-    if tN == 'parallel' and tP == 'series':
-        g1, g2 = sP[1], sP[3]
-        o = sN[2]
-        sN = ['VSS', g1, o, g2, 'VSS']
+    gates = [d['nets'][1] for d in ns]
+    best = None
+    for perm in itertools.permutations(gates):
+        sN, sP = euler_seq(ns, 'VSS', perm), euler_seq(ps, 'VDD', perm)
+        if sN and sP:
+            score = (sN[0] in RAILS) + (sN[-1] in RAILS) + (sP[0] in RAILS) + (sP[-1] in RAILS)
+            if best is None or score > best[0]:
+                best = (score, sN, sP)
+    assert best, 'no common gate order for %s' % group
+    _, sN, sP = best
+    # an inverter wider than wmax is folded: [rail in out in rail]
+    if wmax and len(ns) == 1 and len(ps) == 1 and max(ns[0]['w'], ps[0]['w']) > wmax:
+        nf = nf_for(max(ns[0]['w'], ps[0]['w']), wmax)
+        stN = dev_strip(ns[0], wmax, 's', nf)
+        stP = dev_strip(ps[0], wmax, 's', nf)
+        lmax = [max(ns[0]['l'], ps[0]['l'])] * nf
+        stN.space(lmax)
+        stP.space(lmax)
+        return stN, stP
 
-    def lens(seq, ds):
-        out = []
-        for g in seq[1::2]:
-            out.append([d['l'] for d in ds if d['nets'][1] == g][0])
-        return out
-    lN, lP = lens(sN, ns), lens(sP, ps)
+    def pick(seq, ds, key):
+        return [[d[key] for d in ds if d['nets'][1] == g][0] for g in seq[1::2]]
+    lN, lP = pick(sN, ns, 'l'), pick(sP, ps, 'l')
     lmax = [max(a, b) for a, b in zip(lN, lP)]
-    wN = {d['w'] for d in ns}
-    wP = {d['w'] for d in ps}
-    assert len(wN) == 1 and len(wP) == 1, 'unequal widths in one strip: %s' % group
-    stN = Strip('n', sN, wN.pop(), lN, tag='+'.join(group))
-    stP = Strip('p', sP, wP.pop(), lP, tag='+'.join(group))
+    stN = Strip('n', sN, pick(sN, ns, 'w'), lN, tag='+'.join(group))
+    stP = Strip('p', sP, pick(sP, ps, 'w'), lP, tag='+'.join(group))
     # equal contact positions: both strips use the longer gate at each slot for spacing
-    for st in (stN, stP):
-        xs = [DIFF_END + LIC / 2]
-        for l in lmax:
-            xs.append(xs[-1] + LIC + 2 * SGC + l)
-        st.cx = [sn(x) for x in xs]
-        st.gx = [sn((a + b) / 2) for a, b in zip(st.cx, st.cx[1:])]
-        st.width = sn(st.cx[-1] + LIC / 2 + DIFF_END)
+    stN.space(lmax)
+    stP.space(lmax)
     return stN, stP
 
 
@@ -302,18 +346,34 @@ class Row:
         return DIFF_Y0 + self.wmax() + HEAD_GAP + LIC + 0.1 + 0.05
 
 
+def on_grid(x, st, up=True):
+    """Left edge near x that puts the strip's first contact on the pin grid."""
+    c = (x + st.cx[0]) / PITCH
+    k = math.ceil(c - 1e-6) if up else round(c)
+    return sn(k * PITCH - st.cx[0])
+
+
 def place_mirrored(row, center, pairs, gap=STRIP_GAP, start=0.0):
-    """center: strips laid left to right about x = 0; pairs: (left, right) strips placed outward,
-    the left one a mirror image of the right."""
-    wc = sum(st.width for st in center) + gap * max(0, len(center) - 1)
-    x = -wc / 2
+    """center: a symmetric group of strips laid left to right about x = 0; pairs: (left, right)
+    strips placed outward, the left one a mirror image of the right. Pins stay on the grid."""
+    xs, x = [], 0.0
     for st in center:
-        row.place(x, st)
+        x = on_grid(x, st)
+        xs.append(x)
         x += st.width + gap
-    xr = max(start, wc / 2 + gap if center else gap / 2)
+    if center:
+        c0 = xs[0] + center[0].cx[0]
+        c1 = xs[-1] + center[-1].cx[-1]
+        shift = -(c0 + c1) / 2
+        assert abs(shift / PITCH - round(shift / PITCH)) < 1e-6, 'centre group off the grid'
+        for xv, st in zip(xs, center):
+            row.place(xv + shift, st)
+        xr = c1 + shift + center[-1].width - center[-1].cx[-1] + gap
+    else:
+        xr = max(start, gap / 2)
     for left, right in pairs:
         g = gap + (0.5 if right.lvt else 0.0)
-        xr += (g - gap)
+        xr = on_grid(xr + g - gap, right)
         row.place(xr, right)
         row.place(-xr - left.width, left)
         xr += right.width + g
@@ -321,13 +381,22 @@ def place_mirrored(row, center, pairs, gap=STRIP_GAP, start=0.0):
 
 
 # ---------------------------------------------------------------------------- pins
+def mim_pin_x(row, xu, d):
+    """Top- and bottom-plate pin x of a MIM unit; the two facing rows use opposite sides of the
+    unit's centre so that their pins do not meet."""
+    xc = xu + d['w'] / 2
+    s = -1 if row.face > 0 else 1
+    return sn(xc + s * PITCH), sn(xc + s * 3 * PITCH)
+
+
 def row_pins(row):
     """Pins of a row as (x, net): every terminal that leaves its strip."""
     pins = []
     if row.kind == 'mim':
         for xu, d, _ in row.units:
-            pins.append((sn(xu + d['w'] / 2), d['nets'][0]))
-            pins.append((sn(xu + 0.3), d['nets'][1]))
+            xt, xb = mim_pin_x(row, xu, d)
+            pins.append((xt, d['nets'][0]))
+            pins.append((xb, d['nets'][1]))
         return pins
     rail = 'VSS' if row.kind == 'n' else 'VDD'
     for xl, st in row.items:
@@ -365,14 +434,21 @@ def draw_mos_row(cv, row, halfw):
     if row.kind == 'p':
         cv.box('nwell', -halfw - 0.2, Y(-0.42), halfw + 0.2, Y(top_diff + 0.18))
     for xl, st in row.items:
-        d0, d1 = DIFF_Y0, DIFF_Y0 + st.w
-        cv.box('diff', xl, Y(d0), xl + st.width, Y(d1))
+        d0 = DIFF_Y0
+        # diffusion finger by finger; a change of width steps at the contact's centre
+        edges = [0.0] + [sn((a + b) / 2) if False else b for a, b in zip(st.cx, st.cx[1:])]
+        for i, wf in enumerate(st.ws):
+            xa = xl if i == 0 else xl + st.cx[i]
+            xb = xl + st.width if i == len(st.ws) - 1 else xl + st.cx[i + 1]
+            cv.box('diff', xa, Y(d0), xb, Y(d0 + wf))
         if st.lvt:
-            cv.box('lvtn', xl - 0.18, Y(d0 - 0.18), xl + st.width + 0.18, Y(d1 + 0.18))
-        nlic = max(1, int((st.w - 2 * DIFF_END - LIC) / 0.34 + 1e-9) + 1)
-        span = LIC + (nlic - 1) * 0.34
-        ly0 = sn(d0 + (st.w - span) / 2)
-        for cx, net in zip(st.cx, st.contacts):
+            cv.box('lvtn', xl - 0.18, Y(d0 - 0.18), xl + st.width + 0.18, Y(d0 + st.w + 0.18))
+        for ci, (cx, net) in enumerate(zip(st.cx, st.contacts)):
+            near = [st.ws[j] for j in (ci - 1, ci) if 0 <= j < len(st.ws)]
+            wc = min(near)
+            nlic = max(1, int((wc - 2 * DIFF_END - LIC) / 0.34 + 1e-9) + 1)
+            span = LIC + (nlic - 1) * 0.34
+            ly0 = sn(d0 + (wc - span) / 2)
             x = sn(xl + cx)
             for k in range(nlic):
                 cv.box('licon', x - LIC / 2, Y(ly0 + k * 0.34), x + LIC / 2, Y(ly0 + k * 0.34 + LIC))
@@ -422,7 +498,7 @@ def draw_mim_row(cv, row, plates):
             for j in range(ny):
                 cv.box('via3', sx + i * 0.4, Y(sy + j * 0.4), sx + i * 0.4 + 0.2, Y(sy + j * 0.4 + 0.2))
         cv.box('m4', sx - 0.065, Y(sy - 0.065), sx + (nx - 1) * 0.4 + 0.265, Y(sy + (ny - 1) * 0.4 + 0.265))
-        xc = sn(xu + w / 2)
+        xc, xb = mim_pin_x(row, xu, d)
         cv.box('m4', xc - 0.2, Y(l / 2), xc + 0.2, Y(l + 2.265))
         cv.box('m3', xc - 0.25, Y(l + 1.40), xc + 0.25, Y(l + 2.30))
         cv.box('via3', xc - 0.1, Y(l + 2.0), xc + 0.1, Y(l + 2.2))
@@ -431,7 +507,6 @@ def draw_mim_row(cv, row, plates):
         cv.box('via1', xc - 0.075, Y(l + 2.0), xc + 0.075, Y(l + 2.15))
         cv.box('m1', xc - 0.13, Y(l + 1.915), xc + 0.13, Y(l + 2.235))
         pads[(xc, top)] = Y(l + 2.075)
-        xb = sn(xu + 0.3)
         cv.box('m3', xb - 0.165, Y(l), xb + 0.165, Y(l + 0.565))
         cv.box('via2', xb - 0.1, Y(l + 0.3), xb + 0.1, Y(l + 0.5))
         cv.box('m2', xb - 0.14, Y(l + 0.215), xb + 0.14, Y(l + 0.935))
@@ -451,22 +526,29 @@ def assign_tracks(ch, spine_x, edge):
         nets.setdefault(n, set()).add(x)
     need = {}
     straight = {}
+    bx = set(below)
+    ax = set(above)
     for n, xs in nets.items():
         span = set(xs)
         if n in spine_x:
             span.add(spine_x[n])
         if n in edge:
             span |= set(edge[n])
-        if len(span) >= 2 or n in spine_x or n in edge:
-            need[n] = (min(span) - 0.2, max(span) + 0.2)
+        x0 = min(xs)
+        # one x, pins on both sides, nothing else near: a straight stub across the channel
+        lone = len(span) == 1 and (x0, n) in bx and (x0, n) in ax and not any(
+            m != n and abs(x - x0) < 0.335 for x, m in below + above)
+        if lone:
+            straight[n] = x0
         else:
-            straight[n] = min(xs)
+            need[n] = (min(span) - 0.2, max(span) + 0.2)
     preds = {n: set() for n in need}
     for xb, nb in below:
         for xa, na in above:
             if nb != na and abs(xb - xa) < 0.335:
                 if nb in straight or na in straight:
-                    raise SystemExit('channel: pin %s at %.3f over a straight stub %s at %.3f' % (na, xa, nb, xb))
+                    raise SystemExit('channel: pin %s at %.3f over a straight stub %s at %.3f (%s / %s)' % (
+                        na, xa, nb, xb, sorted(nets.get(na, [])), sorted(nets.get(nb, []))))
                 preds[na].add(nb)
     track = {}
     t = 0
@@ -507,28 +589,35 @@ def build(netlist, out):
         mirror_nets(devs[nameP]['nets'], devs[nameN]['nets'])
         return (left, right)
 
-    # ---- first stage: NMOS row (input pair ABBA in the centre, switch pairs outward) ----
+    def pairs_of(names):
+        return [pair(a, b) for a, b in names if a in devs and b in devs]
+    # ---- first stage: two NMOS rows facing channel C1 ----
+    # input pair ABBA in the centre, then the source switches' NMOS and the source resets
     fsn = Row('n', +1)
     mirror_nets(devs['XM1P']['nets'], devs['XM1N']['nets'])
     center = abba_islands(devs['XM1P'], devs['XM1N'], WMAX_ANALOG, 'VSS')
-    place_mirrored(fsn, center, [pair('XMZP', 'XMZN'), pair('XMRSP', 'XMRSN'),
-                                 pair('XMGPP', 'XMGPN'), pair('XMBPP', 'XMBPN')])
-    # ---- first stage: PMOS row (drain switches, Di precharge) ----
-    fsp = Row('p', -1)
-    place_mirrored(fsp, [], [pair('XMDP', 'XMDN'), pair('XMPDP', 'XMPDN')])
-    # ---- latch: PMOS row (pins up), NMOS row (pins down), output gates at both ends ----
-    lp, ln = Row('p', +1), Row('n', -1)
+    place_mirrored(fsn, center, pairs_of([('XMZP', 'XMZN'), ('XMSSNP', 'XMSSNN'),
+                                          ('XMRSP', 'XMRSN')]))
+    # plate switches: to ground, then to the taps
+    fsn2 = Row('n', -1)
+    place_mirrored(fsn2, [], pairs_of([('XMGPP', 'XMGPN'), ('XMBPP', 'XMBPN')]))
+    # ---- latch: NMOS row (pins up); PMOS row (pins down) with the source switches' PMOS and
+    # the Di precharge; the output buffers and the SR latch at both ends ----
+    ln, lp = Row('n', +1), Row('p', -1)
     mirror_nets(devs['XMIP']['nets'], devs['XMIN']['nets'])
     t_right = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
     xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'),
-                        [(t_right.mirrored(), t_right), pair('XMXP', 'XMXN')])
-    xp = place_mirrored(lp, [], [pair('XMYP', 'XMYN'), pair('XMR3', 'XMR4'), pair('XMR1', 'XMR2')])
+                        [(t_right.mirrored(), t_right)] + pairs_of([('XMXP', 'XMXN')]))
+    xp = place_mirrored(lp, [], pairs_of([('XMYP', 'XMYN'), ('XMR3', 'XMR4'), ('XMR1', 'XMR2'),
+                                          ('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN'),
+                                          ('XMPDP', 'XMPDN')]))
     outs = [n for n in order if re.match(r'XM[OS]\d', n)]
     ogroups = group_gates(devs, outs)
     x = max(xn, xp)
     for i in range(0, len(ogroups) - 1, 2):
         nl, pl = gate_strips(devs, ogroups[i])
         nr, pr = gate_strips(devs, ogroups[i + 1])
+        x = on_grid(x, nr)
         mirror_nets(nl.seq + pl.seq, nr.seq + pr.seq)
         ln.place(x, nr)
         lp.place(x, pr)
@@ -536,14 +625,16 @@ def build(netlist, out):
         lp.place(-x - pl.width, pl.mirrored())
         x += max(nr.width, pr.width) + STRIP_GAP
     assert len(ogroups) % 2 == 0, 'output gates come in mirrored pairs'
+    analog_rows = (fsn, fsn2, ln, lp)
 
-    analog_names = {'XM1P', 'XM1N', 'XMIP', 'XMIN', 'XMT', 'XMZP', 'XMZN', 'XMRSP', 'XMRSN',
-                    'XMGPP', 'XMGPN', 'XMBPP', 'XMBPN', 'XMDP', 'XMDN', 'XMPDP', 'XMPDN',
-                    'XMXP', 'XMXN', 'XMYP', 'XMYN', 'XMR1', 'XMR2', 'XMR3', 'XMR4'}
+    analog_names = set(st.tag for r in (fsn, fsn2, ln, lp) for _, st in r.items) | {
+        'XM1P', 'XM1N', 'XMIP', 'XMIN'}
     pg = [n for n in order if n not in analog_names and n not in outs
           and 'cap_mim' not in devs[n]['model']]
-    gates = [gate_strips(devs, g) for g in group_gates(devs, pg)]
-    halfw = max(r.halfwidth() for r in (fsn, fsp, lp, ln))
+    gates = [gate_strips(devs, g, WMAX_ANALOG) for g in group_gates(devs, pg)]
+    halfw = max(r.halfwidth() for r in analog_rows)
+    if DEBUG:
+        print('half widths', ['%.2f' % r.halfwidth() for r in analog_rows])
 
     # ---- MIM units: two facing rows; each row mirrored about the axis ----
     mims = [n for n in order if 'cap_mim' in devs[n]['model']]
@@ -556,9 +647,11 @@ def build(netlist, out):
         kn = (netmirror.get(kp[0], kp[0]), netmirror.get(kp[1], kp[1]))
         up, un = list(groups[kp]), list(groups.get(kn, []))
         assert len(up) == len(un), 'unequal MIM units on the two sides: %s' % (kp,)
+        k = 0
         while len(up) >= 2:
             # a double of side P in one row and of side N in the other: A B B A over B A A B
-            r = min((0, 1), key=lambda i: len(rows_items[i]))
+            r = k % 2
+            k += 1
             rows_items[r].append((up.pop(0), up.pop(0)))
             rows_items[1 - r].append((un.pop(0), un.pop(0)))
         if up:
@@ -573,11 +666,13 @@ def build(netlist, out):
             if prev is None:
                 xr = (0.84 if da['nets'][1] == dbv['nets'][1] else 1.48) / 2
             else:
-                xr += 0.84 if prev == dbv['nets'][1] else 1.48
+                # one plate with the neighbour only where both sides share the bottom net
+                xr += 0.84 if prev == (da['nets'][1], dbv['nets'][1]) else 1.48
+            xr = sn(math.ceil((xr + dbv['w'] / 2) / PITCH - 1e-6) * PITCH - dbv['w'] / 2)
             mrows[r].units.append((sn(xr), dbv, None))
             mrows[r].units.append((sn(-xr - da['w']), da, None))
             xr += dbv['w']
-            prev = dbv['nets'][1]
+            prev = (da['nets'][1], dbv['nets'][1])
         cur = None
         for xu, d, _ in sorted(mrows[r].units, key=lambda u: u[0]):
             if cur and cur[3] == d['nets'][1] and xu - cur[1] < 1.0:
@@ -590,40 +685,55 @@ def build(netlist, out):
     mim_half = max(r.halfwidth() for r in mrows)
     keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
 
-    # ---- phase generator rows, snaked, about as wide as the core ----
+    # ---- phase generator: its gates in netlist order, neighbours joined where they meet on a
+    # rail (so two inverters share one rail contact), cut into rows about as wide as the core
+    # and snaked so the chain runs on at each turn ----
+    units = []
+    for stN, stP in gates:
+        cands = [(stN, stP), (stN.mirrored(), stP.mirrored())]
+        if units:
+            lN, lP = units[-1]
+            hit = [c for c in cands if lN.contacts[-1] == c[0].contacts[0] in RAILS
+                   and lP.contacts[-1] == c[1].contacts[0] in RAILS]
+            if hit:
+                units[-1] = (lN.joined(hit[0][0]), lP.joined(hit[0][1]))
+                continue
+        # otherwise end on the rails where the gate can, so the next one may join it
+        ends = [c for c in cands if c[0].contacts[-1] in RAILS and c[1].contacts[-1] in RAILS]
+        units.append(ends[0] if ends else cands[0])
     target = max(2 * halfw, 2 * (keep + 3 * SPINE_P))
-    total = sum(max(a.width, b.width) + STRIP_GAP for a, b in gates)
+    widths = [max(a.width, b.width) + STRIP_GAP for a, b in units]
+    total = sum(widths)
     npair = max(1, int(math.ceil(total / target)))
-    per = total / npair
-    pgrows, cur, acc = [], [], 0.0
-    for gp in gates:
-        w = max(gp[0].width, gp[1].width) + STRIP_GAP
-        if acc + w > per * 1.02 and cur:
-            pgrows.append(cur)
-            cur, acc = [], 0.0
-        cur.append(gp)
+    pgrows = [[] for _ in range(npair)]
+    acc = 0.0
+    for u, w in zip(units, widths):
+        pgrows[min(npair - 1, int((acc + w / 2) / (total / npair)))].append(u)
         acc += w
-    pgrows.append(cur)
     pgpairs = []
+    kinds = 'pn' if lp.kind == 'p' else 'np'
     for i, rg in enumerate(pgrows):
-        lowkind = 'n' if i % 2 == 0 else 'p'
+        lowkind = kinds[i % 2]
         low, high = Row(lowkind, +1), Row('p' if lowkind == 'n' else 'n', -1)
         nrow, prow = (low, high) if lowkind == 'n' else (high, low)
         wtot = sum(max(a.width, b.width) for a, b in rg) + STRIP_GAP * (len(rg) - 1)
         x = -wtot / 2
-        for stN, stP in (rg if i % 2 == 0 else list(reversed(rg))):
+        for stN, stP in rg:
+            x = on_grid(x, stN)
             w = max(stN.width, stP.width)
             if i % 2:
-                stN, stP = stN.mirrored(), stP.mirrored()
-            nrow.place(x, stN)
-            prow.place(x, stP)
+                nrow.place(-x - w, stN.mirrored())
+                prow.place(-x - w, stP.mirrored())
+            else:
+                nrow.place(x, stN)
+                prow.place(x, stP)
             x += w + STRIP_GAP
         pgpairs.append((low, high))
     halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] +
                    [r.halfwidth() for p in pgpairs for r in p]) + 0.3)
 
     # ---- series nodes inside one strip need no pin ----
-    mosrows = [fsn, fsp, lp, ln] + [r for p in pgpairs for r in p]
+    mosrows = list(analog_rows) + [r for p in pgpairs for r in p]
     count = {}
     for r in mosrows:
         for _, st in r.items:
@@ -640,7 +750,7 @@ def build(netlist, out):
                     r.internal.add(c)
 
     # ---- channels, spines and tracks ----
-    rowpairs = [tuple(mrows), (fsn, fsp), (lp, ln)] + pgpairs
+    rowpairs = [tuple(mrows), (fsn, fsn2), (ln, lp)] + pgpairs
     chans = []
     for low, high in rowpairs:
         chans.append(dict(low=low, high=high, below=row_pins(low), above=row_pins(high)))
