@@ -4,6 +4,7 @@
 #   make demo       the main job: the column calibrates, writes and reads back at typical
 #   make test       the project's own tests (measurement scripts, logic benches)
 #   make signoff    the project's sign-off, whole
+#   make crossings  each block's shortest bench at the crossings of the ranges (outside CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 
@@ -57,6 +58,11 @@ test: build/calfsm.vvp
 
 signoff: all
 	signoff run signoff/sabreadpath.toml
+
+# each block's shortest bench at the crossings of the specification's ranges; writes docs/crossings.md
+.PHONY: crossings
+crossings: all
+	bash benches/crossings.sh 3
 
 clean:
 	rm -rf build
