@@ -90,7 +90,7 @@ L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 
 
 # rule-derived dimensions (um)
 LIC = 0.17          # licon, mcon size
-SGC = 0.18          # diffusion contact edge to gate edge
+SGC = 0.165         # diffusion contact edge to gate edge (at least; pins on the grid)
 DIFF_END = 0.06     # diffusion beyond the last contact
 DIFF_Y0 = 0.62      # diffusion edge from the rail centre
 HEAD_GAP = 0.27     # tallest diffusion to the gate contact's licon
@@ -214,6 +214,19 @@ def abba_islands(dA, dB, wmax, rail):
     return [dummy, a_left, b_mid, a_right, dummy]
 
 
+def abba_pairs(dA, dB, wmax, rail):
+    """A B B A split about the axis, for a pair placed outside a centre group: (left, right)
+    pairs from the axis outward: B halves, A halves, shorted dummies."""
+    n = nf_for(dA['w'], wmax)
+    n += n % 2
+    wf = dA['w'] / n
+    half = n // 2
+    b = Strip(kind_of(dB), fingers(dB, half, 'd'), wf, [dB['l']] * half, tag=dB['name'])
+    a = Strip(kind_of(dA), fingers(dA, half, 'd'), wf, [dA['l']] * half, tag=dA['name'])
+    dm = Strip(kind_of(dA), [rail, rail, rail], wf, [dA['l']], tag='dummy')
+    return [(b.mirrored(), b), (a.mirrored(), a), (dm, dm)]
+
+
 def abba_shared(dA, dB, rail):
     """A B B A in one strip for a pair sharing its source (the latch's input pair on the tail):
     [dA gA s gB dB gB s gA dA], with shorted dummy islands at both ends."""
@@ -315,6 +328,25 @@ def gate_strips(devs, group, wmax=None):
     stN.space(lmax)
     stP.space(lmax)
     return stN, stP
+
+
+def join_units(gates):
+    """CMOS gates in order, each (NMOS strip, PMOS strip); neighbours joined into one diffusion
+    where they meet on the rails (two inverters share one rail contact), turned so they can."""
+    units = []
+    for stN, stP in gates:
+        cands = [(stN, stP), (stN.mirrored(), stP.mirrored())]
+        if units:
+            lN, lP = units[-1]
+            hit = [c for c in cands if lN.contacts[-1] == c[0].contacts[0] in RAILS
+                   and lP.contacts[-1] == c[1].contacts[0] in RAILS]
+            if hit:
+                units[-1] = (lN.joined(hit[0][0]), lP.joined(hit[0][1]))
+                continue
+        # otherwise end on the rails where the gate can, so the next one may join it
+        ends = [c for c in cands if c[0].contacts[-1] in RAILS and c[1].contacts[-1] in RAILS]
+        units.append(ends[0] if ends else cands[0])
+    return units
 
 
 # ---------------------------------------------------------------------------- rows
@@ -592,33 +624,44 @@ def build(netlist, out):
     def pairs_of(names):
         return [pair(a, b) for a, b in names if a in devs and b in devs]
     # ---- first stage: two NMOS rows facing channel C1 ----
-    # input pair ABBA in the centre, then the source switches' NMOS and the source resets
+    # input pair ABBA in the centre, then the source switches' NMOS
     fsn = Row('n', +1)
     mirror_nets(devs['XM1P']['nets'], devs['XM1N']['nets'])
     center = abba_islands(devs['XM1P'], devs['XM1N'], WMAX_ANALOG, 'VSS')
-    place_mirrored(fsn, center, pairs_of([('XMZP', 'XMZN'), ('XMSSNP', 'XMSSNN'),
-                                          ('XMRSP', 'XMRSN')]))
-    # plate switches: to ground, then to the taps
+    place_mirrored(fsn, center, pairs_of([('XMZP', 'XMZN'), ('XMSSNP', 'XMSSNN')]))
+    # source resets, plate switches to ground, then to the taps
     fsn2 = Row('n', -1)
-    place_mirrored(fsn2, [], pairs_of([('XMGPP', 'XMGPN'), ('XMBPP', 'XMBPN')]))
+    place_mirrored(fsn2, [], pairs_of([('XMRSP', 'XMRSN'), ('XMGPP', 'XMGPN'),
+                                       ('XMBPP', 'XMBPN')]))
     # ---- latch: NMOS row (pins up); PMOS row (pins down) with the source switches' PMOS and
     # the Di precharge; the output buffers and the SR latch at both ends ----
     ln, lp = Row('n', +1), Row('p', -1)
     mirror_nets(devs['XMIP']['nets'], devs['XMIN']['nets'])
     t_right = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
+    mirror_nets(devs['XMXP']['nets'], devs['XMXN']['nets'])
+    mirror_nets(devs['XMYP']['nets'], devs['XMYN']['nets'])
+    # cross-coupled pairs: A B B A split about the axis, dummies outside
     xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'),
-                        [(t_right.mirrored(), t_right)] + pairs_of([('XMXP', 'XMXN')]))
-    xp = place_mirrored(lp, [], pairs_of([('XMYP', 'XMYN'), ('XMR3', 'XMR4'), ('XMR1', 'XMR2'),
-                                          ('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN'),
-                                          ('XMPDP', 'XMPDN')]))
+                        [(t_right.mirrored(), t_right)] +
+                        abba_pairs(devs['XMXP'], devs['XMXN'], WMAX_ANALOG / 2, 'VSS'))
+    # the four resets in two strips sharing their VDD contact: [ap phil VDD phil op]
+    r31 = dev_strip(devs['XMR3'], WMAX_ANALOG).joined(dev_strip(devs['XMR1'], WMAX_ANALOG, 's'))
+    r42 = dev_strip(devs['XMR4'], WMAX_ANALOG).joined(dev_strip(devs['XMR2'], WMAX_ANALOG, 's'))
+    mirror_nets(devs['XMR3']['nets'], devs['XMR4']['nets'])
+    mirror_nets(devs['XMR1']['nets'], devs['XMR2']['nets'])
+    xp = place_mirrored(lp, [], abba_pairs(devs['XMYP'], devs['XMYN'], WMAX_ANALOG / 2, 'VDD')
+                        + [(r31.mirrored(), r42)] +
+                        pairs_of([('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN'), ('XMPDP', 'XMPDN')]))
     outs = [n for n in order if re.match(r'XM[OS]\d', n)]
     ogroups = group_gates(devs, outs)
+    # one side's output gates joined into one strip each where they meet on a rail
     x = max(xn, xp)
-    for i in range(0, len(ogroups) - 1, 2):
-        nl, pl = gate_strips(devs, ogroups[i])
-        nr, pr = gate_strips(devs, ogroups[i + 1])
+    sides = [[gate_strips(devs, g) for g in ogroups[i::2]] for i in (0, 1)]
+    for gl, gr in zip(*sides):
+        mirror_nets(gl[0].seq + gl[1].seq, gr[0].seq + gr[1].seq)
+    units = [join_units(sides[0]), join_units(sides[1])]
+    for (nl, pl), (nr, pr) in zip(*units):
         x = on_grid(x, nr)
-        mirror_nets(nl.seq + pl.seq, nr.seq + pr.seq)
         ln.place(x, nr)
         lp.place(x, pr)
         ln.place(-x - nl.width, nl.mirrored())
@@ -627,7 +670,7 @@ def build(netlist, out):
     assert len(ogroups) % 2 == 0, 'output gates come in mirrored pairs'
     analog_rows = (fsn, fsn2, ln, lp)
 
-    analog_names = set(st.tag for r in (fsn, fsn2, ln, lp) for _, st in r.items) | {
+    analog_names = set(t for r in (fsn, fsn2, ln, lp) for _, st in r.items for t in st.tag.split('+')) | {
         'XM1P', 'XM1N', 'XMIP', 'XMIN'}
     pg = [n for n in order if n not in analog_names and n not in outs
           and 'cap_mim' not in devs[n]['model']]
@@ -642,65 +685,64 @@ def build(netlist, out):
     for n in mims:
         d = devs[n]
         groups.setdefault((d['nets'][0], d['nets'][1]), []).append(n)
-    rows_items = [[], []]
-    for kp in [k for k in groups if k[0] in ('sp', 'dip')]:
-        kn = (netmirror.get(kp[0], kp[0]), netmirror.get(kp[1], kp[1]))
-        up, un = list(groups[kp]), list(groups.get(kn, []))
-        assert len(up) == len(un), 'unequal MIM units on the two sides: %s' % (kp,)
+    def mim_block(R):
+        """R rows (facing pairs): doubles of one side at mirrored places, side P and side N
+        doubles alternating from row to row (A B B A over B A A B); single units left over go
+        as mirrored pairs (P left) to the shortest row."""
+        items = [[] for _ in range(R)]
         k = 0
-        while len(up) >= 2:
-            # a double of side P in one row and of side N in the other: A B B A over B A A B
-            r = k % 2
-            k += 1
-            rows_items[r].append((up.pop(0), up.pop(0)))
-            rows_items[1 - r].append((un.pop(0), un.pop(0)))
-        if up:
-            r = min((0, 1), key=lambda i: len(rows_items[i]))
-            rows_items[r].append((up.pop(0), un.pop(0)))
-    mrows = [Row('mim', +1), Row('mim', -1)]
-    plates = [[], []]
-    for r in (0, 1):
-        xr, prev = 0.0, None
-        for a, b in rows_items[r]:
-            da, dbv = devs[a], devs[b]
-            if prev is None:
-                xr = (0.84 if da['nets'][1] == dbv['nets'][1] else 1.48) / 2
-            else:
-                # one plate with the neighbour only where both sides share the bottom net
-                xr += 0.84 if prev == (da['nets'][1], dbv['nets'][1]) else 1.48
-            xr = sn(math.ceil((xr + dbv['w'] / 2) / PITCH - 1e-6) * PITCH - dbv['w'] / 2)
-            mrows[r].units.append((sn(xr), dbv, None))
-            mrows[r].units.append((sn(-xr - da['w']), da, None))
-            xr += dbv['w']
-            prev = (da['nets'][1], dbv['nets'][1])
-        cur = None
-        for xu, d, _ in sorted(mrows[r].units, key=lambda u: u[0]):
-            if cur and cur[3] == d['nets'][1] and xu - cur[1] < 1.0:
-                cur[1], cur[2] = xu + d['w'], max(cur[2], d['l'])
-            else:
-                if cur:
-                    plates[r].append(tuple(cur[:3]))
-                cur = [xu, xu + d['w'], d['l'], d['nets'][1]]
-        plates[r].append(tuple(cur[:3]))
-    mim_half = max(r.halfwidth() for r in mrows)
-    keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
+        for kp in [g for g in groups if g[0] in ('sp', 'dip')]:
+            kn = (netmirror.get(kp[0], kp[0]), netmirror.get(kp[1], kp[1]))
+            up, un = list(groups[kp]), list(groups.get(kn, []))
+            assert len(up) == len(un), 'unequal MIM units on the two sides: %s' % (kp,)
+            while len(up) >= 2:
+                items[k % R].append((up.pop(0), up.pop(0)))
+                items[(k + 1) % R].append((un.pop(0), un.pop(0)))
+                k += 1
+            if up:
+                r = min(range(R), key=lambda i: len(items[i]))
+                items[r].append((up.pop(0), un.pop(0)))
+        rows = [Row('mim', +1 if r % 2 == 0 else -1) for r in range(R)]
+        plates = [[] for _ in range(R)]
+        for r in range(R):
+            xr, prev = 0.0, None
+            for a, b in items[r]:
+                da, dbv = devs[a], devs[b]
+                if prev is None:
+                    xr = (0.84 if da['nets'][1] == dbv['nets'][1] else 1.48) / 2
+                else:
+                    # one plate with the neighbour only where both sides share the bottom net
+                    xr += 0.84 if prev == (da['nets'][1], dbv['nets'][1]) else 1.48
+                xr = sn(math.ceil((xr + dbv['w'] / 2) / PITCH - 1e-6) * PITCH - dbv['w'] / 2)
+                rows[r].units.append((sn(xr), dbv, None))
+                rows[r].units.append((sn(-xr - da['w']), da, None))
+                xr += dbv['w']
+                prev = (da['nets'][1], dbv['nets'][1])
+            cur = None
+            for xu, d, _ in sorted(rows[r].units, key=lambda u: u[0]):
+                if cur and cur[3] == d['nets'][1] and xu - cur[1] < 1.0:
+                    cur[1], cur[2] = xu + d['w'], max(cur[2], d['l'])
+                else:
+                    if cur:
+                        plates[r].append(tuple(cur[:3]))
+                    cur = [xu, xu + d['w'], d['l'], d['nets'][1]]
+            if cur:
+                plates[r].append(tuple(cur[:3]))
+        return rows, plates
+    # as few rows as keep the block, its keep-out and three spines a side within the core
+    for R in (2, 4, 6, 8):
+        mrows, plates = mim_block(R)
+        mim_half = max(r.halfwidth() for r in mrows)
+        keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
+        if keep + 3 * SPINE_P + 0.3 <= halfw + 0.5:
+            break
+    if DEBUG:
+        print('MIM rows', R, 'half', mim_half, 'keep', keep)
 
     # ---- phase generator: its gates in netlist order, neighbours joined where they meet on a
     # rail (so two inverters share one rail contact), cut into rows about as wide as the core
     # and snaked so the chain runs on at each turn ----
-    units = []
-    for stN, stP in gates:
-        cands = [(stN, stP), (stN.mirrored(), stP.mirrored())]
-        if units:
-            lN, lP = units[-1]
-            hit = [c for c in cands if lN.contacts[-1] == c[0].contacts[0] in RAILS
-                   and lP.contacts[-1] == c[1].contacts[0] in RAILS]
-            if hit:
-                units[-1] = (lN.joined(hit[0][0]), lP.joined(hit[0][1]))
-                continue
-        # otherwise end on the rails where the gate can, so the next one may join it
-        ends = [c for c in cands if c[0].contacts[-1] in RAILS and c[1].contacts[-1] in RAILS]
-        units.append(ends[0] if ends else cands[0])
+    units = join_units(gates)
     target = max(2 * halfw, 2 * (keep + 3 * SPINE_P))
     widths = [max(a.width, b.width) + STRIP_GAP for a, b in units]
     total = sum(widths)
@@ -729,6 +771,8 @@ def build(netlist, out):
                 prow.place(x, stP)
             x += w + STRIP_GAP
         pgpairs.append((low, high))
+    if DEBUG:
+        print('pg rows', [max(r.halfwidth() for r in p) for p in pgpairs])
     halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] +
                    [r.halfwidth() for p in pgpairs for r in p]) + 0.3)
 
@@ -750,7 +794,8 @@ def build(netlist, out):
                     r.internal.add(c)
 
     # ---- channels, spines and tracks ----
-    rowpairs = [tuple(mrows), (fsn, fsn2), (ln, lp)] + pgpairs
+    mimpairs = [(mrows[i], mrows[i + 1]) for i in range(0, len(mrows), 2)]
+    rowpairs = mimpairs + [(fsn, fsn2), (ln, lp)] + pgpairs
     chans = []
     for low, high in rowpairs:
         chans.append(dict(low=low, high=high, below=row_pins(low), above=row_pins(high)))
@@ -782,7 +827,7 @@ def build(netlist, out):
             continue
         m = netmirror.get(n)
         lo, hi = min(where[n]), max(where[n])
-        minx = keep if 0 in where[n] else 0.0
+        minx = keep if any(i < len(mimpairs) for i in where[n]) else 0.0
         if m and m in where and m != n and len(where[m]) > 1:
             lo, hi = min(lo, min(where[m])), max(hi, max(where[m]))
             k0 = max(1, int(round(abs(mean_x(n)) / SPINE_P)))
@@ -818,6 +863,8 @@ def build(netlist, out):
     for i, (ch, (low, high)) in enumerate(zip(chans, rowpairs)):
         if prev is None:
             low.y = 0.0
+        elif prev.kind == 'mim' and low.kind == 'mim':
+            low.y = prev.y + 1.6
         elif prev.kind == 'mim':
             low.y = prev.y + 0.14 + 0.6
         else:
