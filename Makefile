@@ -30,6 +30,10 @@ layout: build/layout/sa_core.gds
 build/layout/sa_core.gds: layout/sa_core_layout.py cells/sa_core.spice
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/sa_core_layout.py cells/sa_core.spice $@
+# the layout's picture for the docs (committed; remade by hand after a layout change)
+.PHONY: layout-png
+layout-png: build/layout/sa_core.gds
+	$(PYTHON_EXE) layout/sa_core_png.py build/layout/sa_core.gds docs/sa_core_layout.png 500
 
 # calibration FSM for ngspice's d_cosim (Icarus; benches/calfsm_cosim.inc runs $ROOT/build/calfsm.vvp)
 build/calfsm.vvp: rtl/calfsm.sv rtl/calfsm_cosim.sv

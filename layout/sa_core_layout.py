@@ -207,8 +207,9 @@ def abba_islands(dA, dB, wmax, rail):
     n += n % 2
     wf = dA['w'] / n
     half = n // 2
-    a_left = Strip(kind_of(dA), fingers(dA, half, 'd'), wf, [dA['l']] * half, tag=dA['name'])
-    b_mid = Strip(kind_of(dB), fingers(dB, n, 'd'), wf, [dB['l']] * n, tag=dB['name'])
+    # sources at the island ends: each side's drain then has the same contacts (two shared)
+    a_left = Strip(kind_of(dA), fingers(dA, half, 's'), wf, [dA['l']] * half, tag=dA['name'])
+    b_mid = Strip(kind_of(dB), fingers(dB, n, 's'), wf, [dB['l']] * n, tag=dB['name'])
     a_right = a_left.mirrored()
     dummy = Strip(kind_of(dA), [rail, rail, rail], wf, [dA['l']], tag='dummy')
     return [dummy, a_left, b_mid, a_right, dummy]
@@ -414,10 +415,11 @@ def place_mirrored(row, center, pairs, gap=STRIP_GAP, start=0.0):
 
 # ---------------------------------------------------------------------------- pins
 def mim_pin_x(row, xu, d):
-    """Top- and bottom-plate pin x of a MIM unit; the two facing rows use opposite sides of the
-    unit's centre so that their pins do not meet."""
+    """Top- and bottom-plate pin x of a MIM unit, mirrored about the axis; the two facing rows
+    use opposite sides of the unit's centre so that their pins do not meet."""
     xc = xu + d['w'] / 2
-    s = -1 if row.face > 0 else 1
+    toward = -1 if xc > 0 else 1          # toward the axis in the lower row, away in the upper
+    s = toward if row.face > 0 else -toward
     return sn(xc + s * PITCH), sn(xc + s * 3 * PITCH)
 
 
@@ -549,7 +551,7 @@ def draw_mim_row(cv, row, plates):
 
 
 # ---------------------------------------------------------------------------- channels
-def assign_tracks(ch, spine_x, edge):
+def assign_tracks(ch, spine_x, edge, netmirror=None):
     """Tracks of one channel: each net's span on second metal, nets packed left to right on
     shared tracks; a pin from below must land lower than a pin from above at the same x."""
     below, above = ch['below'], ch['above']
@@ -574,6 +576,15 @@ def assign_tracks(ch, spine_x, edge):
             straight[n] = x0
         else:
             need[n] = (min(span) - 0.2, max(span) + 0.2)
+    # a mirrored pair of nets gets tracks of equal length: each spans its own pins and the
+    # mirror image of the other's
+    for a in list(need):
+        b = (netmirror or {}).get(a)
+        if b in need and a < b:
+            la, ra = need[a]
+            lb, rb = need[b]
+            need[a] = (min(la, -rb), max(ra, -lb))
+            need[b] = (min(lb, -ra), max(rb, -la))
     preds = {n: set() for n in need}
     for xb, nb in below:
         for xa, na in above:
@@ -585,20 +596,31 @@ def assign_tracks(ch, spine_x, edge):
     track = {}
     t = 0
     left = set(need)
+    mir = netmirror or {}
     while left:
         done = set(track)
-        cands = sorted((n for n in left if preds[n] <= done), key=lambda n: need[n][0])
-        last = -1e9
+        occ = []
+
+        def fits(n):
+            a, b = need[n]
+            return all(b + 0.3 <= c or a >= d + 0.3 for c, d in occ)
         placed = []
-        for n in cands:
-            if need[n][0] >= last + 0.3:
-                track[n] = t
-                last = need[n][1]
-                placed.append(n)
+        for n in sorted((n for n in left if preds[n] <= done), key=lambda n: need[n][0]):
+            if n in placed or not fits(n):
+                continue
+            occ.append(need[n])
+            placed.append(n)
+            # its mirror image on the same track where it fits: equal wires on both sides
+            m = mir.get(n)
+            if m in left and m not in placed and preds[m] <= done and fits(m):
+                occ.append(need[m])
+                placed.append(m)
         if not placed:
             for n in sorted(left):
                 print('  ', n, need[n], sorted(preds[n] - done))
             raise SystemExit('channel: cyclic constraints among %s' % sorted(left))
+        for n in placed:
+            track[n] = t
         left -= set(placed)
         t += 1
     ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
@@ -855,7 +877,7 @@ def build(netlist, out):
     edge = {'VSS': [-xe_vss, xe_vss], 'VDD': [-xe_vdd, xe_vdd]}
     for ch in chans:
         assign_tracks(ch, {n: x for n, x in spine_x.items()
-                           if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge)
+                           if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror)
 
     # ---- vertical stacking ----
     y = 0.0
