@@ -12,10 +12,12 @@ power: column power reading alternating data at 250 MHz, wordline driver and tri
 *   window     k = 4..7, four whole cycles from CLK rising (16 ns to 32 ns)
 *   k = 9      write A1 <- 1 (WE and DIN rise 2 ns after the k = 8 CLK fall): write peak current
 * Figures (this simulation):
-*   p_col_uw        p_vdd_uw + p_clk_uw: column power, alternating reads
+*   p_col_uw        p_vdd_uw + p_clk_uw: column power, alternating reads (only if every read
+*                   in the run is right)
 *   p_vdd_uw        VDD times the mean current of the column's VDD pin over the window
 *   p_clk_uw        VDD times the mean charge a cycle the CLK pin draws while rising, over the window
-*   reads_ok        reads k = 2..8 that gave the stored bit (expect 7)
+*   reads_ok        reads k = 2..8 that gave the stored bit (expect 7), Q read at the next CLK rise
+*   n_read_fail     7 - reads_ok; p_col_uw is printed only if it is 0
 *   i_write_peak_ua peak current of the column's VDD pin in the write cycle k = 9
 * Ideal elements are the bench's stimulus only; none is in the IP.
 .include $ROOT/build/column.spice
@@ -69,7 +71,8 @@ Cqb qb 0 5f
 .save v(vddc) v(clk) v(q) v(wl0a) v(wl1a) i(vddc) i(vclk) v(xcol.xbca.xc1.q)
 .control
 set num_threads=1
-tran 10p 40.5n
+* TSTEP 50 ps, the error control sets the step (against 10 ps at tt: p_col_uw 470.4 against 468.8)
+tran 50p 40.5n
 let vsup = v(vddc)[0]
 let hv = vsup/2
 * window: CLK rising k = 4 (rise 5) to k = 8 (rise 9)
@@ -86,36 +89,39 @@ meas tran ia avg icol from=$&tw0 to=$&tw1
 meas tran ic avg iclkp from=$&tw0 to=$&tw1
 let p_vdd_uw = vsup*ia*1e6
 let p_clk_uw = vsup*ic*1e6
-* reads k = 2..8: Q 1.3 ns after CLK falls 3..9 (k + 1); expected 1 0 1 0 1 0 1
+* reads k = 2..8: Q where it has settled, at the next CLK rise (rise k + 2; sa_core's SR latch
+* holds the decision until the next evaluation); expected 1 0 1 0 1 0 1
 let reads_ok = 0
-let kf = 3
+let kr = 4
 let ex = 1
 repeat 7
-  let tf = -1
-  meas tran tf when v(clk)=$&hv fall=$&kf
+  let tn = -1
+  meas tran tn when v(clk)=$&hv rise=$&kr
   let qv = -9
-  if tf gt 0
-    let ts = tf + 1.3e-9
-    meas tran qv find v(q) at=$&ts
+  if tn gt 0
+    meas tran qv find v(q) at=$&tn
   end
   if qv gt -5
     let reads_ok = reads_ok + ((qv gt hv) eq ex)
   end
-  let kf = kf + 1
+  let kr = kr + 1
   let ex = 1 - ex
 end
+let n_read_fail = 7 - reads_ok
 * write cycle k = 9: CLK rise 10 to the end
 let tr9 = -1
 meas tran tr9 when v(clk)=$&hv rise=10
 let iw = -1
 meas tran iw max icol from=$&tr9 to=40.4n
 let i_write_peak_ua = iw*1e6
-if (tw0 gt 0) and (tw1 gt tw0) and (ia gt 0)
+* the power of a column that reads right: no figure if any read is wrong or unread
+if (tw0 gt 0) and (tw1 gt tw0) and (ia gt 0) and (n_read_fail eq 0)
   let p_col_uw = p_vdd_uw + p_clk_uw
   print p_col_uw
 else
-  echo "power: the window or the supply current was not measured: no p_col_uw"
+  echo "power: $&n_read_fail of 7 reads wrong or unread, or the window or current not measured: no p_col_uw"
 end
+print n_read_fail
 print p_vdd_uw
 print p_clk_uw
 print reads_ok
