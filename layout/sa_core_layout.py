@@ -92,7 +92,8 @@ L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 
 LIC = 0.17          # licon, mcon size
 SGC = 0.165         # diffusion contact edge to gate edge (at least; pins on the grid)
 DIFF_END = 0.06     # diffusion beyond the last contact
-DIFF_Y0 = 0.62      # diffusion edge from the rail centre
+DIFF_Y0 = 0.51      # diffusion edge from the rail centre (0.275 from the tap)
+IMP_Y = 0.385       # the tap implant meets the device implant here
 HEAD_GAP = 0.27     # tallest diffusion to the gate contact's licon
 TRACK_H = 0.28      # second-metal track height
 TRACK_P = 0.46      # track pitch
@@ -437,9 +438,21 @@ def row_pins(row):
         for cx, net in zip(st.cx, st.contacts):
             if net != rail and net not in row.internal:
                 pins.append((sn(xl + cx), net))
-        for gx, net in zip(st.gx, st.gates):
-            pins.append((sn(xl + gx), net))
+        for i, (gx, net) in enumerate(zip(st.gx, st.gates)):
+            if rail_gate(st, i, rail) is None:
+                pins.append((sn(xl + gx), net))
     return pins
+
+
+def rail_gate(st, i, rail):
+    """x offset of the rail contact that ties gate i to the rail in the strip itself (a dummy's
+    gate), or None when the gate leaves the strip."""
+    if st.gates[i] != rail:
+        return None
+    for c in (i, i + 1):
+        if st.contacts[c] == rail:
+            return st.cx[c]
+    return None
 
 
 # ---------------------------------------------------------------------------- drawing
@@ -454,7 +467,7 @@ def draw_mos_row(cv, row, halfw):
     tapimp, devimp = ('psdm', 'nsdm') if row.kind == 'n' else ('nsdm', 'psdm')
     rail = 'VSS' if row.kind == 'n' else 'VDD'
     cv.box('tap', -halfw, Y(-0.235), halfw, Y(0.235))
-    cv.box(tapimp, -halfw - 0.125, Y(-0.36), halfw + 0.125, Y(0.495))
+    cv.box(tapimp, -halfw - 0.125, Y(-0.36), halfw + 0.125, Y(IMP_Y))
     x = -halfw + 0.12
     while x + LIC <= halfw - 0.12:
         cv.box('licon', x, Y(-0.085), x + LIC, Y(0.085))
@@ -463,7 +476,7 @@ def draw_mos_row(cv, row, halfw):
     cv.box('li', -halfw, Y(-0.165), halfw, Y(0.165))
     yhead = DIFF_Y0 + wmax + HEAD_GAP
     top_diff = DIFF_Y0 + wmax
-    cv.box(devimp, -halfw - 0.125, Y(0.495), halfw + 0.125, Y(top_diff + 0.125))
+    cv.box(devimp, -halfw - 0.125, Y(IMP_Y), halfw + 0.125, Y(top_diff + 0.125))
     cv.box('npc', -halfw, Y(yhead - 0.1), halfw, Y(yhead + LIC + 0.1))
     if row.kind == 'p':
         cv.box('nwell', -halfw - 0.2, Y(-0.42), halfw + 0.2, Y(top_diff + 0.18))
@@ -497,13 +510,20 @@ def draw_mos_row(cv, row, halfw):
             cv.box('mcon', x - LIC / 2, Y(yt), x + LIC / 2, Y(yt + LIC))
             cv.box('m1', x - 0.115, Y(yt - 0.06), x + 0.115, Y(yt + LIC + 0.06))
             pads[(x, net)] = Y(yt + LIC / 2)
-        for gx, net, l in zip(st.gx, st.gates, st.ls):
+        for gi, (gx, net, l) in enumerate(zip(st.gx, st.gates, st.ls)):
             x = sn(xl + gx)
             cv.box('poly', x - l / 2, Y(d0 - 0.13), x + l / 2, Y(yhead))
             pw = max(0.27, l)
             cv.box('poly', x - pw / 2, Y(yhead - 0.08), x + pw / 2, Y(yhead + LIC + 0.08))
             cv.box('licon', x - LIC / 2, Y(yhead), x + LIC / 2, Y(yhead + LIC))
             cv.box('li', x - LIC / 2, Y(yhead - 0.08), x + LIC / 2, Y(yhead + LIC + 0.08))
+            tie = rail_gate(st, gi, rail)
+            if tie is not None:
+                # a dummy's gate: local interconnect from its head to the rail contact beside it
+                xc = sn(xl + tie)
+                cv.box('li', xc - LIC / 2, Y(0.0), xc + LIC / 2, Y(yhead + LIC + 0.08))
+                cv.box('li', min(x, xc) - LIC / 2, Y(yhead - 0.08), max(x, xc) + LIC / 2, Y(yhead + LIC + 0.08))
+                continue
             cv.box('mcon', x - LIC / 2, Y(yhead), x + LIC / 2, Y(yhead + LIC))
             cv.box('m1', x - 0.115, Y(yhead - 0.06), x + 0.115, Y(yhead + LIC + 0.06))
             pads[(x, net)] = Y(yhead + LIC / 2)
