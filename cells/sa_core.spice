@@ -19,7 +19,9 @@
 *   0.07   phib falls: the plates leave their taps; dpb rises (0.21): Di precharge off
 *   0.20   dsb falls: the source switches close; 0.29 phig rises: each plate steps from Vb to
 *          ground, its source drops alpha*Vb and each device moves charge from Di onto it
-*   0.58   phil fires the NMOS-input latch on Di+/Di- (G1 about 3.4 there); the SR latch takes Q
+*   0.58   phil fires the NMOS-input latch on Di+/Di- (G1 about 3.4 there); two gate delays
+*          later phl2 grounds the latch's inner nodes so it completes a small decision even as Di
+*          falls; the SR latch takes Q
 *   0.62   dsb rises (d13): the evaluation ends; PCHB falls (0.70): the bitlines precharge
 *   0.78   phir resets both sources fully to VSS (source switches open, so no path from VDD and
 *          Di is left alone; plates grounded); the same level every cycle, so no decision is kept
@@ -210,6 +212,16 @@ XMR2 on phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1
 XMR3 ap phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR4 an phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
 *
+* latch completion: two minimum inverters delay phil into phl2 (about 60 ps at tt), which
+* grounds ap and an (w=1, a matched pair), so the cross-coupled pair finishes the decision
+* whatever Di has fallen to; without it a small input left the latch half-resolved at ss_cold and
+* the SR latch kept the previous decision (notes/241)
+XMLDP1 phlb phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLDN1 phlb phil VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLDP2 phl2 phlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLDN2 phl2 phlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMAP ap phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN an phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- latch outputs buffered, then an SR latch of NOR2: Q = NOR(opb, QB), QB = NOR(onb, Q) ----
 * One minimum inverter on each latch output, so op and on carry equal loads whatever Q holds
 * (notes/007). on falls when INP > INN: onb rises, QB falls, Q rises.
