@@ -1,115 +1,99 @@
-* dacsettle: trimdac static transfer, and settling of both plates on their taps at 250 MHz
-* trimdac with one stand-in of the sense amplifier's plate load per side: a 5x5 um MIM Cc whose
-* bottom plate is switched by kit NMOS (w=1, the plate switch) to its tap from storage start to the
-* next CLK fall and to ground otherwise. Its top plate is an input device's source, as in sa_core:
-* a kit nfet 4/0.5 (sa_core's input device) with its gate at VDD (bitlines precharged) is reset to ground before storage,
-* then charges Cc towards VDD - Vth (~0.9 V a cycle pumped into the tap) until storage ends, when
-* its drain is cut (pfet) and the source freezes. What the plate holds at that instant is its Vb.
-* Timing of one cycle (T = 4 ns, CLK high 0..1.2 ns, falls at 1.2 ns; all edges 60 ps):
-*   phg  plate to ground      1.25 .. 1.75 ns
-*   phr  source reset         1.45 .. 1.75 ns
-*   phs  plate to tap         1.80 .. 5.20 ns (next CLK fall)
-*   phd  storage (drain on)   1.80 .. 2.30 ns; storage ends at 2.30 ns (0.5 ns window)
-* Cycle 0 is the time-constant probe: no storage, the reset holds the top plate at ground while the
-* plate steps from ground onto its tap, so the plate rises with tau = R_tap x (Cc + C_plate).
-* Cycles 1..4 run as in operation; figures are taken at the end of the 4th storage window.
-* Figures (all from this simulation; worst of the codes run in the transient: 16 and 31):
-*   i_string_ua      string current at the operating point (VREFH source), uA
-*   vdiff_code0_mv, vdiff_code31_mv, step_min_mv, step_max_mv, dnl_max_lsb
-*                    static sweep of all 32 codes (one operating point each, plates off their taps;
-*                    DNL against the end-point step)
-*   tau_ns           plate settling time constant, cycle 0: (t80 - t30)/ln(0.7/0.2) on plate P,
-*                    crossings taken after 1.7 ns (the plate floats before the first phase)
-*   settle_err_mv    worst plate: plate voltage at the end of storage minus its tap's static value
-*   settle_diff_mv   the same for the differential (plate P - plate N against VBP - VBN static)
-*   ip_ref_ua        mean current the VREFH source delivers into the DAC over cycle 4
-*   in_ref_ua        mean current the VREFL source sinks from the DAC over cycle 4
-*                    (the string current plus the charge the plates pump into the taps)
+* dacsettle: sa_core's own plates against trimdac's taps where storage ends, 250 MHz
+* sa_core and trimdac as cells (no copy of either's sizes here): trimdac Xdac drives sa_core's plate
+* lines VBP, VBN; a second trimdac Xref on the same code and references carries no load, so its
+* VBP, VBN (vbpr, vbnr) are the static tap voltages at every instant (its own references). sa_core's inputs sit at the
+* supply through the bitline load (1 kohm into 70 fF each side), as in calibration; CLK 250 MHz,
+* tCH 1.2 ns, 70 ps edges, through 200 ohm. Every figure is read by sa_core's own phases: where its
+* storage window ends (xsa.st falling), cycles 2 to 6 (five storage ends after the start-up one).
+* Cases: codes 0, 15, 16, 31 held (CALEQ low), code 16 in the search (CALEQ high), and a toggle
+* case in which the code swings 0 <-> 31 every cycle, 0.35 ns after CLK falls (calfsm's clock to
+* output), so each storage follows a full-scale code change.
+* The time constant of the plate's path is measured at the operating point (CLK low: sa_core holds
+* its plates on their taps, phib high) with the plate's source node held at ground through 1 ohm
+* (so the plate sees all of Cc, as the review's bound R x (Cc + C_plate) assumes; 1e12 ohm in the
+* transients): a 1 A AC current into the plate xsa.pp, tau = 1 / (2 pi f_-3dB) of its impedance.
+* Figures (all from this simulation, schematic):
+*   plate_err_mv     largest |plate - its static tap| at storage end, either side, every case and
+*                    cycle (row plate_tap_distance, at most 10 mV)
+*   settle_diff_mv   largest |(pp - pn) - (vbpr - vbnr)| at storage end (row plate_settling, 0.2 mV)
+*   r_path_ohm       the plate's DC resistance to its tap's Thevenin source (R_ref + string +
+*                    trimdac's two switches + sa_core's plate switch), worst of the codes, side P
+*   tau_ns           the path's time constant at the plate, worst of the codes 0, 15, 16, 31
+*   st_window_ns     storage window, xsa.st high (half supply), cycle 2, code 16
+*   tau_window_ratio tau_ns / st_window_ns (row plate_tap_tau, at most 0.2)
+*   t_store_ns       CLK falling to the start of storage (xsa.st rising), cycle 2, code 16
+*   t_code_ns        toggle case: CLK falling to VBP halfway between its old and new tap (code 31
+*                    to 0), the code's own delay through trimdac's predecoder
+*   i_refh_ua        largest mean current the VREFH source delivers into trimdac over cycles 2..6
+*   i_refl_ua        largest mean current the VREFL source sinks from trimdac over cycles 2..6
+*                    (string current plus the charge the plates pump into their taps, less what
+*                    they draw when they return to their taps from ground)
+*   i_string_ua      string current at the operating point, code 16
+*   step_min_mv, step_max_mv  static steps of VBP - VBN between adjacent codes (held), from Xref
+*   half_step_mv     static VBP - VBN held minus in the search, code 16 (expect about 1 segment)
+* A measure that fails stops the bench with no figure printed.
+.param vbmid=0.09
 .param rref=20
-.param tedge=60p
+.param tedge=70p
+.param tch=1.2n
+.param tcq=0.35n
 Vdd vdd 0 {vdd}
-* references through 20 ohm each (source impedance of the reference buffers); no reservoir
-Vrl rl 0 0.1045
+* references vbmid -+ 16 mV through 20 ohm each (the reference buffers' impedance); no reservoir
+Vrl rl 0 {vbmid-16m}
 Rrl rl vrefl {rref}
-Vrh rh 0 0.1355
+Vrh rh 0 {vbmid+16m}
 Rrh rh vrefh {rref}
-* code bits from bench sources through 1 kohm (static levels, set by alter)
-Vt4 c4 0 0
-Vt3 c3 0 0
-Vt2 c2 0 0
-Vt1 c1 0 0
-Vt0 c0 0 0
+* code bits: static levels (Vt0..Vt4, set by alter) on top of a common toggle pulse (Vtog, full
+* swing in the toggle case, else 0), through 1 kohm; CALEQ a static level through 1 kohm
+Vtog tg 0 pulse(0 0 1.75n {tedge} {tedge} {4n-tedge} 8n)
+Vt4 c4 tg 0
+Vt3 c3 tg 0
+Vt2 c2 tg 0
+Vt1 c1 tg 0
+Vt0 c0 tg 0
+Vce ce 0 0
 Rt4 c4 t4 1k
 Rt3 c3 t3 1k
 Rt2 c2 t2 1k
 Rt1 c1 t1 1k
 Rt0 c0 t0 1k
-Xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd 0 trimdac
-*
-* phases: sources through 200 ohm into two kit inverters each (equal delay on every phase)
-Vps ps0 0 pulse(0 {vdd} 1.77n {tedge} {tedge} 3.34n 4n)
-Vpg pg0 0 pulse(0 {vdd} 1.22n {tedge} {tedge} 0.44n 4n)
-* reset and drain cut: cycle 0 differs (probe), then cycle 1 repeats (r=4n)
-Vpr pr0 0 pwl(0 0 1.42n 0 1.48n {vdd} 2.97n {vdd} 3.03n 0 4n 0 5.42n 0 5.48n {vdd} 5.72n {vdd}
-+ 5.78n 0 8n 0) r=4n
-Vpd pd0 0 pwl(0 {vdd} 4n {vdd} 5.77n {vdd} 5.83n 0 6.27n 0 6.33n {vdd} 8n {vdd}) r=4n
-Rps ps0 ps1 200
-Rpg pg0 pg1 200
-Rpr pr0 pr1 200
-Rpd pd0 pd1 200
-* inverters: pfet 2/0.15, nfet 1/0.15 (edges ~40 ps into the switch gates)
-XMa1 ps2 ps1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMa2 ps2 ps1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa3 phs ps2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMa4 phs ps2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb1 pg2 pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb2 pg2 pg1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb3 phg pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb4 phg pg2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc1 pr2 pr1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMc2 pr2 pr1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc3 phr pr2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMc4 phr pr2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd1 pd2 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2 pd2 pd1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd3 phdb pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd4 phdb pd2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* side P. Input-device stand-in 4/0.5 as in sa_core (gate at VDD), drain cut by a pfet 4/0.15 (on-resistance
-* well under the device's own), source reset by an nfet 2/0.15 (grounds Cc within the 0.3 ns reset).
-XMdp dip phdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMip dip vdd srcp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrp srcp phr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cc 5x5 um MIM and Cs 2x2 um MIM as in sa_core; source wiring 5 fF, plate wiring 10 fF (estimates)
-XCp srcp botp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCsp srcp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Csp srcp 0 5f
-Cwp botp 0 10f
-* plate switches w=1 (the sense amplifier's own pair): to the tap, and to ground
-XMsp botp phs vbp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgp botp phg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* side N: the same
-XMdn din phdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMin din vdd srcn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrn srcn phr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCn srcn botn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCsn srcn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Csn srcn 0 5f
-Cwn botn 0 10f
-XMsn botn phs vbn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgn botn phg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-.save v(vbp) v(vbn) v(botp) v(botn) v(phs) v(phdb) v(srcp) v(vdd) i(vrl) i(vrh)
+Rce ce caleq 1k
+Xdac vrefl vrefh t4 t3 t2 t1 t0 caleq vbp vbn vdd 0 trimdac
+* Xref on references of its own (the same levels through 20 ohm each), so that Xdac's pumped
+* charge does not move its taps and Vrl, Vrh carry Xdac's currents alone
+Vrlr rlr 0 {vbmid-16m}
+Rrlr rlr vreflr {rref}
+Vrhr rhr 0 {vbmid+16m}
+Rrhr rhr vrefhr {rref}
+Xref vreflr vrefhr t4 t3 t2 t1 t0 caleq vbpr vbnr vdd 0 trimdac
+* clock: 250 MHz, 1.2 ns high at half supply, 70 ps edges, through 200 ohm; falls at 1.435 ns + 4n
+Vclk clks 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tch-tedge} 4n)
+Rclk clks clk 200
+* inputs equal at the supply through the bitline load
+Rinp vdd inp 1k
+Rinn vdd inn 1k
+Cinp inp 0 70f
+Cinn inn 0 70f
+Xsa inp inn vbp vbn clk pchb q qb vdd 0 sa_core
+* loads: PCHB drives two precharge blocks and the write driver (~15 fF); Q, QB the logic (~10 fF)
+Cpch pchb 0 15f
+Cq q 0 10f
+Cqb qb 0 10f
+* time-constant probe (AC only): source nodes to ground through 1e12 ohm (1 ohm for the AC run)
+Rsgp xsa.sp 0 1e12
+Rsgn xsa.sn 0 1e12
+Iac 0 xsa.pp dc 0 ac 1
+.save v(xsa.pp) v(xsa.pn) v(vbp) v(vbn) v(vbpr) v(vbnr) v(xsa.st) v(clk) v(vdd) i(vrl) i(vrh)
 .control
 set num_threads=1
-* each analysis makes a new current plot: results are carried in variables ($&) to plot const
-* ---- static sweep of the 32 codes (plates off their taps, no DC load) ----
 op
 let tmp = v(vdd)
 set vh = "$&tmp"
-let tmp = -i(vrh)*1e6
-set istr = "$&tmp"
+let tmp = v(vdd)/2
+set hv = "$&tmp"
 setplot const
+let fail = 0
+* ---- static transfer from the unloaded Xref: held steps, half step, string current ----
 let vd = vector(32)
 let k = 0
 while k < 32
@@ -119,10 +103,15 @@ while k < 32
   alter vt3 dc = (floor(k/8) % 2)*$vh
   alter vt4 dc = (floor(k/16) % 2)*$vh
   op
-  let tmp = (v(vbp) - v(vbn))*1e3
+  let tmp = (v(vbpr) - v(vbnr))*1e3
   set tv = "$&tmp"
+  let tmp = -i(vrh)*1e6
+  set ti = "$&tmp"
   setplot const
   let vd[k] = $tv
+  if k = 16
+    let istr = $ti
+  end
   let k = k + 1
 end
 let st = vector(31)
@@ -131,62 +120,183 @@ while k < 31
   let st[k] = vd[k+1] - vd[k]
   let k = k + 1
 end
-let lsb = (vd[31] - vd[0])/31
-let i_string_ua = $istr
-let vdiff_code0_mv = vd[0]
-let vdiff_code31_mv = vd[31]
-let step_min_mv = vecmin(st)
-let step_max_mv = vecmax(st)
-let dnl_max_lsb = vecmax(abs(st/lsb - 1))
-print i_string_ua vdiff_code0_mv vdiff_code31_mv step_min_mv step_max_mv dnl_max_lsb
-* ---- transients at a mid code and an end code: static taps, then 5 cycles ----
-let err_w = 0
-let diff_w = 0
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = $vh
+alter vce dc = $vh
+op
+let tmp = (v(vbpr) - v(vbnr))*1e3
+set tv = "$&tmp"
+setplot const
+let half_step_mv = vd[16] - $tv
+alter vce dc = 0
+* ---- tau and R at the operating point: the source held, AC current into the plate ----
 let tau_w = 0
-let ip_w = 0
-let in_w = 0
-foreach code 16 31
+let r_w = 0
+alter rsgp = 1
+foreach code 0 15 16 31
   alter vt0 dc = ($code % 2)*$vh
   alter vt1 dc = (floor($code/2) % 2)*$vh
   alter vt2 dc = (floor($code/4) % 2)*$vh
   alter vt3 dc = (floor($code/8) % 2)*$vh
   alter vt4 dc = (floor($code/16) % 2)*$vh
-  op
-  let tmp = v(vbp)
-  set vbp0 = "$&tmp"
-  let tmp = v(vbn)
-  set vbn0 = "$&tmp"
-  tran 5p 18.6n
-  meas tran tend when v(phdb)={$vh/2} rise=4
-  meas tran vpe find v(botp) at=tend
-  meas tran vne find v(botn) at=tend
-  meas tran t30 when v(botp)={0.3*$vbp0} td=1.7n rise=1
-  meas tran t80 when v(botp)={0.8*$vbp0} td=1.7n rise=1
-  meas tran ih avg i(vrh) from={tend-4n} to=tend
-  meas tran il avg i(vrl) from={tend-4n} to=tend
-  let e1 = max(abs(vpe - $vbp0), abs(vne - $vbn0))*1e3
-  let e2 = abs((vpe - vne) - ($vbp0 - $vbn0))*1e3
-  let e3 = (t80 - t30)/ln(0.7/0.2)*1e9
-  let e4 = -ih*1e6
-  let e5 = il*1e6
+  ac dec 40 1e6 1e12
+  let zz = vm(xsa.pp)
+  let z0 = zz[0]
+  set z0s = "$&z0"
+  let z3 = z0/sqrt(2)
+  set z3s = "$&z3"
+  let f3 = -1
+  meas ac f3 when vm(xsa.pp)=$z3s fall=1
+  if f3 > 0
+    let tmp = 1/(2*pi*f3)*1e9
+  else
+    let tmp = -1
+  end
+  set ts = "$&tmp"
+  echo "dacsettle: code $code: plate path $z0s ohm, tau $ts ns"
+  setplot const
+  if $ts < 0
+    let fail = 1
+  end
+  let tau_w = max(tau_w, $ts)
+  let r_w = max(r_w, $z0s)
+end
+alter rsgp = 1e12
+* ---- transients: five storage ends after the start-up one in every case ----
+* case: a held code (0, 15, 16, 31), 116 = code 16 in the search (CALEQ high), 99 = toggle
+let err_w = 0
+let diff_w = 0
+let ih_w = 0
+let il_w = 0
+foreach case 0 15 16 31 116 99
+  set code = $case
+  alter vce dc = 0
+  alter @vtog[pulse] = [ 0 0 1.75n 70p 70p 3.93n 8n ]
+  if $case = 116
+    set code = 16
+    alter vce dc = $vh
+  end
+  if $case = 99
+    set code = 0
+    alter @vtog[pulse] = [ 0 $vh 1.75n 70p 70p 3.93n 8n ]
+  end
+  alter vt0 dc = ($code % 2)*$vh
+  alter vt1 dc = (floor($code/2) % 2)*$vh
+  alter vt2 dc = (floor($code/4) % 2)*$vh
+  alter vt3 dc = (floor($code/8) % 2)*$vh
+  alter vt4 dc = (floor($code/16) % 2)*$vh
+  tran 20p 25.6n
+  let bad = 0
+  let e1 = 0
+  let e2 = 0
+  let t2 = 0
+  let t6 = 0
+  let n = 2
+  while n <= 6
+    set nn = "$&n"
+    let tse = -1
+    meas tran tse when v(xsa.st)=$hv fall=$nn
+    if tse > 0
+      meas tran vpe find v(xsa.pp) at=tse
+      meas tran vne find v(xsa.pn) at=tse
+      meas tran vpr find v(vbpr) at=tse
+      meas tran vnr find v(vbnr) at=tse
+      let e1 = max(e1, max(abs(vpe - vpr), abs(vne - vnr))*1e3)
+      let e2 = max(e2, abs((vpe - vne) - (vpr - vnr))*1e3)
+      if n = 2
+        let t2 = tse
+      end
+      if n = 6
+        let t6 = tse
+      end
+    else
+      let bad = 1
+    end
+    let n = n + 1
+  end
+  let e3 = 0
+  let e4 = 0
+  if bad = 0
+    meas tran ih avg i(vrh) from=t2 to=t6
+    meas tran il avg i(vrl) from=t2 to=t6
+    let e3 = -ih*1e6
+    let e4 = il*1e6
+  end
+  let e5 = 0
+  let e6 = 0
+  if $case = 16
+    let tsr = -1
+    let tcf = -1
+    let tsf = -1
+    meas tran tsr when v(xsa.st)=$hv rise=2
+    meas tran tcf when v(clk)=$hv fall=2
+    meas tran tsf when v(xsa.st)=$hv fall=2
+    if (tsr < 0) | (tcf < 0) | (tsf < tsr)
+      let bad = 1
+    end
+    let e5 = (tsr - tcf)*1e9
+    let e6 = (tsf - tsr)*1e9
+  end
+  let e7 = 0
+  if $case = 99
+* code 31 from the 1st CLK fall to the 2nd; 31 -> 0 at the 2nd fall (5.435 ns) + 0.35 ns
+    meas tran vhi find v(vbpr) at=5.3n
+    meas tran vlo find v(vbpr) at=9.3n
+    let tcf2 = -1
+    let tvm = -1
+    meas tran tcf2 when v(clk)=$hv fall=2
+    let vmid = (vhi + vlo)/2
+    set vms = "$&vmid"
+    meas tran tvm when v(vbp)=$vms fall=1 td=5.6n
+    if (tcf2 < 0) | (tvm < 0)
+      let bad = 1
+    end
+    let e7 = (tvm - tcf2)*1e9
+  end
+  set s0 = "$&bad"
   set s1 = "$&e1"
   set s2 = "$&e2"
   set s3 = "$&e3"
   set s4 = "$&e4"
   set s5 = "$&e5"
-  echo "code $code: taps $vbp0 $vbn0 V; plate error $s1 mV, differential $s2 mV, tau $s3 ns"
+  set s6 = "$&e6"
+  set s7 = "$&e7"
+  echo "dacsettle: case $case: plate error $s1 mV, differential $s2 mV; references $s3 uA in, $s4 uA out"
   setplot const
+  if $s0
+    let fail = 1
+  end
   let err_w = max(err_w, $s1)
   let diff_w = max(diff_w, $s2)
-  let tau_w = max(tau_w, $s3)
-  let ip_w = max(ip_w, $s4)
-  let in_w = max(in_w, $s5)
+  let ih_w = max(ih_w, $s3)
+  let il_w = max(il_w, $s4)
+  if $case = 16
+    let t_store_ns = $s5
+    let st_window_ns = $s6
+  end
+  if $case = 99
+    let t_code_ns = $s7
+  end
 end
-let settle_err_mv = err_w
-let settle_diff_mv = diff_w
-let tau_ns = tau_w
-let ip_ref_ua = ip_w
-let in_ref_ua = in_w
-print settle_err_mv settle_diff_mv tau_ns ip_ref_ua in_ref_ua
+alter @vtog[pulse] = [ 0 0 1.75n 70p 70p 3.93n 8n ]
+if fail
+  echo "dacsettle: a measure failed (no storage end, or no -3 dB point): no figure printed"
+else
+  let plate_err_mv = err_w
+  let settle_diff_mv = diff_w
+  let r_path_ohm = r_w
+  let tau_ns = tau_w
+  let tau_window_ratio = tau_ns/st_window_ns
+  let i_refh_ua = ih_w
+  let i_refl_ua = il_w
+  let i_string_ua = istr
+  let step_min_mv = vecmin(st)
+  let step_max_mv = vecmax(st)
+  print plate_err_mv settle_diff_mv r_path_ohm tau_ns st_window_ns tau_window_ratio t_store_ns
+  print t_code_ns i_refh_ua i_refl_ua i_string_ua step_min_mv step_max_mv half_step_mv
+end
 .endc
 .end

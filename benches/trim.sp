@@ -1,64 +1,76 @@
-* trim: input-referred gain, quantization and range of the threshold trim (sa_core + trimdac)
-* sa_core reads a static differential input at the supply common mode while trimdac drives its
-* plates; for each of the codes 0, 15, 16 and 31 a binary search on the input finds the trip
-* point vos(code), the input at which Q changes (Q = 1 when INP > INN, so Q = 1 above the trip).
-* Each step of a search is one short transient: CLK at 250 MHz, the decision of the 3rd
-* evaluation read on Q. The input is equal on both sides during storage (bitlines equalized) and
-* parts to +-vd/2 around the supply while PCHB is high, as in a read; each side reaches the input
-* through 1 kohm into a 70 fF bitline-like load.
-* Static transfer: VBP - VBN at each of the 32 codes (operating points, one run).
-* Figures (all from this simulation):
-*   vos0_mv, vos15_mv, vos16_mv, vos31_mv   trip points, input-referred, mV
-*   step_max_mv      largest step of VBP - VBN between adjacent codes, static, mV (nominal 2)
-*   dac_span_mv      VBP - VBN at code 31 minus code 0, static, mV (nominal 62)
-*   g                |vos(31) - vos(0)| / 62 mV: input-referred trim gain against the nominal step
+* trim: input-referred gain, quantization, range and half step of the threshold trim (sa_core + trimdac)
+* sa_core reads a static differential input vd at the supply common mode while trimdac drives its
+* plates. Trip point vos(code): the vd at which Q changes (Q = 1 when INP > INN, so Q = 1 above the
+* trip). Codes 0, 1, 15, 16, 30 and 31 held (CALEQ low) and code 16 in the search (CALEQ high).
+* One step of a search is one short transient: CLK at 250 MHz, tCH 1.2 ns, 70 ps edges, through
+* 200 ohm, starting high (PCHB high, the input applied) so that its first fall comes at once:
+*   fall 1 (0.035 ns)  the previous decision, with vd + 0.1 V or vd - 0.1 V: Q = 1 or Q = 0,
+*                      read at the next CLK rise (2.8 ns) and checked; then reset and storage
+*   fall 2 (4.035 ns)  the decision on vd, read on Q at the next CLK rise (6.8 ns)
+* Each trip point is searched twice, once after a previous decision of each sign; the figure is
+* the mean and the difference is printed as hysteresis.
+* The input reaches sa_core as in a read: both inputs sit at the supply through 1 kohm into 70 fF
+* (bitline-like load) and one side falls while PCHB is high (bitlines released), by vd on INN for
+* a positive vd and by |vd| on INP for a negative one; the sides are equal again when PCHB falls.
+* Searches (bisections), in this order, each from the results before it:
+*   codes 0 and 31, first sign: +-64 mV, 11 halvings (0.0625 mV)
+*   codes 1, 15, 16, 30 and search-16, first sign: +-5 mV around the straight line through
+*     vos(0) and vos(31), 7 halvings (0.078 mV)
+*   every code, second sign: +-8 mV around its first-sign trip point, 8 halvings (0.0625 mV)
+* A search whose bracket ends on one of its ends found no trip point: then no figure is printed and
+* the rows fail as missing. A transient whose Q could not be read, or whose previous decision
+* did not take the sign it was driven to, does the same.
+* The transient's step is bounded by TSTEP = 50 ps (one search step at code 16, run at 50, 100 and
+* 200 ps: a decision 0.85 mV from its trip point came out wrong at 200 ps; 50 and 100 ps agreed).
+* Static transfer: VBP - VBN at each of the 32 held codes (operating points, one run).
+* Figures (all from this simulation, schematic):
+*   vos0_mv vos1_mv vos15_mv vos16_mv vos30_mv vos31_mv   trip points, mean of both signs, mV
+*   vos_s16_mv       trip point of code 16 in the search (CALEQ high), mV
+*   hyst_mv          largest |first-sign - second-sign| trip point over all searched codes, mV
+*   quant_mv         half the largest |vos(k+1) - vos(k)| over the pairs 0/1, 15/16 and 30/31
+*   g                |vos(31) - vos(0)| / 62 mV: input-referred gain against the nominal step
 *   g_lo, g_hi       input-referred gain against the static VBP - VBN, each half of the range
-*                    (centre to code 0, centre to code 31): the transfer is not quite linear
-*   quant_avg_mv     half the largest step at the mean gain: |vos(31)-vos(0)|/dac_span x step_max/2
-*   quant_mv         half the largest input-referred step, at the larger half-range gain:
-*                    max(g_lo, g_hi) x step_max/2
 *   range_p_mv       |vos(31) - centre|, centre = (vos(15) + vos(16))/2 (the code-15.5 point)
-*   range_n_mv       |vos(0) - centre|
-*   range_mv         the smaller of the two
+*   range_n_mv       |vos(0) - centre|;  range_mv the smaller
+*   half_step_pos    (vos_s16 - vos16)/(vos15 - vos16): where the search's code 16 trips between
+*                    held codes 16 and 15 (0.5 is half way: the held code is then the nearest)
+*   step_max_mv, dac_span_mv   static: largest step of VBP - VBN, and code 31 minus code 0
 *   g_ok             1 if 0.92 <= g <= 1.0, else 0
-* Each search: 10 halvings of +-48 mV (0.09 mV final bracket, vos its middle). One that ends on an
-* end of the bracket found no trip point: then no figure is printed, and the rows fail as missing.
 .param vbmid=0.09
 .param rref=20
 .param tch=1.2n
 .param tedge=70p
 Vdd vdd 0 {vdd}
-* references around vbmid, +-15.5 mV, through 20 ohm each (reference buffers); they sink the
-* plates' pumped charge
-Vrl rl 0 {vbmid-15.5m}
+* references vbmid -+ 16 mV through 20 ohm each (reference buffers); they sink the plates' charge
+Vrl rl 0 {vbmid-16m}
 Rrl rl vrefl {rref}
-Vrh rh 0 {vbmid+15.5m}
+Vrh rh 0 {vbmid+16m}
 Rrh rh vrefh {rref}
-* code bits: static levels through 1 kohm (set by alter)
+* code bits and CALEQ: static levels through 1 kohm (set by alter)
 Vt4 c4 0 0
 Vt3 c3 0 0
 Vt2 c2 0 0
 Vt1 c1 0 0
 Vt0 c0 0 0
+Vce ce 0 0
 Rt4 c4 t4 1k
 Rt3 c3 t3 1k
 Rt2 c2 t2 1k
 Rt1 c1 t1 1k
 Rt0 c0 t0 1k
-Xdac vrefl vrefh t4 t3 t2 t1 t0 0 vbp vbn vdd 0 trimdac
-* clock: 250 MHz, 1.2 ns high at mid-swing, 70 ps edges, through 200 ohm
-Vclk clks 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tch-tedge} 4n)
+Rce ce caleq 1k
+Xdac vrefl vrefh t4 t3 t2 t1 t0 caleq vbp vbn vdd 0 trimdac
+* clock: high at the operating point, first fall at once, then 250 MHz with tCH = 1.2 ns
+Vclk clks 0 pulse({vdd} 0 0 {tedge} {tedge} {2.8n-tedge} 4n)
 Rclk clks clk 200
-* input: vd (V, set by alter) applied as +-vd/2 around the supply while PCHB is high (the bitlines
-* part from CLK rise until the precharge equalizes them again after the latch has fired), so it
-* is equal on both sides during storage, as in a read
+* input: u = vd + s*0.1 V*w0, s = +-1 the previous decision's sign (Vps), w0 = 1 through the 1st
+* evaluation (0..2 ns, after PCHB has fallen); a positive u lowers INN, a negative one INP, while
+* PCHB is high
 Vdv dv 0 0
-* the 2nd evaluation sees vd + 0.1 V (> 50 mV: Q = 1), so Q = 0 after the 3rd is always a real
-* decision; a latch that does not decide leaves Q at 1 and drives the search to its low end,
-* which fails. The 1st evaluation follows the operating point (sources not yet stored): unused.
-Vw0 w0 0 pwl(0 0 3n 0 3.07n 1 7n 1 7.07n 0)
-Binp inps 0 V = {vdd} + 0.5*(v(dv) + 0.1*v(w0))*v(pchb)/{vdd}
-Binn inns 0 V = {vdd} - 0.5*(v(dv) + 0.1*v(w0))*v(pchb)/{vdd}
+Vps ps 0 0
+Vw0 w0 0 pwl(0 1 2n 1 2.07n 0)
+Binp inps 0 V = {vdd} - max(-(v(dv) + 0.1*v(ps)*v(w0)), 0)*v(pchb)/{vdd}
+Binn inns 0 V = {vdd} - max(v(dv) + 0.1*v(ps)*v(w0), 0)*v(pchb)/{vdd}
 Rinp inps inp 1k
 Rinn inns inn 1k
 Cinp inp 0 70f
@@ -68,14 +80,15 @@ Xsa inp inn vbp vbn clk pchb q qb vdd 0 sa_core
 Cpch pchb 0 15f
 Cq q 0 10f
 Cqb qb 0 10f
-.save v(q) v(vbp) v(vbn) v(vdd)
+.save v(q) v(clk) v(vbp) v(vbn) v(vdd)
 .control
 set num_threads=1
-* the decision of the 3rd evaluation (CLK falls at 9.4 ns) is read on Q at 11.4 ns
 op
 let tmp = v(vdd)
 set vh = "$&tmp"
-* ---- static transfer: all 32 codes, operating points ----
+let tmp = v(vdd)/2
+set hv = "$&tmp"
+* ---- static transfer: all 32 held codes, operating points ----
 setplot const
 let vd = vector(32)
 let k = 0
@@ -101,65 +114,121 @@ end
 let step_max = vecmax(abs(st))
 let span = vd[31] - vd[0]
 * ---- trip-point searches ----
-let vos = vector(4)
+* search i: code sc[i], CALEQ sce[i], previous-decision sign +1 for even i, -1 for odd i;
+* results in res[i] (mV)
+* order: 0+ 0- 31+ 31- 1+ 1- 15+ 15- 16+ 16- 30+ 30- s16+ s16-
+compose sc values 0 0 31 31 1 1 15 15 16 16 30 30 16 16
+compose sce values 0 0 0 0 0 0 0 0 0 0 0 0 1 1
+compose kpos values 0 0 31 31 1 1 15 15 16 16 30 30 15.5 15.5
+let res = vector(14)
 let ok = 1
-let ci = 0
-foreach code 0 15 16 31
-  alter vt0 dc = ($code % 2)*$vh
-  alter vt1 dc = (floor($code/2) % 2)*$vh
-  alter vt2 dc = (floor($code/4) % 2)*$vh
-  alter vt3 dc = (floor($code/8) % 2)*$vh
-  alter vt4 dc = (floor($code/16) % 2)*$vh
-  setplot const
-  let lo = -0.048
-  let hi = 0.048
+let i = 0
+while i < 14
+  if (i % 2) = 1
+    let ctr = res[i-1]
+    let half = 8
+    let nh = 8
+  else
+    if i < 4
+      let ctr = 0
+      let half = 64
+      let nh = 11
+    else
+      let v0m = (res[0] + res[1])/2
+      let v31m = (res[2] + res[3])/2
+      let ctr = v0m + (v31m - v0m)*kpos[i]/31
+      let half = 5
+      let nh = 7
+    end
+  end
+  let code = sc[i]
+  set cs = "$&code"
+  alter vt0 dc = ($cs % 2)*$vh
+  alter vt1 dc = (floor($cs/2) % 2)*$vh
+  alter vt2 dc = (floor($cs/4) % 2)*$vh
+  alter vt3 dc = (floor($cs/8) % 2)*$vh
+  alter vt4 dc = (floor($cs/16) % 2)*$vh
+  let tmp = sce[i]*$vh
+  set ces = "$&tmp"
+  alter vce dc = $ces
+  let tmp = 1 - 2*(i % 2)
+  set sgs = "$&tmp"
+  alter vps dc = $sgs
+  let lo0 = ctr - half
+  let hi0 = ctr + half
+  let lo = lo0
+  let hi = hi0
   let n = 0
-  while n < 10
-    let mid = (lo + hi)/2
+  while n < nh
+    let mid = (lo + hi)/2*1e-3
     set vmid = "$&mid"
     alter vdv dc = $vmid
-    tran 10p 11.4n
-    let tmp = v(q)[length(v(q))-1]
+    tran 50p 6.9n
+    let qv = -1
+    let qp = -1
+    meas tran qp find v(q) when v(clk)=$hv rise=1
+    meas tran qv find v(q) when v(clk)=$hv rise=2
+    let tmp = qv
     set qm = "$&tmp"
+    let tmp = ((qp gt $hv) eq ($sgs gt 0)) & (qp gt -0.5)
+    set qpok = "$&tmp"
     setplot const
-    if $qm > $vh/2
-      let hi = mid
+    if $qm < -0.5
+      echo "trim: search $&i: Q not read at the CLK rise after the decision"
+      let ok = 0
+    end
+    if $qpok = 0
+      echo "trim: search $&i: the previous decision did not take sign $sgs"
+      let ok = 0
+    end
+    if $qm > $hv
+      let hi = mid*1e3
     else
-      let lo = mid
+      let lo = mid*1e3
     end
     let n = n + 1
   end
-* a search that ends on an end of the bracket found no trip point inside it
-  if (hi < -0.0475) | (lo > 0.0475)
-    echo "trim: code $code: no trip point inside +-48 mV (Q did not change)"
+  if (hi = hi0) | (lo = lo0)
+    echo "trim: search $&i (code $cs, CALEQ $ces, sign $sgs): no trip point inside its bracket"
     let ok = 0
   end
-  let vos[ci] = (lo + hi)/2*1e3
-  let tmp = vos[ci]
+  let res[i] = (lo + hi)/2
+  let tmp = res[i]
   set tv = "$&tmp"
-  echo "trim: code $code trip point $tv mV"
-  let ci = ci + 1
+  echo "trim: search $&i: code $cs CALEQ $ces previous sign $sgs: trip point $tv mV"
+  let i = i + 1
 end
 if ok
-  let vos0_mv = vos[0]
-  let vos15_mv = vos[1]
-  let vos16_mv = vos[2]
-  let vos31_mv = vos[3]
+  let vos0_mv = (res[0] + res[1])/2
+  let vos31_mv = (res[2] + res[3])/2
+  let vos1_mv = (res[4] + res[5])/2
+  let vos15_mv = (res[6] + res[7])/2
+  let vos16_mv = (res[8] + res[9])/2
+  let vos30_mv = (res[10] + res[11])/2
+  let vos_s16_mv = (res[12] + res[13])/2
+  let hy = vector(7)
+  let j = 0
+  while j < 7
+    let hy[j] = abs(res[2*j] - res[2*j+1])
+    let j = j + 1
+  end
+  let hyst_mv = vecmax(hy)
+  let quant_mv = max(max(abs(vos1_mv - vos0_mv), abs(vos16_mv - vos15_mv)), abs(vos31_mv - vos30_mv))/2
   let step_max_mv = step_max
   let dac_span_mv = span
-  let g = abs(vos[3] - vos[0])/62
-  let centre = (vos[1] + vos[2])/2
+  let g = abs(vos31_mv - vos0_mv)/62
+  let centre = (vos15_mv + vos16_mv)/2
   let cdac = (vd[15] + vd[16])/2
-  let g_lo = abs(vos[0] - centre)/abs(vd[0] - cdac)
-  let g_hi = abs(vos[3] - centre)/abs(vd[31] - cdac)
-  let quant_avg_mv = abs(vos[3] - vos[0])/abs(span)*step_max/2
-  let quant_mv = max(g_lo, g_hi)*step_max/2
-  let range_p_mv = abs(vos[3] - centre)
-  let range_n_mv = abs(vos[0] - centre)
+  let g_lo = abs(vos0_mv - centre)/abs(vd[0] - cdac)
+  let g_hi = abs(vos31_mv - centre)/abs(vd[31] - cdac)
+  let range_p_mv = abs(vos31_mv - centre)
+  let range_n_mv = abs(vos0_mv - centre)
   let range_mv = min(range_p_mv, range_n_mv)
+  let half_step_pos = (vos_s16_mv - vos16_mv)/(vos15_mv - vos16_mv)
   let g_ok = (g >= 0.92) & (g <= 1.0)
-  print vos0_mv vos15_mv vos16_mv vos31_mv step_max_mv dac_span_mv
-  print g g_lo g_hi quant_avg_mv quant_mv range_p_mv range_n_mv range_mv g_ok
+  print vos0_mv vos1_mv vos15_mv vos16_mv vos30_mv vos31_mv vos_s16_mv hyst_mv
+  print quant_mv g g_lo g_hi range_p_mv range_n_mv range_mv half_step_pos
+  print step_max_mv dac_span_mv g_ok
 else
   echo "trim: a search failed; no figure printed"
 end

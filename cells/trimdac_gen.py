@@ -3,57 +3,111 @@
 
 Run from the project root:  python3 cells/trimdac_gen.py > cells/trimdac.spice
 
-The netlist is regular (31 string segments, two binary tap trees of 62 switches each), so it is
-written by this script rather than by hand; every size and the reason for it is set here.
+The netlist is regular (32 string segments, 96 tap switches, a predecoder), so it is written by
+this script rather than by hand; every size and the reason for it is set here.
 
 Structure
-  string  31 res_high_po segments of 1 mV between VREFL (tap tp0) and VREFH (tap tp31).
-  tree P  puts tap k on VBP for code k = T[4:0].
-  tree N  puts tap 31-k on VBN (the same tree with each switch's gate bit inverted).
-          VBP - VBN = (2k - 31) mV: 2 mV a step over +-31 mV; a higher code raises VBP.
-  inv     complements of T[4:0], made inside.
+  string  32 res_high_po segments of 1 mV between VREFL (tap s0) and VREFH (tap s32); the bench's
+          references sit vbmid -+ 16 mV.
+  code    k = T[4:0]; a = k mod 4 (T1 T0), b = k div 4 (T4 T3 T2).
+  side P  VBP = tap s(k+1) while CALEQ is low, s(k) while CALEQ is high (the half step).
+  side N  VBN = tap s(32-k) always.
+          CALEQ low (held code):   VBP - VBN = (2k - 31) mV, 2 mV a step over +-31 mV.
+          CALEQ high (the search): VBP - VBN = (2k - 32) mV, one 1 mV segment lower.
+  path    tap -> one switch onto a group line (4:1 by a, 5:1 on side P) -> one switch onto the
+          plate line (8:1 by b): two series switches, each driven from a predecoded line.
+
+Why two predecoded switches and not one switch from a 32-line one-hot decoder, nor the first cut's
+five-level binary tree (five series switches were 1.95 of its 2.34 kohm, tau 0.32 ns):
+  * tau: two w=6 switches are about 2 x 140 ohm (tt and ss_cold alike: the cold mobility offsets
+    the slow process); with R_ref 20 ohm and the string's 200 ohm at mid-scale the DAC's output
+    is 480 ohm (300 ohm at the end codes), and with sa_core's plate switch (about 270 ohm) the
+    plate's path is 750 ohm: tau = 0.12 ns at tt (dacsettle: 1/(2 pi f-3dB) at the plate with
+    its source held), against the window's fifth, 0.18 ns. One w=3 switch a tap would save
+    about 140 ohm but put 32 drains on the plate line (the next point).
+  * junction charge on the plate line: 8 drains here (8 second-level switches a side, the same on
+    both sides) against 32 or 33 for the one-hot decoder, whose plate line would carry about
+    100 fF of junctions and gate overlap (more than Cc: tau up, and a line capacitance that
+    follows the code's tap voltages with the junctions' nonlinearity). The group line behind the
+    first switch carries 6 more (5 first-level + 1 second-level; side N gets a dummy so both
+    match). Every line sees the same junctions on both sides, and the code changes while the
+    plates are off their lines (phib low), so the lines' charge settles before the plates return.
+  * decoder: 4 + 5 + 8 predecoded lines (23 small static CMOS gates) against 64 or more final
+    gates for one-hot decoding; fewer leaking gates and a quarter of the devices to simulate.
+  * the half step costs only the five P-side position lines (lop0..lop4): the group index never
+    carries, because side P's group line reaches one tap further (taps 4b .. 4b+4).
+
+Half step and its sign (calfsm's rule): a higher VBP - VBN acts like a positive input (Q = 1, "the
+code is too high"); calfsm keeps a bit while the majority says Q = 0, so the search ends on the
+largest code whose decision is 0. With the decision Q = 1 when r(k) + d > 0, where
+r(k) = vos + g*(2k - 31) mV is the residual that the held code leaves and d the search's shift
+(d = g*(-1 mV) here), the search ends at k with r(k) - g < 0 <= r(k+1) - g = r(k) + g, so
+-g <= r(k) < g: the held code is the nearest. The opposite sign (+1 mV) would leave r in
+[-3g, -g). So VBP is one segment LOWER while CALEQ is high.
 """
 
 NBITS = 5
-NTAPS = 2 ** NBITS          # 32 taps, tp0 .. tp31
-NSEG = NTAPS - 1            # 31 segments
+NCODES = 2 ** NBITS          # 32 codes
+NSEG = NCODES                # 32 segments: 33 taps s0 .. s32 (the half step's extra segment)
+NGRP = 8                     # groups of 4 codes (T4 T3 T2)
+NPOS = 4                     # positions in a group (T1 T0)
 
 # ---- string ------------------------------------------------------------------------------------
-# Each segment is two res_high_po_5p73, l=0.5, in parallel.
-#   w = 5.73 um: the widest fixed-width kit device, so its head resistance 346/(5.73+0.16) =
-#     59 ohm is the least; with the body the kit model gives 101 ohm a device at tt (95 ohm at
-#     ss_cold, kit op point).
-#   two in parallel: 50.6 ohm a segment at tt, so the mid-string Thevenin resistance seen by a tap
-#     is 7.75 x 50.6 = 390 ohm (370 ohm at ss_cold), a fifth of the tree's, and the two heads'
-#     mismatch averages. 31 mV / (31 x 50.6 ohm) = 19.8 uA string current at tt.
+# Each segment is four res_high_po_5p73, l=0.5, in parallel.
+#   w = 5.73 um: the widest fixed-width kit device, so its head resistance is the least; the kit
+#     model gives about 101 ohm a device at tt (95 ohm at ss_cold).
+#   four in parallel: about 25 ohm a segment, so the mid-string Thevenin resistance a tap sees is
+#     8 x 25 = 200 ohm (plus the references' 20 ohm halves), a quarter of the path; the four heads'
+#     mismatch averages. 32 mV / (32 x 25 ohm + 2 x 20 ohm) = 38 uA of string current at tt; the
+#     references' 20 ohm take 4.8 % of the span (a segment is 0.953 mV at the taps). Three in
+#     parallel took 3.6 % but left tau 0.145 ns at mid-scale (the string's own capacitance: the
+#     resistors' 1.6 fF each to the substrate and three switch junctions a tap).
 #   l = 0.5 um: the kit minimum; longer only adds body resistance to a segment whose value is free
 #     (the references set the volts; the segment only sets the Thevenin resistance and the current).
 RES_MODEL = "sky130_fd_pr__res_high_po_5p73"
 RES_L = 0.5
-RES_PAR = 2
+RES_PAR = 4
 
-# ---- tap-tree switches -------------------------------------------------------------------------
-# NMOS pass switches, body at VSS, gate at VDD when on, source and drain near 0.10-0.14 V.
-#   w = 2.0 um: 390 ohm each at ss_cold (1.62 V, -40 C; kit op point, gate 1.62 V, channel at
-#     0.12 V), so five in series give 1.95 kohm. With R_ref 20 ohm and the string's 370 ohm the
-#     tap resistance is 2.34 kohm: x (Cc + C_plate, ~70 fF) = 0.16 ns, inside 0.4 ns at ss_cold.
-#     With sa_core's w=1 plate switch in series dacsettle measures 0.32 ns (tt), 0.37 ns (ss_cold).
-#     w=4 halves the tree but doubles the code-31 differential residue (notes/141).
-#     Wider would add junction charge on every tree node (each internal node carries two to
-#     three junctions) for little gain: at w = 4 the series part is 1.0 kohm but the node
-#     capacitance doubles.
-#   l = 0.15 um: the switches carry no DC current, so their threshold mismatch gives no static
+# ---- tap switches ------------------------------------------------------------------------------
+# NMOS pass switches, body at VSS, gate at VDD when on, source and drain near 0.13-0.17 V.
+#   w = 6 um: about 140 ohm each at tt and at ss_cold (gate at VDD, channel near 0.09 V), so the
+#     two in series are 280 ohm. At w=4 (about 200 ohm each) tau at mid-scale was the same
+#     (0.123 ns: the plate line's and the taps' junctions grow as the series part shrinks), but
+#     the path's resistance, which sets the plate's offset from its tap while the source still
+#     pumps at the end of storage, was 145 ohm higher; wider again adds junctions for less.
+#   l = 0.15 um: the switches carry no DC current, so their threshold mismatch sets no static
 #     error; it only changes the time constant, and the kit minimum keeps that shortest.
-SW_W = 2.0
+SW_W = 6.0
 SW_L = 0.15
 
-# ---- code complements --------------------------------------------------------------------------
-# pfet 2/0.15, nfet 1/0.15: each complement drives 32 switch gates of 2/0.15 (~100 fF with
-# wiring); the new code must settle within the 0.6 ns between CLK fall (calfsm acts there) and the
-# start of storage: ~0.15 ns here at tt. The pfet is twice the nfet for equal edges.
-INV_WP = 2.0
-INV_WN = 1.0
-INV_L = 0.15
+# ---- logic: complements and predecoder ----------------------------------------------------------
+# Static CMOS, PMOS pfet_01v8_hvt (the kit's standard cells' choice: a tenth of the standard
+# device's off current) for the least leakage in a block that is static between code changes.
+# A code lands 0.3-0.4 ns after CLK falls (calfsm's flip-flops); every switch gate is three gate
+# levels from T[4:0] (complement, NAND, driver), about 0.2 ns at tt and 0.3 ns at ss_cold, inside
+# the 0.8 ns (tt) and 1.1 ns (ss_cold) from CLK fall to the start of storage.
+#   complement inverters: pfet 1.26, nfet 0.63: each T_b and its complement drive up to seven
+#     NAND inputs (~15 fF), edges about 60 ps at tt.
+#   NAND2/NAND3 internal gates: nfet 0.84 (two or three in series), pfet 0.84: each drives one
+#     gate input (~3 fF).
+#   drivers (INV of lo and hi, NAND2 of lop): each lo/lop line drives 8 switch gates of w=6
+#     (8 x ~9 fF with overlap) plus its wire: pfet 2.52 (one or two in parallel), nfet 1.26 in the
+#     inverter (2.52 in series in the NAND2); dacsettle: VBP crosses half way 85 ps after the
+#     code at tt.
+INV_WP, INV_WN = 1.26, 0.63
+G_WP, G_WN = 0.84, 0.84
+D_WP, D_WN, D_WNS = 2.52, 1.26, 2.52
+LG = 0.15        # kit minimum: speed; leakage is set by the hvt PMOS and the minimum widths
+
+# ---- estimated wire loads (until the DAC is drawn) ---------------------------------------------
+# metal 1/2 at minimum width with neighbours on both sides: 0.15 fF a micron (area about
+# 0.04 fF/um plus fringe and side coupling), on the planned floor plan:
+#   tap line s_j:  8 um from the string's contact to its switches in the switch columns -> 1.2 fF
+#   group line:    12 um along its 5 (P) or 4 + dummy (N) first-level switches         -> 1.8 fF
+#   plate line:    16 um along the 8 second-level switches, then 44 um to sa_core's
+#                  plate switch (the DAC sits beside the core)                         -> 9.0 fF
+WIRE_FF_PER_UM = 0.15
+L_TAP, L_GRP, L_PLATE = 8, 12, 60
 
 
 def mos(name, d, g, s, b, model, w, l):
@@ -64,85 +118,154 @@ def mos(name, d, g, s, b, model, w, l):
             f"ad={a:g} as={a:g} pd={p:g} ps={p:g}")
 
 
-def tap(k):
-    """Name of tap k: the two ends are the reference pins themselves."""
-    if k == 0:
+def tap(j):
+    """Name of string tap j: the two ends are the reference pins themselves."""
+    if j == 0:
         return "VREFL"
-    if k == NSEG:
+    if j == NSEG:
         return "VREFH"
-    return f"tp{k}"
+    return f"s{j}"
 
 
-def tree(side, out, lines):
-    """Binary tree: level 0 (T0) sits at the taps, level 4 (T4) drives `out`.
+def lit(bit, val):
+    """The literal of code bit `bit` that is high when the bit equals val."""
+    return f"T{bit}" if val else f"T{bit}B"
 
-    Tree P selects tap k for code k: at level b the even input of each pair passes when bit b is
-    0 (gate TbB), the odd input when it is 1 (gate Tb). Tree N swaps the two gates at every level,
-    which selects tap 31-k.
-    """
-    n = NTAPS
+
+def inv(name, y, a, wp, wn):
+    return [mos(f"XM{name}P", y, a, "VDD", "VDD", "pfet_01v8_hvt", wp, LG),
+            mos(f"XM{name}N", y, a, "VSS", "VSS", "nfet_01v8", wn, LG)]
+
+
+def nand(name, y, ins, wp, wn):
+    """Static CMOS NAND: parallel PMOS, series NMOS (input 0 nearest the output)."""
+    L = [mos(f"XM{name}P{i}", y, x, "VDD", "VDD", "pfet_01v8_hvt", wp, LG)
+         for i, x in enumerate(ins)]
+    nodes = [y] + [f"x{name}_{i}" for i in range(1, len(ins))] + ["VSS"]
+    L += [mos(f"XM{name}N{i}", nodes[i], x, nodes[i + 1], "VSS", "nfet_01v8", wn, LG)
+          for i, x in enumerate(ins)]
+    return L
+
+
+def logic(L):
+    L.append("* complements of the code bits and of CALEQ")
     for b in range(NBITS):
-        lines.append(f"* {side.upper()} level {b}: bit T{b} picks {n} -> {n // 2}")
-        for j in range(n):
-            src = tap(j) if b == 0 else f"{side}{b}_{j}"
-            dst = out if b == NBITS - 1 else f"{side}{b + 1}_{j // 2}"
-            odd = j % 2 == 1
-            on_when_one = odd if side == "p" else not odd
-            gate = f"T{b}" if on_when_one else f"T{b}B"
-            lines.append(mos(f"XM{side}{b}_{j}", dst, gate, src, "VSS", "nfet_01v8", SW_W, SW_L))
-        n //= 2
+        L += inv(f"I{b}", f"T{b}B", f"T{b}", INV_WP, INV_WN)
+    L += inv("IC", "CALEQB", "CALEQ", INV_WP, INV_WN)
+    L.append("* lo_a (a = T1 T0): high for code positions a; drives side N's first-level switches")
+    for a in range(NPOS):
+        L += nand(f"LO{a}", f"lob{a}", [lit(1, a >> 1), lit(0, a & 1)], G_WP, G_WN)
+        L += inv(f"LD{a}", f"lo{a}", f"lob{a}", D_WP, D_WN)
+    L.append("* hi_b (b = T4 T3 T2): high for group b; drives one second-level switch a side")
+    for b in range(NGRP):
+        L += nand(f"HI{b}", f"hib{b}", [lit(4, b >> 2), lit(3, (b >> 1) & 1), lit(2, b & 1)],
+                  G_WP, G_WN)
+        L += inv(f"HD{b}", f"hi{b}", f"hib{b}", D_WP, D_WN)
+    L.append("* lop_i (side P's position i = a + not CALEQ, 0..4):")
+    L.append("*   lop_i = CALEQ.[a = i] + CALEQB.[a = i-1] = NAND2(NAND3(CALEQ, [a=i]), "
+             "NAND3(CALEQB, [a=i-1]))")
+    for i in range(NPOS + 1):
+        terms = []
+        if i < NPOS:          # search: position a itself
+            terms.append(("S", ["CALEQ", lit(1, i >> 1), lit(0, i & 1)]))
+        if i > 0:             # held code: one tap further up
+            terms.append(("H", ["CALEQB", lit(1, (i - 1) >> 1), lit(0, (i - 1) & 1)]))
+        outs = []
+        for tag, ins in terms:
+            L += nand(f"LP{i}{tag}", f"lp{i}{tag.lower()}", ins, G_WP, G_WN)
+            outs.append(f"lp{i}{tag.lower()}")
+        if len(outs) == 2:
+            L += nand(f"LPD{i}", f"lop{i}", outs, D_WP, D_WNS)
+        else:
+            L += inv(f"LPD{i}", f"lop{i}", outs[0], D_WP, D_WN)
+
+
+def switches(L):
+    L.append(f"* side P: group line gp_b joins taps s(4b) .. s(4b+4), position i on lop_i; "
+             f"the group onto VBP on hi_b")
+    for b in range(NGRP):
+        for i in range(NPOS + 1):
+            L.append(mos(f"XMPA{b}_{i}", f"gp{b}", f"lop{i}", tap(4 * b + i), "VSS",
+                         "nfet_01v8", SW_W, SW_L))
+        L.append(mos(f"XMPB{b}", "VBP", f"hi{b}", f"gp{b}", "VSS", "nfet_01v8", SW_W, SW_L))
+    L.append("* side N: code k = 4b + a puts tap s(32-k) on VBN. Group line gn_G (G = 7 - b) joins")
+    L.append("* taps s(4G+1) .. s(4G+4), position I = 3 - a on lo_a; onto VBN on hi_(7-G). A dummy")
+    L.append("* switch (gate at VSS) on each group line matches side P's fifth first-level drain.")
+    for G in range(NGRP):
+        for I in range(NPOS):
+            L.append(mos(f"XMNA{G}_{I}", f"gn{G}", f"lo{3 - I}", tap(4 * G + I + 1), "VSS",
+                         "nfet_01v8", SW_W, SW_L))
+        L.append(mos(f"XMND{G}", f"gn{G}", "VSS", tap(4 * G), "VSS", "nfet_01v8", SW_W, SW_L))
+        L.append(mos(f"XMNB{G}", "VBN", f"hi{7 - G}", f"gn{G}", "VSS", "nfet_01v8", SW_W, SW_L))
+
+
+def wires(L):
+    c = WIRE_FF_PER_UM
+    L.append(f"* estimated wire loads, {c:g} fF/um: tap lines {L_TAP} um ({c * L_TAP:g} fF), "
+             f"group lines {L_GRP} um ({c * L_GRP:g} fF),")
+    L.append(f"* plate lines {L_PLATE} um ({c * L_PLATE:g} fF); removed once the DAC is drawn "
+             "and extracted")
+    for j in range(1, NSEG):
+        L.append(f"CW{tap(j)} {tap(j)} VSS {c * L_TAP:g}f")
+    for b in range(NGRP):
+        L.append(f"CWgp{b} gp{b} VSS {c * L_GRP:g}f")
+        L.append(f"CWgn{b} gn{b} VSS {c * L_GRP:g}f")
+    L.append(f"CWVBP VBP VSS {c * L_PLATE:g}f")
+    L.append(f"CWVBN VBN VSS {c * L_PLATE:g}f")
 
 
 def netlist():
-    L = []
-    L += [
-        "* trimdac: 5-bit trim DAC of the sense amplifier's threshold cancellation.",
+    L = [
+        "* trimdac: 5-bit trim DAC of the sense amplifier's threshold cancellation, with the half step.",
         "* GENERATED by cells/trimdac_gen.py (python3 cells/trimdac_gen.py > cells/trimdac.spice);",
         "* do not edit by hand: change the script, whose comments give the reason for each size.",
-        "* Drives the two plate taps of sa_core (VBP, VBN), each a 5x5 um MIM plate (~55 fF) that is",
-        "* switched onto its tap for storage and pumps about Cc*0.9 V of charge into it a cycle.",
-        "* A res_high_po string of 31 segments of 1 mV spans VREFL..VREFH (bench references, 0.1045",
-        "* and 0.1355 V around vbmid = 0.12 V; they also sink the plates' charge); taps tp0 (= VREFL)",
-        "* .. tp31 (= VREFH). Tree P puts tap k on VBP for code k = T[4:0], tree N puts tap 31-k on",
-        "* VBN, so VBP - VBN = (2k - 31) mV, 2 mV a step over +-31 mV; higher code -> higher VBP.",
-        "* No reservoir capacitor: each plate settles through R_ref + R_string + R_tree (5 switches).",
-        "* Code inputs T[4:0] are static CMOS levels (calfsm, changed while the plates are grounded);",
-        "* their complements are made here. No DC path but the string.",
-        "* Ports: VREFL VREFH T4 T3 T2 T1 T0 CALEQ VBP VBN VDD VSS (CALEQ: the half step, high during the search)",
+        "* Drives the two plate lines of sa_core (VBP, VBN); each plate (Cc, about 75 fF) is switched",
+        "* onto its line for storage and pumps Cc times its source's rise into it a cycle, which the",
+        "* references sink through the string (no reservoir capacitor).",
+        "* A res_high_po string of 32 segments of 1 mV spans VREFL..VREFH (references vbmid -+ 16 mV",
+        "* through their buffers' impedance); taps s0 (= VREFL) .. s32 (= VREFH).",
+        "* Code k = T[4:0]. VBN = s(32-k). VBP = s(k+1) with CALEQ low, s(k) with CALEQ high:",
+        "*   CALEQ low (code held):   VBP - VBN = (2k - 31) mV, 2 mV a step; higher code, higher VBP",
+        "*   CALEQ high (the search): VBP - VBN = (2k - 32) mV, half a code step lower.",
+        "* Sign of the half step: a higher VBP - VBN decides like a positive input (Q = 1: the code is",
+        "* too high) and calfsm ends on the largest code deciding 0, so searching half a step low",
+        "* ends on the code whose held residual is within +-g (the nearest); half a step high would",
+        "* leave it between -3g and -g.",
+        "* Each plate line reaches its tap through two NMOS switches: tap -> group line (position",
+        "* a = T1 T0) -> plate line (group b = T4 T3 T2), driven by a static CMOS predecoder; the code",
+        "* changes while the plates are grounded (calfsm acts on CLK falling) and every switch gate",
+        "* settles within three gate delays.",
+        "* Ports: VREFL VREFH T4 T3 T2 T1 T0 CALEQ VBP VBN VDD VSS",
         ".subckt trimdac VREFL VREFH T4 T3 T2 T1 T0 CALEQ VBP VBN VDD VSS",
         "*",
         f"* ---- string: {NSEG} segments, each {RES_PAR} x {RES_MODEL} l={RES_L:g} in parallel "
-        "(50.6 ohm at tt) ----",
-        "* 5.73 um wide (widest fixed width: least head resistance), minimum length, two in parallel",
-        "* to halve the Thevenin resistance a tap sees (390 ohm mid-string) and average head mismatch.",
+        "(about 25 ohm at tt) ----",
+        "* 5.73 um wide (widest fixed width: least head resistance), minimum length, four in parallel",
+        "* for a 200 ohm mid-string Thevenin resistance and averaged head mismatch; 38 uA at tt.",
     ]
     for k in range(1, NSEG + 1):
         for r in range(RES_PAR):
-            suffix = "ab"[r]
-            L.append(f"XR{k}{suffix} {tap(k - 1)} {tap(k)} VSS {RES_MODEL} l={RES_L:g}")
+            L.append(f"XR{k}{'abcd'[r]} {tap(k - 1)} {tap(k)} VSS {RES_MODEL} l={RES_L:g}")
     L += [
         "*",
-        "* ---- complements of the code bits ----",
-        f"* pfet {INV_WP:g}/{INV_L:g}, nfet {INV_WN:g}/{INV_L:g}: each drives 32 switch gates "
-        "(~100 fF); settles in ~0.15 ns,",
-        "* well inside the 0.6 ns from CLK fall (new code) to the start of storage.",
+        "* ---- predecoder: static CMOS, hvt PMOS (least leakage), three gate levels to every "
+        "switch ----",
+        f"* complements pfet {INV_WP:g} / nfet {INV_WN:g} (fan-out up to seven NAND inputs); "
+        f"NAND gates pfet {G_WP:g} / nfet {G_WN:g}",
+        f"* (one gate input each); drivers pfet {D_WP:g} / nfet {D_WN:g} (NAND2 drivers nfet "
+        f"{D_WNS:g} in series): 8 switch gates a line.",
     ]
-    for b in range(NBITS):
-        L.append(mos(f"XMI{b}P", f"T{b}B", f"T{b}", "VDD", "VDD", "pfet_01v8", INV_WP, INV_L))
-        L.append(mos(f"XMI{b}N", f"T{b}B", f"T{b}", "VSS", "VSS", "nfet_01v8", INV_WN, INV_L))
+    logic(L)
     L += [
         "*",
-        f"* ---- tap trees: NMOS pass switches w={SW_W:g} l={SW_L:g}, body at VSS ----",
-        "* w=2: 390 ohm each at ss_cold with the gate at VDD and the channel near 0.12 V; five in",
-        "* series are most of the 2.3 kohm tap resistance; tau 0.32 ns tt, 0.37 ns ss_cold with the plate",
-        "* and its switch (dacsettle; limit 0.4 ns).",
+        f"* ---- tap switches: NMOS w={SW_W:g} l={SW_L:g}, body at VSS ----",
+        "* w=6: about 140 ohm each (tt, ss_cold); two in series with R_ref, the string and sa_core's",
+        "* plate switch give tau = 0.12 ns at mid-scale (tt), under a fifth of the 0.9 ns storage window.",
         "* l=0.15: no DC current flows, so Vth mismatch sets no static error; minimum length is fastest.",
-        "* Level 0 (T0) sits at the taps; level 4 (T4) drives the output.",
-        "* tree P: tap k on VBP",
     ]
-    tree("p", "VBP", L)
-    L.append("* tree N: tap 31-k on VBN (gates swapped)")
-    tree("n", "VBN", L)
+    switches(L)
+    L.append("*")
+    wires(L)
     L += ["", ".ends trimdac"]
     return "\n".join(L) + "\n"
 
