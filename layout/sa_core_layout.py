@@ -3,19 +3,25 @@
 
 Usage: sa_core_layout.py NETLIST OUT.gds
 
-Every size comes from the netlist when the script runs (devices found by instance name), so a
-size change needs no edit here. Floor plan, bottom to top, mirrored about the axis x = 0 (side P
-left, side N right; every phase line rises near the axis):
-  MIM row A (pins up) | channel C0 | MIM row B (pins down)      Cc, Cs, C_Di unit arrays
-  NMOS row (pins up)  | channel C1 | PMOS row (pins down)       first stage, both sides
-  PMOS row (pins up)  | channel C2 | NMOS row (pins down)       latch, buffers, SR latch
-  NMOS row (pins up)  | channel C3 | PMOS row (pins down) ...   phase generator, CMOS gates
+Every size comes from the netlist when the script runs (analog devices found by instance name,
+the phase generator's gates grouped from its devices), so a size change needs no edit here.
+Floor plan, bottom to top, mirrored about the axis x = 0 (side P left, side N right):
+  MIM row (pins up)   | channel | MIM row (pins down)   Cc and Cs units, A B B A over B A A B
+  NMOS row (pins up)  | channel | NMOS row (pins down)  input pair A B B A, source switches (N);
+                                                       source resets, plate switches
+  NMOS row (pins up)  | channel | PMOS row (pins down)  latch: input pair, tail, cross pairs;
+                                                       resets, source switches (P), Di
+                                                       precharge; buffers and SR latch outside
+  PMOS row (pins up)  | channel | NMOS row (pins down)  phase generator: CMOS gates in netlist
+  ...                                                  order, snaked over as many pairs as fit
 Each row holds diffusion strips with vertical poly gates; every terminal that leaves its strip
 rises on a first-metal stub into the channel that the row faces, where each net has a
-second-metal track (tracks shared left to right where nets do not overlap). A net used in more
-than one channel rises on a third-metal spine; the C0 nets rise beside the MIM rows. VSS: the
-substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps and
-third-metal edge spines.
+second-metal track (nets that do not overlap share a track, a net and its mirror image first);
+all pins sit on a 0.34 um grid, so facing pins meet exactly or not at all. A net used in more
+than one channel rises on a third-metal spine, mirrored nets at mirrored places and phase lines
+nearest the axis; the MIM channel's nets rise beside the MIM rows, 1.34 um clear of every capm.
+VSS: the substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps
+and third-metal edge spines. Rows back to back share their rail.
 """
 import itertools
 import math
@@ -25,7 +31,6 @@ import sys
 import klayout.db as db
 
 G = 0.005  # drawing grid, um
-DEBUG = False
 
 
 def sn(v):
@@ -300,6 +305,11 @@ def gate_strips(devs, group, wmax=None):
     follow in one diffusion each, so each slot has one input on both rows."""
     ns = [devs[n] for n in group if kind_of(devs[n]) == 'n']
     ps = [devs[n] for n in group if kind_of(devs[n]) == 'p']
+    if not ns or not ps:
+        # devices of one type only (no CMOS gate): a strip each, laid in one row
+        assert len(group) == 1, 'a group of one type only: %s' % group
+        st = dev_strip(devs[group[0]], wmax or WMAX_ANALOG, 's' if devs[group[0]]['nets'][2] in RAILS else 'd')
+        return (st, None) if ns else (None, st)
     gates = [d['nets'][1] for d in ns]
     best = None
     for perm in itertools.permutations(gates):
@@ -337,8 +347,11 @@ def join_units(gates):
     where they meet on the rails (two inverters share one rail contact), turned so they can."""
     units = []
     for stN, stP in gates:
+        if stN is None or stP is None:
+            units.append((stN, stP))
+            continue
         cands = [(stN, stP), (stN.mirrored(), stP.mirrored())]
-        if units:
+        if units and None not in units[-1]:
             lN, lP = units[-1]
             hit = [c for c in cands if lN.contacts[-1] == c[0].contacts[0] in RAILS
                    and lP.contacts[-1] == c[1].contacts[0] in RAILS]
@@ -355,8 +368,9 @@ def join_units(gates):
 class Row:
     """A row of strips of one kind ('n', 'p') or of MIM units ('mim'); face +1: pins up."""
 
-    def __init__(self, kind, face):
-        self.kind, self.face = kind, face
+    def __init__(self, kind, face, name='', spread=None):
+        self.kind, self.face, self.name = kind, face, name
+        self.spread = (spread or {}).get(name, 0)   # extra pin pitches outward
         self.items = []          # (x_left, strip)
         self.units = []          # MIM: (x_left, dev, bottom-plate group id)
         self.pins = []           # (x, net, y_start)
@@ -388,6 +402,7 @@ def on_grid(x, st, up=True):
 
 
 def place_mirrored(row, center, pairs, gap=STRIP_GAP, start=0.0):
+    start += row.spread * PITCH
     """center: a symmetric group of strips laid left to right about x = 0; pairs: (left, right)
     strips placed outward, the left one a mirror image of the right. Pins stay on the grid."""
     xs, x = [], 0.0
@@ -405,6 +420,8 @@ def place_mirrored(row, center, pairs, gap=STRIP_GAP, start=0.0):
         xr = c1 + shift + center[-1].width - center[-1].cx[-1] + gap
     else:
         xr = max(start, gap / 2)
+    if center:
+        xr += start
     for left, right in pairs:
         g = gap + (0.5 if right.lvt else 0.0)
         xr = on_grid(xr + g - gap, right)
@@ -483,7 +500,6 @@ def draw_mos_row(cv, row, halfw):
     for xl, st in row.items:
         d0 = DIFF_Y0
         # diffusion finger by finger; a change of width steps at the contact's centre
-        edges = [0.0] + [sn((a + b) / 2) if False else b for a, b in zip(st.cx, st.cx[1:])]
         for i, wf in enumerate(st.ws):
             xa = xl if i == 0 else xl + st.cx[i]
             xb = xl + st.width if i == len(st.ws) - 1 else xl + st.cx[i + 1]
@@ -571,6 +587,14 @@ def draw_mim_row(cv, row, plates):
 
 
 # ---------------------------------------------------------------------------- channels
+class Cycle(Exception):
+    """Facing pins that no order of tracks can serve; the upper row is then spread."""
+
+    def __init__(self, ch, nets):
+        super().__init__('channel: facing pins in a cycle among %s' % nets)
+        self.ch = ch
+
+
 def assign_tracks(ch, spine_x, edge, netmirror=None):
     """Tracks of one channel: each net's span on second metal, nets packed left to right on
     shared tracks; a pin from below must land lower than a pin from above at the same x."""
@@ -590,7 +614,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
             span |= set(edge[n])
         x0 = min(xs)
         # one x, pins on both sides, nothing else near: a straight stub across the channel
-        lone = len(span) == 1 and (x0, n) in bx and (x0, n) in ax and not any(
+        lone = len(span) == 1 and n not in spine_x and n not in edge and (x0, n) in bx and (x0, n) in ax and not any(
             m != n and abs(x - x0) < 0.335 for x, m in below + above)
         if lone:
             straight[n] = x0
@@ -625,7 +649,11 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
             a, b = need[n]
             return all(b + 0.3 <= c or a >= d + 0.3 for c, d in occ)
         placed = []
-        for n in sorted((n for n in left if preds[n] <= done), key=lambda n: need[n][0]):
+        # the mirror images of the last track's nets go first, so a pair of wires lies side by
+        # side with like neighbours
+        first = set(mir.get(n) for n, tt in track.items() if tt == t - 1)
+        for n in sorted((n for n in left if preds[n] <= done),
+                        key=lambda n: (n not in first, need[n][0])):
             if n in placed or not fits(n):
                 continue
             occ.append(need[n])
@@ -636,9 +664,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
                 occ.append(need[m])
                 placed.append(m)
         if not placed:
-            for n in sorted(left):
-                print('  ', n, need[n], sorted(preds[n] - done))
-            raise SystemExit('channel: cyclic constraints among %s' % sorted(left))
+            raise Cycle(ch, sorted(left))
         for n in placed:
             track[n] = t
         left -= set(placed)
@@ -648,6 +674,19 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
 
 
 def build(netlist, out):
+    """Draw; where facing pins form a cycle, move the upper row's strips out by one pin pitch
+    more (both halves alike) and draw again."""
+    spread = {}
+    for _ in range(12):
+        try:
+            return draw(netlist, out, spread)
+        except Cycle as e:
+            key = e.ch['high'].name
+            spread[key] = spread.get(key, 0) + 1
+    raise SystemExit('channel: no spread of the upper rows clears the facing pins')
+
+
+def draw(netlist, out, spread):
     devs, order, ports = parse_netlist(netlist)
     cv = Canvas()
     netmirror = {}
@@ -667,24 +706,30 @@ def build(netlist, out):
         return [pair(a, b) for a, b in names if a in devs and b in devs]
     # ---- first stage: two NMOS rows facing channel C1 ----
     # input pair ABBA in the centre, then the source switches' NMOS
-    fsn = Row('n', +1)
+    fsn = Row('n', +1, 'fsn', spread)
     mirror_nets(devs['XM1P']['nets'], devs['XM1N']['nets'])
     center = abba_islands(devs['XM1P'], devs['XM1N'], WMAX_ANALOG, 'VSS')
     place_mirrored(fsn, center, pairs_of([('XMZP', 'XMZN'), ('XMSSNP', 'XMSSNN')]))
     # source resets, plate switches to ground, then to the taps
-    fsn2 = Row('n', -1)
+    fsn2 = Row('n', -1, 'fsn2', spread)
     place_mirrored(fsn2, [], pairs_of([('XMRSP', 'XMRSN'), ('XMGPP', 'XMGPN'),
                                        ('XMBPP', 'XMBPN')]))
     # ---- latch: NMOS row (pins up); PMOS row (pins down) with the source switches' PMOS and
     # the Di precharge; the output buffers and the SR latch at both ends ----
-    ln, lp = Row('n', +1), Row('p', -1)
+    ln, lp = Row('n', +1, 'ln', spread), Row('p', -1, 'lp', spread)
     mirror_nets(devs['XMIP']['nets'], devs['XMIN']['nets'])
     t_right = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
     mirror_nets(devs['XMXP']['nets'], devs['XMXN']['nets'])
     mirror_nets(devs['XMYP']['nets'], devs['XMYN']['nets'])
     # cross-coupled pairs: A B B A split about the axis, dummies outside
+    t_left = t_right.mirrored()
+    if 'XMAP' in devs and 'XMAN' in devs:
+        # the latch-completion pulldowns share the tail halves' VSS contact: [tl phil VSS phl2 an]
+        mirror_nets(devs['XMAP']['nets'], devs['XMAN']['nets'])
+        t_left = t_right.joined(dev_strip(devs['XMAP'], WMAX_ANALOG, 's')).mirrored()
+        t_right = t_right.joined(dev_strip(devs['XMAN'], WMAX_ANALOG, 's'))
     xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'),
-                        [(t_right.mirrored(), t_right)] +
+                        [(t_left, t_right)] +
                         abba_pairs(devs['XMXP'], devs['XMXN'], WMAX_ANALOG / 2, 'VSS'))
     # the four resets in two strips sharing their VDD contact: [ap phil VDD phil op]
     r31 = dev_strip(devs['XMR3'], WMAX_ANALOG).joined(dev_strip(devs['XMR1'], WMAX_ANALOG, 's'))
@@ -718,8 +763,6 @@ def build(netlist, out):
           and 'cap_mim' not in devs[n]['model']]
     gates = [gate_strips(devs, g, WMAX_ANALOG) for g in group_gates(devs, pg)]
     halfw = max(r.halfwidth() for r in analog_rows)
-    if DEBUG:
-        print('half widths', ['%.2f' % r.halfwidth() for r in analog_rows])
 
     # ---- MIM units: two facing rows; each row mirrored about the axis ----
     mims = [n for n in order if 'cap_mim' in devs[n]['model']]
@@ -744,14 +787,14 @@ def build(netlist, out):
             if up:
                 r = min(range(R), key=lambda i: len(items[i]))
                 items[r].append((up.pop(0), un.pop(0)))
-        rows = [Row('mim', +1 if r % 2 == 0 else -1) for r in range(R)]
+        rows = [Row('mim', +1 if r % 2 == 0 else -1, 'mim%d' % r, spread) for r in range(R)]
         plates = [[] for _ in range(R)]
         for r in range(R):
-            xr, prev = 0.0, None
+            xr, prev = rows[r].spread * PITCH, None
             for a, b in items[r]:
                 da, dbv = devs[a], devs[b]
                 if prev is None:
-                    xr = (0.84 if da['nets'][1] == dbv['nets'][1] else 1.48) / 2
+                    xr += (0.84 if da['nets'][1] == dbv['nets'][1] else 1.48) / 2
                 else:
                     # one plate with the neighbour only where both sides share the bottom net
                     xr += 0.84 if prev == (da['nets'][1], dbv['nets'][1]) else 1.48
@@ -778,15 +821,15 @@ def build(netlist, out):
         keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
         if keep + 3 * SPINE_P + 0.3 <= halfw + 0.5:
             break
-    if DEBUG:
-        print('MIM rows', R, 'half', mim_half, 'keep', keep)
 
     # ---- phase generator: its gates in netlist order, neighbours joined where they meet on a
     # rail (so two inverters share one rail contact), cut into rows about as wide as the core
     # and snaked so the chain runs on at each turn ----
     units = join_units(gates)
     target = max(2 * halfw, 2 * (keep + 3 * SPINE_P))
-    widths = [max(a.width, b.width) + STRIP_GAP for a, b in units]
+    def uw(u):
+        return max(st.width for st in u if st is not None)
+    widths = [uw(u) + STRIP_GAP for u in units]
     total = sum(widths)
     npair = max(1, int(math.ceil(total / target)))
     pgrows = [[] for _ in range(npair)]
@@ -798,23 +841,24 @@ def build(netlist, out):
     kinds = 'pn' if lp.kind == 'p' else 'np'
     for i, rg in enumerate(pgrows):
         lowkind = kinds[i % 2]
-        low, high = Row(lowkind, +1), Row('p' if lowkind == 'n' else 'n', -1)
+        low = Row(lowkind, +1, 'pg%dlo' % i, spread)
+        high = Row('p' if lowkind == 'n' else 'n', -1, 'pg%dhi' % i, spread)
         nrow, prow = (low, high) if lowkind == 'n' else (high, low)
-        wtot = sum(max(a.width, b.width) for a, b in rg) + STRIP_GAP * (len(rg) - 1)
-        x = -wtot / 2
-        for stN, stP in rg:
-            x = on_grid(x, stN)
-            w = max(stN.width, stP.width)
-            if i % 2:
-                nrow.place(-x - w, stN.mirrored())
-                prow.place(-x - w, stP.mirrored())
-            else:
-                nrow.place(x, stN)
-                prow.place(x, stP)
+        wtot = sum(uw(u) for u in rg) + STRIP_GAP * (len(rg) - 1)
+        x = -wtot / 2 + high.spread * PITCH
+        for u in rg:
+            ref = [st for st in u if st is not None][0]
+            x = on_grid(x, ref)
+            w = uw(u)
+            for row, st in zip((nrow, prow), u):
+                if st is None:
+                    continue
+                if i % 2:
+                    row.place(-x - w, st.mirrored())
+                else:
+                    row.place(x, st)
             x += w + STRIP_GAP
         pgpairs.append((low, high))
-    if DEBUG:
-        print('pg rows', [max(r.halfwidth() for r in p) for p in pgpairs])
     halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] +
                    [r.halfwidth() for p in pgpairs for r in p]) + 0.3)
 
