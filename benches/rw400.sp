@@ -19,7 +19,7 @@ rw400: start-up calibration, checkerboard write, 1 us clock stop in precharge, r
 * Wordlines: rise 150 ps after CLK rises, fall at CLK fall, 50 ps edges, through 200 ohm.
 * SEL, WE and DIN change tchg = 1.2 ns after the CLK fall before their cycle (PCHB low, bitlines
 * precharging) and hold until the next; 70 ps edges through 200 ohm.
-* Reads: Q 1.3 ns after the read's CLK fall (sa_core's SR latch holds it to the next fall).
+* Reads: Q 50 ps before the CLK fall after the read's (sa_core's SR latch holds it until then).
 * Cell polarity: a cell storing 1 has its node Q (BL side) high; reading it pulls BLB down, so
 * BLM (INP) > BLMB (INN) and Q = 1. DIN = 1 writes BL high.
 * Output: reads.txt in the run folder for benches/readback.py (vdd, cells, one line a read), and
@@ -31,6 +31,6 @@ rw400: start-up calibration, checkerboard write, 1 us clock stop in precharge, r
 .include $ROOT/build/column.spice
 .include $ROOT/benches/calfsm_cosim.inc
 .param tper=2.5n tch=1.0n tedge=70p tchg=1.2n tgap=1000n
-.param tstop=1090.2n
+.param tstop=1091.1n
 .include $ROOT/benches/rw_column.inc
 .end

@@ -2,7 +2,8 @@
 * checkerboard write, 1 us clock stop in precharge, read-back), which set before including it:
 *   .param tper tch tedge tchg tgap   clock period, CLK high time, edge time, control change after
 *                                     a CLK fall, clock stop
-*   .param tstop                      end of the transient (last read fall + about 1.5 ns)
+*   .param tstop                      end of the transient (the CLK fall after the last read's,
+*                                     + about 50 ps)
 * and which include build/column.spice and benches/calfsm_cosim.inc. What the bench does and
 * prints is in the header of each deck.
 .csparam tstop={tstop}
@@ -81,7 +82,7 @@ Cqb qb 0 5f
 + v(xcol.xbca.xc0.q) v(xcol.xbca.xc1.q) v(xcol.xbcb.xc0.q) v(xcol.xbcb.xc1.q)
 .control
 set num_threads=1
-* 28 cycles, the stop, 8 read cycles and 1.5 ns for the last Q; steps up to 2 ns (the stop),
+* 28 cycles, the stop, 8 read cycles and the next CLK fall for the last Q; steps up to 2 ns (the stop),
 * the truncation error and the sources' breakpoints set them through the cycles
 tran 50p $&tstop 0 2n
 let vsup = v(vdd)[0]
@@ -107,7 +108,8 @@ let cal_code = 16*(v4 gt hv) + 8*(v3 gt hv) + 4*(v2 gt hv) + 2*(v1 gt hv) + (v0 
 if v0 lt -0.5
   let cal_code = -1
 end
-* ---- reads: read cycle m is CLK fall 29 + m; Q 1.3 ns after it ----
+* ---- reads: read cycle m is CLK fall 29 + m; Q is read where it has settled, 50 ps before the
+* next CLK fall (sa_core's SR latch holds the decision until the next evaluation) ----
 set names = ( a0 a1 b0 b1 a0b a1b b0w )
 set bits = ( 1 0 0 1 1 0 1 )
 compose falls values 29 30 31 32 33 35 36
@@ -117,12 +119,15 @@ let i = 0
 let errors = 0
 foreach nm $names
   let fi = falls[i]
+  let fn = fi + 1
   let i = i + 1
   let tf = -1
+  let tn = -1
   meas tran tf when v(clk)=$&hv fall=$&fi
+  meas tran tn when v(clk)=$&hv fall=$&fn
   let qv = -9
-  if tf gt 0
-    let ts = tf + 1.3e-9
+  if (tf gt 0) and (tn gt tf)
+    let ts = tn - 50e-12
     meas tran qv find v(q) at=$&ts
   end
   if qv lt -5

@@ -19,4 +19,15 @@ XMBN BL1 SEL BLM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XMBP BL1 selb BLM VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMBBN BLB1 SEL BLMB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMBBP BLB1 selb BLMB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* estimated wire loads (not drawn yet): metal-1/metal-2 at 0.2 fF a micron of planned wire, the cell
+* about 6 um tall; plain capacitors (estimates, not kit devices): SEL and selb each run 6 um across
+* four gates, BLM and BLMB 6 um through the cell, each column-side bitline 2 um of stub
+CWSEL SEL VSS 1.2f
+CWSELB selb VSS 1.2f
+CWBLM BLM VSS 1.2f
+CWBLMB BLMB VSS 1.2f
+CWBL0 BL0 VSS 0.4f
+CWBLB0 BLB0 VSS 0.4f
+CWBL1 BL1 VSS 0.4f
+CWBLB1 BLB1 VSS 0.4f
 .ends

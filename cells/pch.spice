@@ -10,4 +10,11 @@ XMPR BLB PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * equalizer: w=1 shorts the split with tau ~0.07 ns (two lines in series, ~35 fF effective) once
 * both lines are near VDD, where the precharge devices are weakest
 XMEQ BL PCHB BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* estimated wire loads (not drawn yet): metal-1 at 0.2 fF a micron of planned wire, the cell about
+* 4 um tall across the column; plain capacitors (estimates, not kit devices), to VDD since the cell
+* has no VSS pin (an AC ground either way): PCHB runs 4 um across the three gates, each bitline 4 um
+* through the cell
+CWPCHB PCHB VDD 0.8f
+CWBL BL VDD 0.8f
+CWBLB BLB VDD 0.8f
 .ends

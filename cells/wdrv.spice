@@ -17,4 +17,15 @@ XMDC BLM dinb nx VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * than the data device
 XMWE nx WE ny VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC ny PCHB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* estimated wire loads (not drawn yet): metal-1 at 0.2 fF a micron of planned wire, the cell about
+* 5 um tall; plain capacitors (estimates, not kit devices): BLM and BLMB 5 um through the cell,
+* WE, DIN, DINB and PCHB 3 um each to their gates, the stack nodes nx and ny 2 um each
+CWBLM BLM VSS 1f
+CWBLMB BLMB VSS 1f
+CWWE WE VSS 0.6f
+CWDIN DIN VSS 0.6f
+CWDINB dinb VSS 0.6f
+CWPCHB PCHB VSS 0.6f
+CWNX nx VSS 0.4f
+CWNY ny VSS 0.4f
 .ends

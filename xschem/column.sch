@@ -204,3 +204,72 @@ C {lab_pin.sym} 1020 970 0 0 {name=l_XMN2_d lab=PCHG}
 C {lab_pin.sym} 980 1000 0 0 {name=l_XMN2_g lab=CALEQ}
 C {lab_pin.sym} 1020 1030 0 0 {name=l_XMN2_s lab=VSS}
 C {lab_pin.sym} 1020 1000 0 0 {name=l_XMN2_b lab=VSS}
+C {capa.sym} 0 1400 0 0 {name=CW1 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 1370 0 0 {name=l_cw1_p lab=BLA}
+C {lab_pin.sym} 0 1430 0 0 {name=l_cw1_m lab=VSS}
+T {BLA: 10 um, bitcol A to pch A and the mux} 0 1450 0 0 0.12 0.12 {}
+C {capa.sym} 120 1400 0 0 {name=CW2 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 120 1370 0 0 {name=l_cw2_p lab=BLBA}
+C {lab_pin.sym} 120 1430 0 0 {name=l_cw2_m lab=VSS}
+T {BLBA: 10 um, bitcol A to pch A and the mux} 120 1470 0 0 0.12 0.12 {}
+C {capa.sym} 240 1400 0 0 {name=CW3 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 240 1370 0 0 {name=l_cw3_p lab=BLB}
+C {lab_pin.sym} 240 1430 0 0 {name=l_cw3_m lab=VSS}
+T {BLB: 10 um, bitcol B to pch B and the mux} 240 1450 0 0 0.12 0.12 {}
+C {capa.sym} 360 1400 0 0 {name=CW4 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 360 1370 0 0 {name=l_cw4_p lab=BLBB}
+C {lab_pin.sym} 360 1430 0 0 {name=l_cw4_m lab=VSS}
+T {BLBB: 10 um, bitcol B to pch B and the mux} 360 1470 0 0 0.12 0.12 {}
+C {capa.sym} 480 1400 0 0 {name=CW5 value=5.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 480 1370 0 0 {name=l_cw5_p lab=BLM}
+C {lab_pin.sym} 480 1430 0 0 {name=l_cw5_m lab=VSS}
+T {BLM: 25 um, mux to the write driver and the sense amplifier inputs} 480 1450 0 0 0.12 0.12 {}
+C {capa.sym} 600 1400 0 0 {name=CW6 value=5.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 600 1370 0 0 {name=l_cw6_p lab=BLMB}
+C {lab_pin.sym} 600 1430 0 0 {name=l_cw6_m lab=VSS}
+T {BLMB: 25 um, mux to the write driver and the sense amplifier inputs} 600 1470 0 0 0.12 0.12 {}
+C {capa.sym} 720 1400 0 0 {name=CW7 value=3.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 720 1370 0 0 {name=l_cw7_p lab=PCHB}
+C {lab_pin.sym} 720 1430 0 0 {name=l_cw7_m lab=VSS}
+T {PCHB: 15 um, sa_core to the PCHG gate} 720 1450 0 0 0.12 0.12 {}
+C {capa.sym} 840 1400 0 0 {name=CW8 value=8.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 840 1370 0 0 {name=l_cw8_p lab=PCHG}
+C {lab_pin.sym} 840 1430 0 0 {name=l_cw8_m lab=VSS}
+T {PCHG: 40 um, PCHG gate to both pch and the write driver} 840 1470 0 0 0.12 0.12 {}
+C {capa.sym} 960 1400 0 0 {name=CW9 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 960 1370 0 0 {name=l_cw9_p lab=VBP}
+C {lab_pin.sym} 960 1430 0 0 {name=l_cw9_m lab=VSS}
+T {VBP: 30 um, trimdac to the plate switches} 960 1450 0 0 0.12 0.12 {}
+C {capa.sym} 1080 1400 0 0 {name=CW10 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1080 1370 0 0 {name=l_cw10_p lab=VBN}
+C {lab_pin.sym} 1080 1430 0 0 {name=l_cw10_m lab=VSS}
+T {VBN: 30 um, trimdac to the plate switches} 1080 1470 0 0 0.12 0.12 {}
+C {capa.sym} 1200 1400 0 0 {name=CW11 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 1370 0 0 {name=l_cw11_p lab=CLK}
+C {lab_pin.sym} 1200 1430 0 0 {name=l_cw11_m lab=VSS}
+T {CLK: 30 um, column clock pin to sa_core} 1200 1450 0 0 0.12 0.12 {}
+C {capa.sym} 1320 1400 0 0 {name=CW12 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1320 1370 0 0 {name=l_cw12_p lab=CALEQ}
+C {lab_pin.sym} 1320 1430 0 0 {name=l_cw12_m lab=VSS}
+T {CALEQ: 30 um, pin to trimdac and the PCHG gate} 1320 1470 0 0 0.12 0.12 {}
+C {capa.sym} 1440 1400 0 0 {name=CW13 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1440 1370 0 0 {name=l_cw13_p lab=SEL}
+C {lab_pin.sym} 1440 1430 0 0 {name=l_cw13_m lab=VSS}
+T {SEL: 20 um, pin to the mux} 1440 1450 0 0 0.12 0.12 {}
+C {capa.sym} 1560 1400 0 0 {name=CW14 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1560 1370 0 0 {name=l_cw14_p lab=WE}
+C {lab_pin.sym} 1560 1430 0 0 {name=l_cw14_m lab=VSS}
+T {WE: 20 um, pin to the write driver} 1560 1470 0 0 0.12 0.12 {}
+C {capa.sym} 1680 1400 0 0 {name=CW15 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1680 1370 0 0 {name=l_cw15_p lab=DIN}
+C {lab_pin.sym} 1680 1430 0 0 {name=l_cw15_m lab=VSS}
+T {DIN: 20 um, pin to the write driver} 1680 1450 0 0 0.12 0.12 {}
+C {capa.sym} 1800 1400 0 0 {name=CW16 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 1370 0 0 {name=l_cw16_p lab=Q}
+C {lab_pin.sym} 1800 1430 0 0 {name=l_cw16_m lab=VSS}
+T {Q: 20 um, sa_core to the pin} 1800 1470 0 0 0.12 0.12 {}
+C {capa.sym} 1920 1400 0 0 {name=CW17 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1920 1370 0 0 {name=l_cw17_p lab=QB}
+C {lab_pin.sym} 1920 1430 0 0 {name=l_cw17_m lab=VSS}
+T {QB: 20 um, sa_core to the pin} 1920 1450 0 0 0.12 0.12 {}
+T {estimated wire loads: 0.2 fF a micron of planned metal-2, one capacitor a net} 0 1330 0 0 0.2 0.2 {}

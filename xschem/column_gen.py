@@ -85,4 +85,28 @@ for k,(n,m,d,g,s_,b,w,cm) in enumerate(fets):
     for pn,(dx,dy),net in (('d',(20,dy_d),d),('g',(-20,0),g),('s',(20,-dy_d),s_),('b',(20,0),b)):
         out+=f'C {{lab_pin.sym}} {x+dx} {y+dy} 0 0 {{name=l_{n}_{pn} lab={net}}}\n'
     if cm: out+=f'T {{{cm}}} {x} {y+60+ (k%2)*20} 0 0 0.15 0.15 {{}}\n'
+# estimated wire loads between the blocks (the column is not drawn yet): metal-2 at 0.2 fF a micron of
+# the planned wire, one plain capacitor a net to VSS (an estimate, not a kit device); lengths from the
+# planned floorplan (bit columns above, then precharge, mux, write driver, sense amplifier, trim DAC)
+FF_PER_UM = 0.2
+wires = [
+ ('BLA', 10, 'bitcol A to pch A and the mux'), ('BLBA', 10, 'bitcol A to pch A and the mux'),
+ ('BLB', 10, 'bitcol B to pch B and the mux'), ('BLBB', 10, 'bitcol B to pch B and the mux'),
+ ('BLM', 25, 'mux to the write driver and the sense amplifier inputs'),
+ ('BLMB', 25, 'mux to the write driver and the sense amplifier inputs'),
+ ('PCHB', 15, 'sa_core to the PCHG gate'),
+ ('PCHG', 40, 'PCHG gate to both pch and the write driver'),
+ ('VBP', 30, 'trimdac to the plate switches'), ('VBN', 30, 'trimdac to the plate switches'),
+ ('CLK', 30, 'column clock pin to sa_core'), ('CALEQ', 30, 'pin to trimdac and the PCHG gate'),
+ ('SEL', 20, 'pin to the mux'), ('WE', 20, 'pin to the write driver'), ('DIN', 20, 'pin to the write driver'),
+ ('Q', 20, 'sa_core to the pin'), ('QB', 20, 'sa_core to the pin'),
+]
+for k,(net,um,what) in enumerate(wires):
+    x=k*120; y=1400
+    c=round(um*FF_PER_UM,3)
+    out+=(f'C {{capa.sym}} {x} {y} 0 0 {{name=CW{k+1} value={c}f footprint=1206 device="wire estimate"}}\n')
+    out+=f'C {{lab_pin.sym}} {x} {y-30} 0 0 {{name=l_cw{k+1}_p lab={net}}}\n'
+    out+=f'C {{lab_pin.sym}} {x} {y+30} 0 0 {{name=l_cw{k+1}_m lab=VSS}}\n'
+    out+=f'T {{{net}: {um} um, {what}}} {x} {y+50+(k%2)*20} 0 0 0.12 0.12 {{}}\n'
+out+=f'T {{estimated wire loads: {FF_PER_UM} fF a micron of planned metal-2, one capacitor a net}} 0 1330 0 0 0.2 0.2 {{}}\n'
 open(f'{D}/column.sch','w').write(out)
