@@ -43,9 +43,9 @@
 * 2:1 P/N; c drives the chain's first stage and four gate inputs (~10 fF)
 XMI1P c CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMI1N c CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* cp = CLK inverted again, for PCHB's wide NAND input alone (keeps c light and fast)
-XMI3P cp CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XMI3N cp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* cp = CLK inverted again, for PCHB's NAND input alone (keeps c light and fast)
+XMI3P cp CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMI3N cp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * ck drives two NOR inputs (~4 fF)
 XMI2P ck c VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMI2N ck c VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
@@ -121,13 +121,13 @@ XMLN1 phil d11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XMLN2 phil d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * phir (source reset) = NOT NAND(d14, d17): high from d14 to d17 (about 0.15 ns at tt), after
 * the source switches open (d13): no path from VDD, and Di is left to the latch. The NAND is
-* small; the inverter drives two NMOS w=8 (~20 fF)
+* small; the inverter drives two NMOS w=4 (~11 fF)
 XMRA1 xR d14 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRA2 xR d17 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRA3 xR d14 xRn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRA4 xRn d17 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMRIP phir xR VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMRIN phir xR VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMRIP phir xR VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMRIN phir xR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 * phib (plates to their taps): NAND(c, d21) is low from CLK fall to d21: the tap switches open
 * four gate delays before phig closes (d3) and close three stages after phig opens (d18): break
 * before make both ways; drives two NMOS w=3
@@ -138,13 +138,13 @@ XMBN2 xB d21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 * PCHB = NAND(cp, pe), pe = NOT d13: low (bitline precharge on) from the end of the evaluation
 * until CLK rises; two gate delays from CLK rising to PCHB rising, so the bitlines are released
 * before the wordline (CLK + 0.15 ns). pe buffers the chain from the NAND's wide input. Drives
-* the column's PCHB load (pch x2 and wdrv gates, ~15 fF)
+* the column's PCHB load (pch x2 and wdrv gates, ~15 fF) in about 60 ps with w=2
 XMCIP pe d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMCIN pe d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMCP1 PCHB cp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCP2 PCHB pe VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCN1 PCHB cp xC VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCN2 xC pe VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCP1 PCHB cp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCP2 PCHB pe VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN1 PCHB cp xC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCN2 xC pe VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
 * ---- first stage, side P (INP, VBP); side N below is its mirror; each pair is matched ----
 * input device: w=8 at minimum length for a fast transfer at the ~0.1 V overdrive of evaluation
@@ -174,10 +174,11 @@ XMBPP pp phib VBP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XMBPN pn phib VBN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMGPP pp phig VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMGPN pn phig VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* source reset: w=8 at minimum length pulls ~100 fF from about 1 V to ground within the 0.15 ns
-* phir pulse, so no decision survives into the storage
-XMRSP sp phir VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRSN sn phir VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* source reset: w=4 at minimum length pulls ~100 fF from about 1 V to within ~20 mV of ground in
+* the 0.15 ns phir pulse, the same level whatever the last decision, so none survives into the
+* storage (w=8 cost 12 uW more at tt for no change in the stored sources)
+XMRSP sp phir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSN sn phir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * source switch (transmission gate, on while dsb is low / ds high): cuts each device's source
 * from its capacitors when storage ends, so the stored source is frozen while the drain stays on
 * Di at VDD; nothing is dumped onto Di or the source at either end. lvt NMOS w=4 l=0.35 (its
