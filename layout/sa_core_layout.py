@@ -937,8 +937,9 @@ def draw(netlist, out, spread):
                     break
             else:
                 raise SystemExit('no spine slot for %s' % n)
-    xe_vdd, xe_vss = sn(halfw + 0.6), sn(halfw + 1.5)
-    edge = {'VSS': [-xe_vss, xe_vss], 'VDD': [-xe_vdd, xe_vdd]}
+    # edge spines, one x a side: VSS in first metal, VDD in third metal over it
+    xe = sn(halfw + 0.6)
+    edge = {'VSS': [-xe, xe], 'VDD': [-xe, xe]}
     for ch in chans:
         assign_tracks(ch, {n: x for n, x in spine_x.items()
                            if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror)
@@ -967,19 +968,20 @@ def draw(netlist, out, spread):
         rowpads[id(r)] = draw_mim_row(cv, r, pl)
     for r in mosrows:
         rowpads[id(r)] = draw_mos_row(cv, r, halfw)
-    xe_vdd, xe_vss = edge['VDD'][1], edge['VSS'][1]
     use = {'VDD': [], 'VSS': []}
     for r in mosrows:
         rail = 'VSS' if r.kind == 'n' else 'VDD'
-        xe = xe_vss + 0.25 if rail == 'VSS' else xe_vdd + 0.2
-        cv.box('m1', -xe, r.y - 0.2, xe, r.y + 0.2)
         use[rail].append(r.y)
-        if rail == 'VDD':
-            for s in (-1, 1):
-                x = s * xe_vdd
-                cv.box('via1', x - 0.075, r.y - 0.075, x + 0.075, r.y + 0.075)
-                cv.box('m2', x - 0.2, r.y - 0.14, x + 0.2, r.y + 0.55)
-                cv.box('via2', x - 0.1, r.y + 0.25, x + 0.1, r.y + 0.45)
+        if rail == 'VSS':
+            cv.box('m1', -xe - 0.25, r.y - 0.2, xe + 0.25, r.y + 0.2)
+            continue
+        # a VDD rail stops short of the VSS spine and crosses over it in second metal
+        cv.box('m1', -xe + 0.45, r.y - 0.2, xe - 0.45, r.y + 0.2)
+        for s in (-1, 1):
+            x = s * (xe - 0.6)
+            cv.box('via1', x - 0.075, r.y - 0.075, x + 0.075, r.y + 0.075)
+            cv.box('m2', min(x, s * xe) - 0.2, r.y - 0.14, max(x, s * xe) + 0.2, r.y + 0.14)
+            cv.box('via2', s * xe - 0.1, r.y - 0.1, s * xe + 0.1, r.y + 0.1)
     # ---- channels: tracks, stubs, vias, spines ----
     spine_y = {}
     labels = {}
@@ -1038,8 +1040,8 @@ def draw(netlist, out, spread):
         xs = spine_x[n]
         cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
     for s in (-1, 1):
-        cv.box('m1', s * xe_vss - 0.25, min(use['VSS']) - 0.2, s * xe_vss + 0.25, max(use['VSS']) + 0.2)
-        cv.box('m3', s * xe_vdd - 0.25, min(use['VDD']) - 0.2, s * xe_vdd + 0.25, max(use['VDD']) + 0.6)
+        cv.box('m1', s * xe - 0.25, min(use['VSS']) - 0.2, s * xe + 0.25, max(use['VSS']) + 0.2)
+        cv.box('m3', s * xe - 0.25, min(use['VDD']) - 0.2, s * xe + 0.25, max(use['VDD']) + 0.2)
     # ---- port labels on metal, in the top cell ----
     for p in ports:
         if p in RAILS:
