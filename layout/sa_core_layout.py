@@ -832,11 +832,20 @@ def draw(netlist, out, spread):
     widths = [uw(u) + STRIP_GAP for u in units]
     total = sum(widths)
     npair = max(1, int(math.ceil(total / target)))
-    pgrows = [[] for _ in range(npair)]
-    acc = 0.0
-    for u, w in zip(units, widths):
-        pgrows[min(npair - 1, int((acc + w / 2) / (total / npair)))].append(u)
-        acc += w
+    def fill(cap):
+        rows, acc = [[]], 0.0
+        for u, w in zip(units, widths):
+            if rows[-1] and acc + w > cap + 1e-9:
+                rows.append([])
+                acc = 0.0
+            rows[-1].append(u)
+            acc += w
+        return rows
+    # the narrowest rows that still fit in npair pairs, gates kept in order
+    cands = sorted(set(sum(widths[i:j]) for i in range(len(widths))
+                       for j in range(i + 1, len(widths) + 1)))
+    cap = next(c for c in cands if c >= total / npair - 1e-9 and len(fill(c)) <= npair)
+    pgrows = fill(cap)
     pgpairs = []
     kinds = 'pn' if lp.kind == 'p' else 'np'
     for i, rg in enumerate(pgrows):
