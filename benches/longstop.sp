@@ -33,7 +33,8 @@ longstop: source drift in a long clock stop in precharge, the longest safe stop,
 *       (1 then 0), and again with A1 then A0 (0 then 1);
 *       without it: k = 0 and k = 1 read the same two orders.
 *     2 levels x 2 orders = 4 runs of each kind, 8 reads of each kind.
-* A read: Q 2.6 ns after that cycle's CLK fall (50 %; the SR latch holds it to the next fall);
+* A read: Q 50 ps before the next CLK rise (tq = tper - tch - 50 ps after that cycle's CLK fall
+* at 50 %, whatever the corner's own delay; the SR latch holds it to the next fall);
 * wrong if on the wrong side of VDD/2, unread if not measured or between 0.2 and 0.8 VDD.
 * Figures (this simulation; schematic netlists):
 *   drift_p_mv_us, drift_n_mv_us   drift of each source (xcol.xsa.sp, xcol.xsa.sn) over the first
@@ -154,6 +155,8 @@ Cqb2 qb2 0 5f
 .save v(vdd) v(clk) v(q) v(q1) v(q2) v(wl0a) v(wl1a) v(xcol.xsa.sp) v(xcol.xsa.sn)
 + v(xp1.sp) v(xp1.sn) v(xp2.sp) v(xp2.sn)
 .control
+* Q is read 50 ps before the next CLK rise: the clock's low time less 50 ps after each fall
+let tq = 4e-9 - 1.2e-9 - 50e-12
 set num_threads=1
 * Vectors made before the first transient live in the constant plot and are seen (and updated
 * by let) from every later plot; a measure writes into the current plot, so each measure goes to
@@ -258,8 +261,8 @@ let m_p1na = nan
 let m_p2pa = nan
 let m_p2na = nan
 if ok1
-  let ts2 = tf2 + 2.6e-9
-  let ts3 = tf3 + 2.6e-9
+  let ts2 = tf2 + tq
+  let ts3 = tf3 + tq
   meas tran m_qr2 find v(q) at=$&ts2
   meas tran m_qr3 find v(q) at=$&ts3
   meas tran m_q1r3 find v(q1) at=$&ts3
@@ -356,13 +359,13 @@ if okpr
     alterparam p2p = $&vp2p
     alterparam p2n = $&vp2n
     reset
-    tran 10p 4.45n 0 0.2n
+    tran 10p 4.6n 0 0.2n
     let m_tfp = nan
     let m_qp1 = nan
     let m_qp2 = nan
     meas tran m_tfp when v(clk)=$&hv fall=1
     if m_tfp gt 0
-      let tsp = m_tfp + 2.6e-9
+      let tsp = m_tfp + tq
       meas tran m_qp1 find v(q1) at=$&tsp
       meas tran m_qp2 find v(q2) at=$&tsp
     end
@@ -466,11 +469,11 @@ while r lt 8
   let m_qa = nan
   let m_qb = nan
   if m_tfa gt 0
-    let tsa = m_tfa + 2.6e-9
+    let tsa = m_tfa + tq
     meas tran m_qa find v(q) at=$&tsa
   end
   if m_tfb gt 0
-    let tsb = m_tfb + 2.6e-9
+    let tsb = m_tfb + tq
     meas tran m_qb find v(q) at=$&tsb
   end
   let qa = m_qa
