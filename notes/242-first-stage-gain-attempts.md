@@ -11,3 +11,10 @@ change of Di- - Di+ at latch fire over the input; vicm = VDD.
 3. The same with vbmid 0.09 V, a transmission gate of lvt NMOS w=4 and PMOS w=4 (a regular NMOS
    left storage unfinished) and the latch at d11: G1 3.4 tt, 2.8 ff_hot, 2.5 ss_cold (Di drop
    0.41 V tt, 0.56 V ff_hot). This is the cell as committed; G1 >= 4 is not reached: listed.
+4. On that cell, charge-injection dummies on the plates (half-size, gated by phib inverted) and
+   vbmid 0.06 V: G1 3.15 tt, 2.27 ss_cold, 3.26 sf_hot at the same latch tap, Di drop 0.35 V at
+   tt: G1 per volt of Di drop stays near 9/V at tt and ss_cold, so G1 >= 4 needs a drop of about
+   0.45 V at every corner, which a fixed tap cannot give (drop 0.12 V fs_cold, 0.63 V sf_hot). A
+   latch fired by Di's own drop through a skewed inverter trips at 0.5 to 0.78 V of drop (DC
+   sweep, tt, ff_hot, fs_cold, sf_hot; none at ss_cold), too late and too spread. Not adopted.
+   Open: G1 >= 4 at every corner (signoff/pending, first_stage_gain).
