@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,
-sense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ: during calibration the precharge
-and equalizer stay on through evaluation.} 0 -300 0 0 0.3 0.3 {}
+sense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ AND NOT (WE AND NOT CLK): during calibration
+the precharge and equalizer stay on through evaluation; in a write cycle they start at CLK fall;
+a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}
 C {bitcol.sym} 0 0 0 0 {name=xbca}
 C {lab_pin.sym} -80 0 0 0 {name=l_xbca_0 lab=BLA}
 C {lab_pin.sym} -80 20 0 0 {name=l_xbca_1 lab=BLBA}
@@ -31,48 +32,53 @@ C {lab_pin.sym} 1120 0 0 0 {name=l_xpchb_0 lab=BLB}
 C {lab_pin.sym} 1120 20 0 0 {name=l_xpchb_1 lab=BLBB}
 C {lab_pin.sym} 1120 40 0 0 {name=l_xpchb_2 lab=PCHG}
 C {lab_pin.sym} 1120 60 0 0 {name=l_xpchb_3 lab=VDD}
-C {cmux.sym} 0 400 0 0 {name=xmux}
-C {lab_pin.sym} -80 400 0 0 {name=l_xmux_0 lab=BLA}
-C {lab_pin.sym} -80 420 0 0 {name=l_xmux_1 lab=BLBA}
-C {lab_pin.sym} -80 440 0 0 {name=l_xmux_2 lab=BLB}
-C {lab_pin.sym} -80 460 0 0 {name=l_xmux_3 lab=BLBB}
-C {lab_pin.sym} -80 480 0 0 {name=l_xmux_4 lab=BLM}
-C {lab_pin.sym} -80 500 0 0 {name=l_xmux_5 lab=BLMB}
-C {lab_pin.sym} -80 520 0 0 {name=l_xmux_6 lab=SEL}
-C {lab_pin.sym} -80 540 0 0 {name=l_xmux_7 lab=VDD}
-C {lab_pin.sym} -80 560 0 0 {name=l_xmux_8 lab=VSS}
-C {wdrv.sym} 400 400 0 0 {name=xwd}
-C {lab_pin.sym} 320 400 0 0 {name=l_xwd_0 lab=BLM}
-C {lab_pin.sym} 320 420 0 0 {name=l_xwd_1 lab=BLMB}
-C {lab_pin.sym} 320 440 0 0 {name=l_xwd_2 lab=WE}
-C {lab_pin.sym} 320 460 0 0 {name=l_xwd_3 lab=DIN}
-C {lab_pin.sym} 320 480 0 0 {name=l_xwd_4 lab=PCHG}
-C {lab_pin.sym} 320 500 0 0 {name=l_xwd_5 lab=VDD}
-C {lab_pin.sym} 320 520 0 0 {name=l_xwd_6 lab=VSS}
-C {sa_core.sym} 800 400 0 0 {name=xsa}
-C {lab_pin.sym} 720 400 0 0 {name=l_xsa_0 lab=BLM}
-C {lab_pin.sym} 720 420 0 0 {name=l_xsa_1 lab=BLMB}
-C {lab_pin.sym} 720 440 0 0 {name=l_xsa_2 lab=VBP}
-C {lab_pin.sym} 720 460 0 0 {name=l_xsa_3 lab=VBN}
-C {lab_pin.sym} 720 480 0 0 {name=l_xsa_4 lab=CLK}
-C {lab_pin.sym} 720 500 0 0 {name=l_xsa_5 lab=PCHB}
-C {lab_pin.sym} 720 520 0 0 {name=l_xsa_6 lab=Q}
-C {lab_pin.sym} 720 540 0 0 {name=l_xsa_7 lab=QB}
-C {lab_pin.sym} 720 560 0 0 {name=l_xsa_8 lab=VDD}
-C {lab_pin.sym} 720 580 0 0 {name=l_xsa_9 lab=VSS}
-C {trimdac.sym} 1200 400 0 0 {name=xdac}
-C {lab_pin.sym} 1120 400 0 0 {name=l_xdac_0 lab=VREFL}
-C {lab_pin.sym} 1120 420 0 0 {name=l_xdac_1 lab=VREFH}
-C {lab_pin.sym} 1120 440 0 0 {name=l_xdac_2 lab=T4}
-C {lab_pin.sym} 1120 460 0 0 {name=l_xdac_3 lab=T3}
-C {lab_pin.sym} 1120 480 0 0 {name=l_xdac_4 lab=T2}
-C {lab_pin.sym} 1120 500 0 0 {name=l_xdac_5 lab=T1}
-C {lab_pin.sym} 1120 520 0 0 {name=l_xdac_6 lab=T0}
-C {lab_pin.sym} 1120 540 0 0 {name=l_xdac_7 lab=CALEQ}
-C {lab_pin.sym} 1120 560 0 0 {name=l_xdac_8 lab=VBP}
-C {lab_pin.sym} 1120 580 0 0 {name=l_xdac_9 lab=VBN}
-C {lab_pin.sym} 1120 600 0 0 {name=l_xdac_10 lab=VDD}
-C {lab_pin.sym} 1120 620 0 0 {name=l_xdac_11 lab=VSS}
+C {pch.sym} 0 400 0 0 {name=xpchm}
+C {lab_pin.sym} -80 400 0 0 {name=l_xpchm_0 lab=BLM}
+C {lab_pin.sym} -80 420 0 0 {name=l_xpchm_1 lab=BLMB}
+C {lab_pin.sym} -80 440 0 0 {name=l_xpchm_2 lab=PCHG}
+C {lab_pin.sym} -80 460 0 0 {name=l_xpchm_3 lab=VDD}
+C {cmux.sym} 400 400 0 0 {name=xmux}
+C {lab_pin.sym} 320 400 0 0 {name=l_xmux_0 lab=BLA}
+C {lab_pin.sym} 320 420 0 0 {name=l_xmux_1 lab=BLBA}
+C {lab_pin.sym} 320 440 0 0 {name=l_xmux_2 lab=BLB}
+C {lab_pin.sym} 320 460 0 0 {name=l_xmux_3 lab=BLBB}
+C {lab_pin.sym} 320 480 0 0 {name=l_xmux_4 lab=BLM}
+C {lab_pin.sym} 320 500 0 0 {name=l_xmux_5 lab=BLMB}
+C {lab_pin.sym} 320 520 0 0 {name=l_xmux_6 lab=SEL}
+C {lab_pin.sym} 320 540 0 0 {name=l_xmux_7 lab=VDD}
+C {lab_pin.sym} 320 560 0 0 {name=l_xmux_8 lab=VSS}
+C {wdrv.sym} 800 400 0 0 {name=xwd}
+C {lab_pin.sym} 720 400 0 0 {name=l_xwd_0 lab=BLM}
+C {lab_pin.sym} 720 420 0 0 {name=l_xwd_1 lab=BLMB}
+C {lab_pin.sym} 720 440 0 0 {name=l_xwd_2 lab=WE}
+C {lab_pin.sym} 720 460 0 0 {name=l_xwd_3 lab=DIN}
+C {lab_pin.sym} 720 480 0 0 {name=l_xwd_4 lab=PCHG}
+C {lab_pin.sym} 720 500 0 0 {name=l_xwd_5 lab=VDD}
+C {lab_pin.sym} 720 520 0 0 {name=l_xwd_6 lab=VSS}
+C {sa_core.sym} 1200 400 0 0 {name=xsa}
+C {lab_pin.sym} 1120 400 0 0 {name=l_xsa_0 lab=BLM}
+C {lab_pin.sym} 1120 420 0 0 {name=l_xsa_1 lab=BLMB}
+C {lab_pin.sym} 1120 440 0 0 {name=l_xsa_2 lab=VBP}
+C {lab_pin.sym} 1120 460 0 0 {name=l_xsa_3 lab=VBN}
+C {lab_pin.sym} 1120 480 0 0 {name=l_xsa_4 lab=CLK}
+C {lab_pin.sym} 1120 500 0 0 {name=l_xsa_5 lab=PCHB}
+C {lab_pin.sym} 1120 520 0 0 {name=l_xsa_6 lab=Q}
+C {lab_pin.sym} 1120 540 0 0 {name=l_xsa_7 lab=QB}
+C {lab_pin.sym} 1120 560 0 0 {name=l_xsa_8 lab=VDD}
+C {lab_pin.sym} 1120 580 0 0 {name=l_xsa_9 lab=VSS}
+C {trimdac.sym} 0 800 0 0 {name=xdac}
+C {lab_pin.sym} -80 800 0 0 {name=l_xdac_0 lab=VREFL}
+C {lab_pin.sym} -80 820 0 0 {name=l_xdac_1 lab=VREFH}
+C {lab_pin.sym} -80 840 0 0 {name=l_xdac_2 lab=T4}
+C {lab_pin.sym} -80 860 0 0 {name=l_xdac_3 lab=T3}
+C {lab_pin.sym} -80 880 0 0 {name=l_xdac_4 lab=T2}
+C {lab_pin.sym} -80 900 0 0 {name=l_xdac_5 lab=T1}
+C {lab_pin.sym} -80 920 0 0 {name=l_xdac_6 lab=T0}
+C {lab_pin.sym} -80 940 0 0 {name=l_xdac_7 lab=CALEQ}
+C {lab_pin.sym} -80 960 0 0 {name=l_xdac_8 lab=VBP}
+C {lab_pin.sym} -80 980 0 0 {name=l_xdac_9 lab=VBN}
+C {lab_pin.sym} -80 1000 0 0 {name=l_xdac_10 lab=VDD}
+C {lab_pin.sym} -80 1020 0 0 {name=l_xdac_11 lab=VSS}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=WL0A}
 C {iopin.sym} -600 20 0 0 {name=p2 lab=WL1A}
 C {iopin.sym} -600 40 0 0 {name=p3 lab=WL0B}
@@ -94,6 +100,43 @@ C {iopin.sym} -600 340 0 0 {name=p18 lab=QB}
 C {iopin.sym} -600 360 0 0 {name=p19 lab=VDD}
 C {iopin.sym} -600 380 0 0 {name=p20 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MIP
+W=2.52
+L=0.15
+nf=1
+mult=1
+ad=0.731
+pd=5.62
+as=0.731
+ps=5.62
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1030 0 0 {name=l_XMIP_d lab=PCHBN}
+C {lab_pin.sym} -20 1000 0 0 {name=l_XMIP_g lab=PCHB}
+C {lab_pin.sym} 20 970 0 0 {name=l_XMIP_s lab=VDD}
+C {lab_pin.sym} 20 1000 0 0 {name=l_XMIP_b lab=VDD}
+T {PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR3 input (~12 fF)} 0 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MIN
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad=0.365
+pd=3.1
+as=0.365
+ps=3.1
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 970 0 0 {name=l_XMIN_d lab=PCHBN}
+C {lab_pin.sym} 180 1000 0 0 {name=l_XMIN_g lab=PCHB}
+C {lab_pin.sym} 220 1030 0 0 {name=l_XMIN_s lab=VSS}
+C {lab_pin.sym} 220 1000 0 0 {name=l_XMIN_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MWP
 W=0.84
 L=0.15
 nf=1
@@ -107,12 +150,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1030 0 0 {name=l_XMIP_d lab=PCHBN}
-C {lab_pin.sym} -20 1000 0 0 {name=l_XMIP_g lab=PCHB}
-C {lab_pin.sym} 20 970 0 0 {name=l_XMIP_s lab=VDD}
-C {lab_pin.sym} 20 1000 0 0 {name=l_XMIP_b lab=VDD}
-T {inverter: minimum 2:1, drives two NOR gates (~3 fF)} 0 1060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MIN
+C {lab_pin.sym} 420 1030 0 0 {name=l_XMWP_d lab=WEB}
+C {lab_pin.sym} 380 1000 0 0 {name=l_XMWP_g lab=WE}
+C {lab_pin.sym} 420 970 0 0 {name=l_XMWP_s lab=VDD}
+C {lab_pin.sym} 420 1000 0 0 {name=l_XMWP_b lab=VDD}
+T {WEB inverter: minimum 2:1 into one NOR2 input (~3 fF)} 400 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MWN
 W=0.42
 L=0.15
 nf=1
@@ -126,150 +169,259 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 970 0 0 {name=l_XMIN_d lab=PCHBN}
-C {lab_pin.sym} 180 1000 0 0 {name=l_XMIN_g lab=PCHB}
-C {lab_pin.sym} 220 1030 0 0 {name=l_XMIN_s lab=VSS}
-C {lab_pin.sym} 220 1000 0 0 {name=l_XMIN_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MP1
-W=4
+C {lab_pin.sym} 620 970 0 0 {name=l_XMWN_d lab=WEB}
+C {lab_pin.sym} 580 1000 0 0 {name=l_XMWN_g lab=WE}
+C {lab_pin.sym} 620 1030 0 0 {name=l_XMWN_s lab=VSS}
+C {lab_pin.sym} 620 1000 0 0 {name=l_XMWN_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MKP1
+W=3.36
 L=0.15
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=0.974
+pd=7.3
+as=0.974
+ps=7.3
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1030 0 0 {name=l_XMP1_d lab=pn1}
-C {lab_pin.sym} 380 1000 0 0 {name=l_XMP1_g lab=CALEQ}
-C {lab_pin.sym} 420 970 0 0 {name=l_XMP1_s lab=VDD}
-C {lab_pin.sym} 420 1000 0 0 {name=l_XMP1_b lab=VDD}
-T {NOR series PMOS: w=4 each, PCHG rises into ~25 fF (2 pch + wdrv tail) in ~60 ps} 400 1060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MP2
-W=4
+C {lab_pin.sym} 820 1030 0 0 {name=l_XMKP1_d lab=kn1}
+C {lab_pin.sym} 780 1000 0 0 {name=l_XMKP1_g lab=WEB}
+C {lab_pin.sym} 820 970 0 0 {name=l_XMKP1_s lab=VDD}
+C {lab_pin.sym} 820 1000 0 0 {name=l_XMKP1_b lab=VDD}
+T {WCK = NOR(WEB, CLK): series PMOS 3.36, parallel NMOS 0.84, into one NOR3 input (~12 fF)} 800 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MKP2
+W=3.36
 L=0.15
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=0.974
+pd=7.3
+as=0.974
+ps=7.3
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1030 0 0 {name=l_XMP2_d lab=PCHG}
-C {lab_pin.sym} 580 1000 0 0 {name=l_XMP2_g lab=PCHBN}
-C {lab_pin.sym} 620 970 0 0 {name=l_XMP2_s lab=pn1}
-C {lab_pin.sym} 620 1000 0 0 {name=l_XMP2_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN1
-W=1
+C {lab_pin.sym} 1020 1030 0 0 {name=l_XMKP2_d lab=WCK}
+C {lab_pin.sym} 980 1000 0 0 {name=l_XMKP2_g lab=CLK}
+C {lab_pin.sym} 1020 970 0 0 {name=l_XMKP2_s lab=kn1}
+C {lab_pin.sym} 1020 1000 0 0 {name=l_XMKP2_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MKN1
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.244
+pd=2.26
+as=0.244
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 970 0 0 {name=l_XMN1_d lab=PCHG}
-C {lab_pin.sym} 780 1000 0 0 {name=l_XMN1_g lab=PCHBN}
-C {lab_pin.sym} 820 1030 0 0 {name=l_XMN1_s lab=VSS}
-C {lab_pin.sym} 820 1000 0 0 {name=l_XMN1_b lab=VSS}
-T {NOR parallel NMOS: w=1 each, PCHG falls (precharge on) in ~40 ps} 800 1060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MN2
-W=1
+C {lab_pin.sym} 1220 970 0 0 {name=l_XMKN1_d lab=WCK}
+C {lab_pin.sym} 1180 1000 0 0 {name=l_XMKN1_g lab=WEB}
+C {lab_pin.sym} 1220 1030 0 0 {name=l_XMKN1_s lab=VSS}
+C {lab_pin.sym} 1220 1000 0 0 {name=l_XMKN1_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MKN2
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.244
+pd=2.26
+as=0.244
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 970 0 0 {name=l_XMN2_d lab=PCHG}
-C {lab_pin.sym} 980 1000 0 0 {name=l_XMN2_g lab=CALEQ}
-C {lab_pin.sym} 1020 1030 0 0 {name=l_XMN2_s lab=VSS}
-C {lab_pin.sym} 1020 1000 0 0 {name=l_XMN2_b lab=VSS}
-C {capa.sym} 0 1400 0 0 {name=CW1 value=2.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1370 0 0 {name=l_cw1_p lab=BLA}
-C {lab_pin.sym} 0 1430 0 0 {name=l_cw1_m lab=VSS}
-T {BLA: 10 um, bitcol A to pch A and the mux} 0 1450 0 0 0.12 0.12 {}
-C {capa.sym} 120 1400 0 0 {name=CW2 value=2.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 120 1370 0 0 {name=l_cw2_p lab=BLBA}
-C {lab_pin.sym} 120 1430 0 0 {name=l_cw2_m lab=VSS}
-T {BLBA: 10 um, bitcol A to pch A and the mux} 120 1470 0 0 0.12 0.12 {}
-C {capa.sym} 240 1400 0 0 {name=CW3 value=2.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 240 1370 0 0 {name=l_cw3_p lab=BLB}
-C {lab_pin.sym} 240 1430 0 0 {name=l_cw3_m lab=VSS}
-T {BLB: 10 um, bitcol B to pch B and the mux} 240 1450 0 0 0.12 0.12 {}
-C {capa.sym} 360 1400 0 0 {name=CW4 value=2.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 360 1370 0 0 {name=l_cw4_p lab=BLBB}
-C {lab_pin.sym} 360 1430 0 0 {name=l_cw4_m lab=VSS}
-T {BLBB: 10 um, bitcol B to pch B and the mux} 360 1470 0 0 0.12 0.12 {}
-C {capa.sym} 480 1400 0 0 {name=CW5 value=5.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 480 1370 0 0 {name=l_cw5_p lab=BLM}
-C {lab_pin.sym} 480 1430 0 0 {name=l_cw5_m lab=VSS}
-T {BLM: 25 um, mux to the write driver and the sense amplifier inputs} 480 1450 0 0 0.12 0.12 {}
-C {capa.sym} 600 1400 0 0 {name=CW6 value=5.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 1370 0 0 {name=l_cw6_p lab=BLMB}
-C {lab_pin.sym} 600 1430 0 0 {name=l_cw6_m lab=VSS}
-T {BLMB: 25 um, mux to the write driver and the sense amplifier inputs} 600 1470 0 0 0.12 0.12 {}
-C {capa.sym} 720 1400 0 0 {name=CW7 value=3.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 720 1370 0 0 {name=l_cw7_p lab=PCHB}
-C {lab_pin.sym} 720 1430 0 0 {name=l_cw7_m lab=VSS}
-T {PCHB: 15 um, sa_core to the PCHG gate} 720 1450 0 0 0.12 0.12 {}
-C {capa.sym} 840 1400 0 0 {name=CW8 value=8.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 840 1370 0 0 {name=l_cw8_p lab=PCHG}
-C {lab_pin.sym} 840 1430 0 0 {name=l_cw8_m lab=VSS}
-T {PCHG: 40 um, PCHG gate to both pch and the write driver} 840 1470 0 0 0.12 0.12 {}
-C {capa.sym} 960 1400 0 0 {name=CW9 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 960 1370 0 0 {name=l_cw9_p lab=VBP}
-C {lab_pin.sym} 960 1430 0 0 {name=l_cw9_m lab=VSS}
-T {VBP: 30 um, trimdac to the plate switches} 960 1450 0 0 0.12 0.12 {}
-C {capa.sym} 1080 1400 0 0 {name=CW10 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1080 1370 0 0 {name=l_cw10_p lab=VBN}
-C {lab_pin.sym} 1080 1430 0 0 {name=l_cw10_m lab=VSS}
-T {VBN: 30 um, trimdac to the plate switches} 1080 1470 0 0 0.12 0.12 {}
-C {capa.sym} 1200 1400 0 0 {name=CW11 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1370 0 0 {name=l_cw11_p lab=CLK}
-C {lab_pin.sym} 1200 1430 0 0 {name=l_cw11_m lab=VSS}
-T {CLK: 30 um, column clock pin to sa_core} 1200 1450 0 0 0.12 0.12 {}
-C {capa.sym} 1320 1400 0 0 {name=CW12 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1320 1370 0 0 {name=l_cw12_p lab=CALEQ}
-C {lab_pin.sym} 1320 1430 0 0 {name=l_cw12_m lab=VSS}
-T {CALEQ: 30 um, pin to trimdac and the PCHG gate} 1320 1470 0 0 0.12 0.12 {}
-C {capa.sym} 1440 1400 0 0 {name=CW13 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1440 1370 0 0 {name=l_cw13_p lab=SEL}
-C {lab_pin.sym} 1440 1430 0 0 {name=l_cw13_m lab=VSS}
-T {SEL: 20 um, pin to the mux} 1440 1450 0 0 0.12 0.12 {}
-C {capa.sym} 1560 1400 0 0 {name=CW14 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1560 1370 0 0 {name=l_cw14_p lab=WE}
-C {lab_pin.sym} 1560 1430 0 0 {name=l_cw14_m lab=VSS}
-T {WE: 20 um, pin to the write driver} 1560 1470 0 0 0.12 0.12 {}
-C {capa.sym} 1680 1400 0 0 {name=CW15 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1680 1370 0 0 {name=l_cw15_p lab=DIN}
-C {lab_pin.sym} 1680 1430 0 0 {name=l_cw15_m lab=VSS}
-T {DIN: 20 um, pin to the write driver} 1680 1450 0 0 0.12 0.12 {}
-C {capa.sym} 1800 1400 0 0 {name=CW16 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1370 0 0 {name=l_cw16_p lab=Q}
-C {lab_pin.sym} 1800 1430 0 0 {name=l_cw16_m lab=VSS}
-T {Q: 20 um, sa_core to the pin} 1800 1470 0 0 0.12 0.12 {}
-C {capa.sym} 1920 1400 0 0 {name=CW17 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1920 1370 0 0 {name=l_cw17_p lab=QB}
-C {lab_pin.sym} 1920 1430 0 0 {name=l_cw17_m lab=VSS}
-T {QB: 20 um, sa_core to the pin} 1920 1450 0 0 0.12 0.12 {}
-T {estimated wire loads: 0.2 fF a micron of planned metal-2, one capacitor a net} 0 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 0 {name=l_XMKN2_d lab=WCK}
+C {lab_pin.sym} -20 1200 0 0 {name=l_XMKN2_g lab=CLK}
+C {lab_pin.sym} 20 1230 0 0 {name=l_XMKN2_s lab=VSS}
+C {lab_pin.sym} 20 1200 0 0 {name=l_XMKN2_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP1
+W=8
+L=0.15
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1230 0 0 {name=l_XMP1_d lab=pn1}
+C {lab_pin.sym} 180 1200 0 0 {name=l_XMP1_g lab=CALEQ}
+C {lab_pin.sym} 220 1170 0 0 {name=l_XMP1_s lab=VDD}
+C {lab_pin.sym} 220 1200 0 0 {name=l_XMP1_b lab=VDD}
+T {NOR3 series PMOS: w=8 each, PCHG rises into ~60 fF (3 pch + wdrv tail) in ~80 ps} 200 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP2
+W=8
+L=0.15
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1230 0 0 {name=l_XMP2_d lab=pn2}
+C {lab_pin.sym} 380 1200 0 0 {name=l_XMP2_g lab=WCK}
+C {lab_pin.sym} 420 1170 0 0 {name=l_XMP2_s lab=pn1}
+C {lab_pin.sym} 420 1200 0 0 {name=l_XMP2_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP3
+W=8
+L=0.15
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1230 0 0 {name=l_XMP3_d lab=PCHG}
+C {lab_pin.sym} 580 1200 0 0 {name=l_XMP3_g lab=PCHBN}
+C {lab_pin.sym} 620 1170 0 0 {name=l_XMP3_s lab=pn2}
+C {lab_pin.sym} 620 1200 0 0 {name=l_XMP3_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN1
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1170 0 0 {name=l_XMN1_d lab=PCHG}
+C {lab_pin.sym} 780 1200 0 0 {name=l_XMN1_g lab=PCHBN}
+C {lab_pin.sym} 820 1230 0 0 {name=l_XMN1_s lab=VSS}
+C {lab_pin.sym} 820 1200 0 0 {name=l_XMN1_b lab=VSS}
+T {NOR3 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps} 800 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN2
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1170 0 0 {name=l_XMN2_d lab=PCHG}
+C {lab_pin.sym} 980 1200 0 0 {name=l_XMN2_g lab=CALEQ}
+C {lab_pin.sym} 1020 1230 0 0 {name=l_XMN2_s lab=VSS}
+C {lab_pin.sym} 1020 1200 0 0 {name=l_XMN2_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MN3
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1170 0 0 {name=l_XMN3_d lab=PCHG}
+C {lab_pin.sym} 1180 1200 0 0 {name=l_XMN3_g lab=WCK}
+C {lab_pin.sym} 1220 1230 0 0 {name=l_XMN3_s lab=VSS}
+C {lab_pin.sym} 1220 1200 0 0 {name=l_XMN3_b lab=VSS}
+C {capa.sym} 0 1600 0 0 {name=CW1 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 1570 0 0 {name=l_cw1_p lab=BLA}
+C {lab_pin.sym} 0 1630 0 0 {name=l_cw1_m lab=VSS}
+T {BLA: 10 um, bitcol A to pch A and the mux} 0 1650 0 0 0.12 0.12 {}
+C {capa.sym} 120 1600 0 0 {name=CW2 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 120 1570 0 0 {name=l_cw2_p lab=BLBA}
+C {lab_pin.sym} 120 1630 0 0 {name=l_cw2_m lab=VSS}
+T {BLBA: 10 um, bitcol A to pch A and the mux} 120 1670 0 0 0.12 0.12 {}
+C {capa.sym} 240 1600 0 0 {name=CW3 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 240 1570 0 0 {name=l_cw3_p lab=BLB}
+C {lab_pin.sym} 240 1630 0 0 {name=l_cw3_m lab=VSS}
+T {BLB: 10 um, bitcol B to pch B and the mux} 240 1650 0 0 0.12 0.12 {}
+C {capa.sym} 360 1600 0 0 {name=CW4 value=2.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 360 1570 0 0 {name=l_cw4_p lab=BLBB}
+C {lab_pin.sym} 360 1630 0 0 {name=l_cw4_m lab=VSS}
+T {BLBB: 10 um, bitcol B to pch B and the mux} 360 1670 0 0 0.12 0.12 {}
+C {capa.sym} 480 1600 0 0 {name=CW5 value=5.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 480 1570 0 0 {name=l_cw5_p lab=BLM}
+C {lab_pin.sym} 480 1630 0 0 {name=l_cw5_m lab=VSS}
+T {BLM: 25 um, mux to the write driver and the sense amplifier inputs} 480 1650 0 0 0.12 0.12 {}
+C {capa.sym} 600 1600 0 0 {name=CW6 value=5.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 600 1570 0 0 {name=l_cw6_p lab=BLMB}
+C {lab_pin.sym} 600 1630 0 0 {name=l_cw6_m lab=VSS}
+T {BLMB: 25 um, mux to the write driver and the sense amplifier inputs} 600 1670 0 0 0.12 0.12 {}
+C {capa.sym} 720 1600 0 0 {name=CW7 value=3.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 720 1570 0 0 {name=l_cw7_p lab=PCHB}
+C {lab_pin.sym} 720 1630 0 0 {name=l_cw7_m lab=VSS}
+T {PCHB: 15 um, sa_core to the PCHG gate} 720 1650 0 0 0.12 0.12 {}
+C {capa.sym} 840 1600 0 0 {name=CW8 value=8.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 840 1570 0 0 {name=l_cw8_p lab=PCHG}
+C {lab_pin.sym} 840 1630 0 0 {name=l_cw8_m lab=VSS}
+T {PCHG: 40 um, PCHG gate to both pch and the write driver} 840 1670 0 0 0.12 0.12 {}
+C {capa.sym} 960 1600 0 0 {name=CW9 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 960 1570 0 0 {name=l_cw9_p lab=VBP}
+C {lab_pin.sym} 960 1630 0 0 {name=l_cw9_m lab=VSS}
+T {VBP: 30 um, trimdac to the plate switches} 960 1650 0 0 0.12 0.12 {}
+C {capa.sym} 1080 1600 0 0 {name=CW10 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1080 1570 0 0 {name=l_cw10_p lab=VBN}
+C {lab_pin.sym} 1080 1630 0 0 {name=l_cw10_m lab=VSS}
+T {VBN: 30 um, trimdac to the plate switches} 1080 1670 0 0 0.12 0.12 {}
+C {capa.sym} 1200 1600 0 0 {name=CW11 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 1570 0 0 {name=l_cw11_p lab=CLK}
+C {lab_pin.sym} 1200 1630 0 0 {name=l_cw11_m lab=VSS}
+T {CLK: 30 um, column clock pin to sa_core} 1200 1650 0 0 0.12 0.12 {}
+C {capa.sym} 1320 1600 0 0 {name=CW12 value=6.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1320 1570 0 0 {name=l_cw12_p lab=CALEQ}
+C {lab_pin.sym} 1320 1630 0 0 {name=l_cw12_m lab=VSS}
+T {CALEQ: 30 um, pin to trimdac and the PCHG gate} 1320 1670 0 0 0.12 0.12 {}
+C {capa.sym} 1440 1600 0 0 {name=CW13 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1440 1570 0 0 {name=l_cw13_p lab=SEL}
+C {lab_pin.sym} 1440 1630 0 0 {name=l_cw13_m lab=VSS}
+T {SEL: 20 um, pin to the mux} 1440 1650 0 0 0.12 0.12 {}
+C {capa.sym} 1560 1600 0 0 {name=CW14 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1560 1570 0 0 {name=l_cw14_p lab=WE}
+C {lab_pin.sym} 1560 1630 0 0 {name=l_cw14_m lab=VSS}
+T {WE: 20 um, pin to the write driver} 1560 1670 0 0 0.12 0.12 {}
+C {capa.sym} 1680 1600 0 0 {name=CW15 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1680 1570 0 0 {name=l_cw15_p lab=DIN}
+C {lab_pin.sym} 1680 1630 0 0 {name=l_cw15_m lab=VSS}
+T {DIN: 20 um, pin to the write driver} 1680 1650 0 0 0.12 0.12 {}
+C {capa.sym} 1800 1600 0 0 {name=CW16 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 1570 0 0 {name=l_cw16_p lab=Q}
+C {lab_pin.sym} 1800 1630 0 0 {name=l_cw16_m lab=VSS}
+T {Q: 20 um, sa_core to the pin} 1800 1670 0 0 0.12 0.12 {}
+C {capa.sym} 1920 1600 0 0 {name=CW17 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1920 1570 0 0 {name=l_cw17_p lab=QB}
+C {lab_pin.sym} 1920 1630 0 0 {name=l_cw17_m lab=VSS}
+T {QB: 20 um, sa_core to the pin} 1920 1650 0 0 0.12 0.12 {}
+T {estimated wire loads: 0.2 fF a micron of planned metal-2, one capacitor a net} 0 1530 0 0 0.2 0.2 {}

@@ -49,13 +49,14 @@ inst=[
  ('xbcb','bitcol',['BLB','BLBB','WL0B','WL1B','VDD','VSS']),
  ('xpcha','pch',['BLA','BLBA','PCHG','VDD']),
  ('xpchb','pch',['BLB','BLBB','PCHG','VDD']),
+ ('xpchm','pch',['BLM','BLMB','PCHG','VDD']),
  ('xmux','cmux',['BLA','BLBA','BLB','BLBB','BLM','BLMB','SEL','VDD','VSS']),
  ('xwd','wdrv',['BLM','BLMB','WE','DIN','PCHG','VDD','VSS']),
  ('xsa','sa_core',['BLM','BLMB','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS']),
  ('xdac','trimdac',['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS']),
 ]
 out=HDR+'G {}\nK {}\nV {}\nS {}\nE {}\n'
-out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ: during calibration the precharge\nand equalizer stay on through evaluation.} 0 -300 0 0 0.3 0.3 {}\n'
+out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ AND NOT (WE AND NOT CLK): during calibration\nthe precharge and equalizer stay on through evaluation; in a write cycle they start at CLK fall;\na third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}\n'
 x0=0
 for k,(n,c,nets) in enumerate(inst):
     x=(k%4)*400; y=(k//4)*400
@@ -65,18 +66,29 @@ for k,(n,c,nets) in enumerate(inst):
 # ports, in order
 for i,p in enumerate(ports):
     out+=f'C {{iopin.sym}} -600 {20*i} 0 0 {{name=p{i+1} lab={p}}}\n'
-# PCHG gate from kit transistors: pchbn = NOT PCHB; PCHG = NOR(pchbn, CALEQ)
+# PCHG gate from kit transistors: PCHG = NOR(PCHBN, CALEQ, WCK) with PCHBN = NOT PCHB and
+# WCK = WE AND NOT CLK = NOR(WEB, CLK): the precharge is on while PCHB is low, through the
+# calibration (CALEQ), and in a write cycle from CLK falling (the write is done by then and its
+# full-swing bitline gets the whole of CLK low to recover before the next storage)
 fets=[
  # name, sym, D, G, S, B, W, comment
- ('XMIP','pfet_01v8','PCHBN','PCHB','VDD','VDD',0.84,'inverter: minimum 2:1, drives two NOR gates (~3 fF)'),
- ('XMIN','nfet_01v8','PCHBN','PCHB','VSS','VSS',0.42,''),
- ('XMP1','pfet_01v8','pn1','CALEQ','VDD','VDD',4,'NOR series PMOS: w=4 each, PCHG rises into ~25 fF (2 pch + wdrv tail) in ~60 ps'),
- ('XMP2','pfet_01v8','PCHG','PCHBN','pn1','VDD',4,''),
- ('XMN1','nfet_01v8','PCHG','PCHBN','VSS','VSS',1,'NOR parallel NMOS: w=1 each, PCHG falls (precharge on) in ~40 ps'),
- ('XMN2','nfet_01v8','PCHG','CALEQ','VSS','VSS',1,''),
+ ('XMIP','pfet_01v8','PCHBN','PCHB','VDD','VDD',2.52,'PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR3 input (~12 fF)'),
+ ('XMIN','nfet_01v8','PCHBN','PCHB','VSS','VSS',1.26,''),
+ ('XMWP','pfet_01v8','WEB','WE','VDD','VDD',0.84,'WEB inverter: minimum 2:1 into one NOR2 input (~3 fF)'),
+ ('XMWN','nfet_01v8','WEB','WE','VSS','VSS',0.42,''),
+ ('XMKP1','pfet_01v8','kn1','WEB','VDD','VDD',3.36,'WCK = NOR(WEB, CLK): series PMOS 3.36, parallel NMOS 0.84, into one NOR3 input (~12 fF)'),
+ ('XMKP2','pfet_01v8','WCK','CLK','kn1','VDD',3.36,''),
+ ('XMKN1','nfet_01v8','WCK','WEB','VSS','VSS',0.84,''),
+ ('XMKN2','nfet_01v8','WCK','CLK','VSS','VSS',0.84,''),
+ ('XMP1','pfet_01v8','pn1','CALEQ','VDD','VDD',8,'NOR3 series PMOS: w=8 each, PCHG rises into ~60 fF (3 pch + wdrv tail) in ~80 ps'),
+ ('XMP2','pfet_01v8','pn2','WCK','pn1','VDD',8,''),
+ ('XMP3','pfet_01v8','PCHG','PCHBN','pn2','VDD',8,''),
+ ('XMN1','nfet_01v8','PCHG','PCHBN','VSS','VSS',2,'NOR3 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps'),
+ ('XMN2','nfet_01v8','PCHG','CALEQ','VSS','VSS',2,''),
+ ('XMN3','nfet_01v8','PCHG','WCK','VSS','VSS',2,''),
 ]
 for k,(n,m,d,g,s_,b,w,cm) in enumerate(fets):
-    x=k*200; y=1000
+    x=(k%7)*200; y=1000+(k//7)*200
     ad=round(w*0.29,3); pd=round(2*(w+0.29),2)
     out+=(f'C {{sky130_fd_pr/{m}.sym}} {x} {y} 0 0 {{name={n[1:]}\nW={w}\nL=0.15\nnf=1\nmult=1\n'
           f'ad={ad}\npd={pd}\nas={ad}\nps={pd}\nnrd=0 nrs=0\nsa=0 sb=0 sd=0\nmodel={m}\nspiceprefix=X\n}}\n')
@@ -102,11 +114,11 @@ wires = [
  ('Q', 20, 'sa_core to the pin'), ('QB', 20, 'sa_core to the pin'),
 ]
 for k,(net,um,what) in enumerate(wires):
-    x=k*120; y=1400
+    x=k*120; y=1600
     c=round(um*FF_PER_UM,3)
     out+=(f'C {{capa.sym}} {x} {y} 0 0 {{name=CW{k+1} value={c}f footprint=1206 device="wire estimate"}}\n')
     out+=f'C {{lab_pin.sym}} {x} {y-30} 0 0 {{name=l_cw{k+1}_p lab={net}}}\n'
     out+=f'C {{lab_pin.sym}} {x} {y+30} 0 0 {{name=l_cw{k+1}_m lab=VSS}}\n'
     out+=f'T {{{net}: {um} um, {what}}} {x} {y+50+(k%2)*20} 0 0 0.12 0.12 {{}}\n'
-out+=f'T {{estimated wire loads: {FF_PER_UM} fF a micron of planned metal-2, one capacitor a net}} 0 1330 0 0 0.2 0.2 {{}}\n'
+out+=f'T {{estimated wire loads: {FF_PER_UM} fF a micron of planned metal-2, one capacitor a net}} 0 1530 0 0 0.2 0.2 {{}}\n'
 open(f'{D}/column.sch','w').write(out)
