@@ -371,6 +371,7 @@ class Row:
     def __init__(self, kind, face, name='', spread=None):
         self.kind, self.face, self.name = kind, face, name
         self.spread = (spread or {}).get(name, 0)   # extra pin pitches outward
+        self.shared = set()      # (x, net) of gates that continue into the facing row
         self.items = []          # (x_left, strip)
         self.units = []          # MIM: (x_left, dev, bottom-plate group id)
         self.pins = []           # (x, net, y_start)
@@ -528,6 +529,10 @@ def draw_mos_row(cv, row, halfw):
             pads[(x, net)] = Y(yt + LIC / 2)
         for gi, (gx, net, l) in enumerate(zip(st.gx, st.gates, st.ls)):
             x = sn(xl + gx)
+            if (x, net) in row.shared:
+                # one poly gate with the facing row: it runs on across the channel
+                cv.box('poly', x - l / 2, Y(d0 - 0.13), x + l / 2, Y(row.extent()))
+                continue
             cv.box('poly', x - l / 2, Y(d0 - 0.13), x + l / 2, Y(yhead))
             pw = max(0.27, l)
             cv.box('poly', x - pw / 2, Y(yhead - 0.08), x + pw / 2, Y(yhead + LIC + 0.08))
@@ -971,6 +976,12 @@ def draw(netlist, out, spread):
         high.y = ch['ytop'] + high.extent()
         prev = high
 
+    # ---- gates of the phase generator shared by its facing rows: one poly across ----
+    def gate_pins(r):
+        return set((sn(xl + gx), g) for xl, st in r.items for gx, g in zip(st.gx, st.gates))
+    for low, high in pgpairs:
+        both = gate_pins(low) & gate_pins(high)
+        low.shared = high.shared = both
     # ---- draw rows ----
     rowpads = {}
     for r, pl in zip(mrows, plates):
@@ -1016,8 +1027,24 @@ def draw(netlist, out, spread):
                     else:
                         cv.box('via2', xe - 0.1, yt - 0.1, xe + 0.1, yt + 0.1)
                     use[n].append(yt)
+        shared = low.shared & high.shared if low.kind != 'mim' else set()
+        for x, n in shared:
+            l = 0.15
+            cv.box('poly', x - l / 2, low.y + low.extent(), x + l / 2, high.y - high.extent())
+            if n in ch['need']:
+                # the gate's contact on its own track: poly, licon, li, mcon, first metal, via1
+                yt = ty(ch['track'][n])
+                cv.box('poly', x - 0.135, yt - 0.165, x + 0.135, yt + 0.165)
+                cv.box('npc', x - 0.185, yt - 0.185, x + 0.185, yt + 0.185)
+                cv.box('licon', x - LIC / 2, yt - LIC / 2, x + LIC / 2, yt + LIC / 2)
+                cv.box('li', x - LIC / 2, yt - 0.165, x + LIC / 2, yt + 0.165)
+                cv.box('mcon', x - LIC / 2, yt - LIC / 2, x + LIC / 2, yt + LIC / 2)
+                cv.box('m1', x - 0.13, yt - 0.16, x + 0.13, yt + 0.16)
+                vias.setdefault(yt, []).append(x)
         for side, pins, pads in (('below', ch['below'], pl), ('above', ch['above'], ph)):
             for x, n in pins:
+                if (x, n) in shared:
+                    continue
                 yp = pads[(x, n)]
                 if n in ch['need']:
                     yt = ty(ch['track'][n])

@@ -10,6 +10,8 @@
   0.5 fF to d4, both switching the other way, so doubled, and 0.7 fF to the rails), against
   a stage load of a few fF: an inverter's gate stub and drain stub run side by side through the
   head zones and the channel, about 4 um at 0.2 um spacing.
-- Fix: not made yet. The chain needs timing against the extracted loads (stage sizes or stage
-  count), or compact gate cells with the links in local interconnect; see signoff/pending
-  (drawn_core).
+- Fix, in part: the phase generator's gates are now one poly across the channel (no gate stubs
+  beside the drain stubs): d5 to d6 0.57 fF (from 1.0), d5, d10, d20 at +0.51, +0.78, +1.80 ns,
+  still about 1.9 times the schematic. The rest needs the chain timed against the extracted
+  loads (stage sizes or stage count), or compact gate cells with the links in local
+  interconnect; see signoff/pending (drawn_core).
