@@ -777,9 +777,11 @@ def draw(netlist, out, spread):
         groups.setdefault((d['nets'][0], d['nets'][1]), []).append(n)
     def mim_block(R):
         """R rows (facing pairs): doubles of one side at mirrored places, side P and side N
-        doubles alternating from row to row (A B B A over B A A B); single units left over go
-        as mirrored pairs (P left) to the shortest row."""
+        doubles alternating from row to row (A B B A over B A A B); the first group's odd units
+        on the axis, side P's in one row of a pair and side N's in the other, so that group
+        keeps one centroid; later odd units as mirrored pairs (P left) to the shortest row."""
         items = [[] for _ in range(R)]
+        centre = [None] * R
         k = 0
         for kp in [g for g in groups if g[0] in ('sp', 'dip')]:
             kn = (netmirror.get(kp[0], kp[0]), netmirror.get(kp[1], kp[1]))
@@ -789,13 +791,20 @@ def draw(netlist, out, spread):
                 items[k % R].append((up.pop(0), up.pop(0)))
                 items[(k + 1) % R].append((un.pop(0), un.pop(0)))
                 k += 1
-            if up:
+            if up and centre[0] is None:
+                centre[0], centre[1] = up.pop(0), un.pop(0)
+            elif up:
                 r = min(range(R), key=lambda i: len(items[i]))
                 items[r].append((up.pop(0), un.pop(0)))
         rows = [Row('mim', +1 if r % 2 == 0 else -1, 'mim%d' % r, spread) for r in range(R)]
         plates = [[] for _ in range(R)]
         for r in range(R):
             xr, prev = rows[r].spread * PITCH, None
+            if centre[r]:
+                dc = devs[centre[r]]
+                rows[r].units.append((sn(-dc['w'] / 2), dc, None))
+                xr += dc['w'] / 2
+                prev = (dc['nets'][1], dc['nets'][1])
             for a, b in items[r]:
                 da, dbv = devs[a], devs[b]
                 if prev is None:
@@ -810,7 +819,8 @@ def draw(netlist, out, spread):
                 prev = (da['nets'][1], dbv['nets'][1])
             cur = None
             for xu, d, _ in sorted(rows[r].units, key=lambda u: u[0]):
-                if cur and cur[3] == d['nets'][1] and xu - cur[1] < 1.0:
+                # neighbours on one net closer than the unrelated-plate spacing share a plate
+                if cur and cur[3] == d['nets'][1] and xu - cur[1] < 1.47:
                     cur[1], cur[2] = xu + d['w'], max(cur[2], d['l'])
                 else:
                     if cur:
@@ -819,12 +829,12 @@ def draw(netlist, out, spread):
             if cur:
                 plates[r].append(tuple(cur[:3]))
         return rows, plates
-    # as few rows as keep the block, its keep-out and three spines a side within the core
+    # as few rows as keep the block, its keep-out and three spines a side about within the core
     for R in (2, 4, 6, 8):
         mrows, plates = mim_block(R)
         mim_half = max(r.halfwidth() for r in mrows)
         keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
-        if keep + 3 * SPINE_P + 0.3 <= halfw + 0.5:
+        if keep + 3 * SPINE_P + 0.3 <= halfw + 1.5:
             break
 
     # ---- phase generator: its gates in netlist order, neighbours joined where they meet on a
