@@ -674,6 +674,21 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
             track[n] = t
         left -= set(placed)
         t += 1
+    # two mirrored pairs alone on four tracks in a row, a a' b b', are nested as a b b' a', so
+    # each net of a pair has the mirror images of the other's neighbours
+    bytrack = {}
+    for n, k in track.items():
+        bytrack.setdefault(k, []).append(n)
+    for k in range(t - 3):
+        lst = [bytrack.get(k + i, []) for i in range(4)]
+        if all(len(v) == 1 for v in lst):
+            a, a2, b, b2 = (v[0] for v in lst)
+            if mir.get(a) == a2 and mir.get(b) == b2 and a != a2 and b != b2:
+                trial = dict(track)
+                trial[a2], trial[b], trial[b2] = k + 3, k + 1, k + 2
+                if all(trial[p] < trial[n] for n in trial for p in preds[n]):
+                    track = trial
+                    bytrack[k + 1], bytrack[k + 2], bytrack[k + 3] = [b], [b2], [a2]
     ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
     return t
 
