@@ -12,6 +12,8 @@
   head zones and the channel, about 4 um at 0.2 um spacing.
 - Fix, in part: the phase generator's gates are now one poly across the channel (no gate stubs
   beside the drain stubs): d5 to d6 0.57 fF (from 1.0), d5, d10, d20 at +0.51, +0.78, +1.80 ns,
-  still about 1.9 times the schematic. The rest needs the chain timed against the extracted
-  loads (stage sizes or stage count), or compact gate cells with the links in local
-  interconnect; see signoff/pending (drawn_core).
+  still about 1.9 times the schematic. Wiring now on the chain: about 2.1 fF on a plain link,
+  7 to 12 fF on each tap that feeds a decoder (c, d2, d3, d11, d13, d14, d16, d17, d18, d21: their
+  tracks and spines to the decoder rows), 129 fF on c..d26 in all. The rest needs the chain
+  timed against the extracted loads (stage sizes, buffered taps or stage count), or compact gate
+  cells with the links in local interconnect; see signoff/pending (drawn_core).
