@@ -5,6 +5,8 @@
   reset): d5, d10, d20 cross VDD/2 at +0.27, +0.43, +0.95 ns after CLK falls on the schematic and
   +0.55, +0.85, +1.98 ns on the extracted core; st never rises within the cycle, and the access
   bench on the extracted core (a scratch configuration with sa_core's layout key) found no tqr.
+  After the fix below: access 3.21 ns at tt on the extracted core (CLK fall to Q 2.12 ns) against
+  2.07 ns (0.98 ns) on the schematic, same bench and configuration, limit 2.5 ns.
 - Cause: wiring, not devices: with every wiring capacitor removed from the extracted netlist the
   chain is back to +0.27, +0.44, +0.97 ns. Each link carries about 2.5 fF (d5: 1.0 fF to d6 and
   0.5 fF to d4, both switching the other way, so doubled, and 0.7 fF to the rails), against
