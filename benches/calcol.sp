@@ -12,17 +12,18 @@ calcol: residual offset after start-up calibration, inside the column, every cel
 *              k = 23; CALEQ = NOT CAL_DONE through a kit inverter keeps the bitline precharge and
 *              equalizer on through every calibration evaluation.
 *   from k = 24, CAL_DONE high, CALEQ low: reads with every wordline low; the bitlines float from
-*              PCHB rising to PCHB falling, as in a read. The bench's input is a differential
-*              current on column A's own bitlines BLA/BLBA: +i into BLA and -i into BLBA with
-*              i = 35 uS * vx, on only while CLK is high (the window a wordline would be up:
-*              125 ps after CLK rises to 10 ps after CLK falls, 50 ps edges), so no storage and
-*              no calibration evaluation sees any. vx in bench units maps to 0.9 to 1 mV a mV at
-*              the inputs (70 uS of differential current for 1.09 ns into about 75 fF a line).
+*              PCHB rising to PCHB falling, as in a read. The bench's input is a current out of
+*              one of column A's own bitlines (bitlines only fall): 70 uS * vx out of BLBA for
+*              vx > 0, 70 uS * |vx| out of BLA for vx < 0, on only while CLK is high (the window
+*              a wordline would be up: 125 ps after CLK rises to 10 ps after CLK falls, 50 ps
+*              edges) and PCHB is high, so no storage and no calibration evaluation sees any.
+*              vx in bench units maps to about 0.65 mV a mV at the inputs (prevdata's k_in).
 *   k = 24     the first read, vx = 0: the held rows' leakage alone.
 *   k = 25..42 search "after a 0": each decision read (k = 26, 28 .. 40) follows a preset read
 *              (k odd) at vx = -8 mV, which must decide Q = 0; the decision read takes vx = vd0,
-*              a bench integrator (1 pF) moved in a 0.9 ns window 1.2 ns after the decision's CLK
-*              fall, against Q by 8 mV / 2^(n-1) at the n-th decision (Q = 1: the trip point
+*              a bench integrator (1 pF) moved in a window 0.62..0.44 ns before the next CLK
+*              rise (Q has settled there), against Q by 8 mV / 2^(n-1) at the n-th decision
+*              (Q = 1: the trip point
 *              lies below). Eight decisions leave vd0 within 0.0625 mV of the trip point; range
 *              about +-16 mV. k = 41 presets once more and k = 42 reads at the final vd0.
 *   k = 43..60 search "after a 1": the same with presets at vx = +8 mV (must decide Q = 1), vd1,
@@ -112,23 +113,25 @@ Vdec dec 0 pulse(0 1 104n 10p 10p 2n 8n)
 Vpre pre 0 pulse(0 1 100n 10p 10p 2n 8n)
 Vps ps 0 pwl(0 -1 170n -1 170.1n 1)
 Bvx vx 0 V = v(dec)*(v(vd0)*(1 - v(ps))/2 + v(vd1)*(1 + v(ps))/2) + v(pre)*v(ps)*8e-3
-* ---- differential input on column A's bitlines: +-35 uS * vx, only in the CLK-high window
-* (125 ps after CLK rises to 10 ps after it falls, 50 ps edges) and only once CAL_DONE is high ----
+* ---- input on one of column A's bitlines: 70 uS * |vx| out of BLBA (vx > 0) or BLA (vx < 0),
+* only in the CLK-high window (125 ps after CLK rises to 10 ps after it falls, 50 ps edges), only
+* while PCHB is high and only once CAL_DONE is high ----
 Vmask mask 0 pulse(0 1 125p 50p 50p 1.035n {tper})
-Bibl 0 xcol.bla I = 35e-6 * v(vx) * v(mask) * (v(done) > {vdd/2} ? 1 : 0)
-Biblb xcol.blba 0 I = 35e-6 * v(vx) * v(mask) * (v(done) > {vdd/2} ? 1 : 0)
-* ---- searches: a 0.9 ns window 1.2 ns after each decision's CLK fall (even k from 26); vd0 moves
-* after k = 26..40 (gate g0), vd1 after k = 44..58 (gate g1); each step is 8 mV halved at each
-* decision (first decisions' falls: 105.235 ns and 177.235 ns) ----
-Vwin win 0 pulse(0 1 106.435n 10p 10p 0.89n 8n)
+Bgate gate 0 V = min(max(v(xcol.pchb)/{vdd}, 0), 1) * v(mask) * (v(done) > {vdd/2} ? 1 : 0)
+Bibl xcol.bla 0 I = 70e-6 * max(-v(vx), 0) * v(gate)
+Biblb xcol.blba 0 I = 70e-6 * max(v(vx), 0) * v(gate)
+* ---- searches: a window 0.62..0.44 ns before the CLK rise after each decision read (even k from
+* 26), where Q has settled; vd0 moves after k = 26..40 (gate g0), vd1 after k = 44..58 (gate g1);
+* each step is 8 mV halved at each decision (first decisions' falls: 105.235 ns and 177.235 ns) ----
+Vwin win 0 pulse(0 1 107.415n 10p 10p 0.17n 8n)
 Vg0 g0 0 pwl(0 0 100n 0 100.1n 1 164n 1 164.1n 0)
 Vg1 g1 0 pwl(0 0 172n 0 172.1n 1 240n 1 240.1n 0)
 Bstep0 step0 0 V = 0.008 * pow(0.5, max(0, floor((time - 105.235e-9) / 8e-9)))
 Bstep1 step1 0 V = 0.008 * pow(0.5, max(0, floor((time - 177.235e-9) / 8e-9)))
-Bint0 0 vd0 I = 1e-12 * v(win) * v(g0) * (v(done) > {vdd/2} ? 1 : 0) * (v(q) > {vdd/2} ? -1 : 1) * v(step0) / 0.9e-9
+Bint0 0 vd0 I = 1e-12 * v(win) * v(g0) * (v(done) > {vdd/2} ? 1 : 0) * (v(q) > {vdd/2} ? -1 : 1) * v(step0) / 0.18e-9
 Cint0 vd0 0 1p
 Rint0 vd0 0 1e15
-Bint1 0 vd1 I = 1e-12 * v(win) * v(g1) * (v(done) > {vdd/2} ? 1 : 0) * (v(q) > {vdd/2} ? -1 : 1) * v(step1) / 0.9e-9
+Bint1 0 vd1 I = 1e-12 * v(win) * v(g1) * (v(done) > {vdd/2} ? 1 : 0) * (v(q) > {vdd/2} ? -1 : 1) * v(step1) / 0.18e-9
 Cint1 vd1 0 1p
 Rint1 vd1 0 1e15
 * ---- every accessed cell holds 1 like the held rows (Q on the BL side high) ----
@@ -138,8 +141,8 @@ Rint1 vd1 0 1e15
 + v(vx) v(xcol.blm) v(xcol.blmb) v(xcol.bla) v(xcol.blba) v(xcol.pchb) v(xcol.pchg) v(xcol.xsa.phil)
 .control
 set num_threads=1
-* 61 cycles and 1.5 ns for the last decision
-tran 20p 242.8n 0 0.5n
+* 61 cycles and the CLK rise after the last decision read (where its Q is read)
+tran 20p 244.1n 0 0.5n
 let hv = v(vdd)[0]/2
 let nend = length(v(vd0)) - 1
 let dvd = v(xcol.blm) - v(xcol.blmb)
@@ -184,7 +187,7 @@ if nfail eq 0
   print dv_cal_max_mv
 end
 * reads after CAL_DONE: cycles k = 24..60 (falls 25..61); each read's input, differential at
-* fire and decision (Q 1.5 ns after its fall); presets checked against their sign
+* fire and decision (Q at the next CLK rise, rise nf + 1); presets checked against their sign
 let nf = 25
 let nrfail = 0
 let n_preset_wrong = 0
@@ -203,8 +206,12 @@ while nf le 61
     meas tran tph when v(xcol.xsa.phil)=$&hv rise=1 td=$&tf
     let tmid = tf - 0.6e-9
     meas tran vxk find v(vx) at=$&tmid
-    let tq = tf + 1.5e-9
-    meas tran qk find v(q) at=$&tq
+    let nq = nf + 1
+    let tq = -1
+    meas tran tq when v(clk)=$&hv rise=$&nq
+    if tq gt tf
+      meas tran qk find v(q) at=$&tq
+    end
   end
   if tph gt tf
     meas tran dvf find dvd at=$&tph
