@@ -16,22 +16,23 @@
 * Cycle (every phase from one delay chain started by CLK falling, so none depends on how long
 * the clock stays low). Times at tt from CLK falling through VDD/2, from a nominal run of this
 * cell alone at 250 MHz with vbmid = 0.09 V (ss_cold about 1.4 times later):
-*   0.07   phib falls: the plates leave their taps; dpb rises (0.21): Di precharge off
+*   0.07   phib falls: the plates leave their taps; dpb rises (0.22): Di precharge off
 *   0.20   dsb falls: the source switches close; 0.29 phig rises: each plate steps from Vb to
 *          ground, its source drops alpha*Vb and each device moves charge from Di onto it
-*   0.58   phil fires the NMOS-input latch on Di+/Di- (G1 about 3.4 there); two gate delays
+*   0.59   phil fires the NMOS-input latch on Di+/Di- (G1 about 3.2 there); two gate delays
 *          later phl2 grounds the latch's inner nodes so it completes a small decision even as Di
 *          falls; the SR latch takes Q
-*   0.62   dsb rises (d13): the evaluation ends; PCHB falls (0.70): the bitlines precharge
-*   0.78   phir resets both sources fully to VSS (source switches open, so no path from VDD and
+*   0.62   dsb rises (d13): the evaluation ends; PCHB falls (0.69): the bitlines precharge
+*   0.74   phir resets both sources fully to VSS (source switches open, so no path from VDD and
 *          Di is left alone; plates grounded); the same level every cycle, so no decision is kept
-*   0.94   phig opens; 1.09 phib closes: the plates go to their taps VBP/VBN; phil ends; Di
-*          precharge is on again from d16
-*   1.16   st rises: storage; the source switches close and each source charges from VSS through
+*   0.94   phig opens; 1.05 phib closes: the plates go to their taps VBP/VBN; Di precharge is on
+*          again from d16, phil ends at d18
+*   1.06   st rises: storage; the source switches close and each source charges from VSS through
 *          its device from Di (held at VDD) until the device nearly turns off, storing its
 *          threshold with the plate at Vb
-*   2.07   st falls after the fixed window (four slow stages), or when CLK rises (the guard: a
-*          read is never stored): the source switches open and the sources are frozen
+*   2.05   st falls after the fixed window (four slow stages), or when CLK rises (the guard: a
+*          read is never stored; at ss_cold the guard ends it, 1.25 ns into storage at 250 MHz):
+*          the source switches open and the sources are frozen
 *   CLK high: PCHB rises; the bitlines are read onto INP/INN; the frozen sources do not follow.
 * Leakage: every PMOS that is off while the clock is stopped in precharge is at l >= 0.18 (a
 * minimum-length PMOS leaks about 115 nA/um at ff_hot, one at l = 0.18 about 3.6 nA/um).
@@ -50,8 +51,8 @@ XMI3N cp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XMI2P ck c VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMI2N ck c VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
 *
-* ---- delay chain from c: odd taps fall after CLK falls, even taps rise; d1..d21 about 40 ps a
-* stage at tt; d22..d25 are the slow stages of the storage window (about 0.22 ns each: slow edge
+* ---- delay chain from c: odd taps fall after CLK falls, even taps rise; d1..d19 about 40 ps a
+* stage at tt; d20..d23 are the slow stages of the storage window (about 0.22 ns each: slow edge
 * forward, fast edge for the reset after CLK rises) ----
 XD1 c d1 VDD VSS sa_dly
 XD2 d1 d2 VDD VSS sa_dly
@@ -72,13 +73,11 @@ XD16 d15 d16 VDD VSS sa_dly
 XD17 d16 d17 VDD VSS sa_dly
 XD18 d17 d18 VDD VSS sa_dly
 XD19 d18 d19 VDD VSS sa_dly
-XD20 d19 d20 VDD VSS sa_dly
-XD21 d20 d21 VDD VSS sa_dly
+XD20 d19 d20 VDD VSS sa_dlyp
+XD21 d20 d21 VDD VSS sa_dlyn
 XD22 d21 d22 VDD VSS sa_dlyp
 XD23 d22 d23 VDD VSS sa_dlyn
-XD24 d23 d24 VDD VSS sa_dlyp
-XD25 d24 d25 VDD VSS sa_dlyn
-XD26 d25 d26 VDD VSS sa_dly
+XD24 d23 d24 VDD VSS sa_dly
 *
 * ---- phase decoders. NOR2(odd tap a, even tap b) is high from tap a to tap b; NAND2(c, odd tap
 * b) is low from CLK fall to tap b; NAND2(c, even tap b) is low from tap b until CLK rises.
@@ -92,14 +91,15 @@ XMDSP3 dsb st xDS VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd
 XMDSN1 dsb d2 xDN VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMDSN2 xDN d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMDSN3 dsb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* st (storage window): NOR3(d21, d26, ck): d21 .. d26 (about 0.9 ns at tt) and only while CLK is
-* low (the guard: a read is never stored); drives one AOI input; series PMOS three times the NMOS
-XMSP1 xS1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMSP2 xS2 d21 xS1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMSP3 st d26 xS2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* st (storage window): NOR3(d19, d24, ck): d19 .. d24 (about 1.0 ns at tt) and only while CLK is
+* low (the guard: a read is never stored); drives one AOI input; series PMOS 2.52 so that storage
+* starts within 10 ps of d19
+XMSP1 xS1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMSP2 xS2 d19 xS1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMSP3 st d24 xS2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XMSN1 st ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSN2 st d21 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSN3 st d26 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN2 st d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN3 st d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * dpb (Di precharge off while high): NOR(ck, d16): from CLK fall until the latch has resolved
 * (d16, after the source switches opened at d13); drives two PMOS w=3 (~6 fF)
 XMPP1 xP ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -128,13 +128,13 @@ XMRA3 xR d14 xRn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=
 XMRA4 xRn d17 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRIP phir xR VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XMRIN phir xR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* phib (plates to their taps): NAND(c, d21) is low from CLK fall to d21: the tap switches open
-* four gate delays before phig closes (d3) and close three stages after phig opens (d18): break
-* before make both ways; drives two NMOS w=3
+* phib (plates to their taps): NAND(c, d19) is low from CLK fall to d19: the tap switches open
+* four gate delays before phig closes (d3) and close one stage after phig opens (d18, 77 ps at
+* ff_hot): break before make both ways; drives two NMOS w=3
 XMBP1 phib c VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMBP2 phib d21 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMBP2 phib d19 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMBN1 phib c xB VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMBN2 xB d21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMBN2 xB d19 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * PCHB = NAND(cp, pe), pe = NOT d13: low (bitline precharge on) from the end of the evaluation
 * until CLK rises; two gate delays from CLK rising to PCHB rising, so the bitlines are released
 * before the wordline (CLK + 0.15 ns). pe buffers the chain from the NAND's wide input. Drives
