@@ -275,6 +275,26 @@ def group_gates(devs, names):
     return sorted(groups.values(), key=lambda g: names.index(g[0]))
 
 
+def euler_all(ds, gorder):
+    """Every contact/gate sequence through the devices ds (one type) with gates in gorder."""
+    edges = {d['nets'][1]: d for d in ds}
+    if sorted(edges) != sorted(gorder) or len(edges) != len(ds):
+        return []
+    nodes = sorted(set(n for d in ds for n in (d['nets'][0], d['nets'][2])))
+    out = []
+    for st in nodes:
+        seq, at = [st], st
+        for g in gorder:
+            a, b = edges[g]['nets'][0], edges[g]['nets'][2]
+            if at not in (a, b):
+                break
+            at = b if at == a else a
+            seq += [g, at]
+        else:
+            out.append(seq)
+    return out
+
+
 def euler_seq(ds, rail, gorder):
     """Contact/gate sequence through all devices ds (one type) with gates in gorder: a path
     over the devices as edges between their drain and source nets, rail ends preferred."""
@@ -313,11 +333,18 @@ def gate_strips(devs, group, wmax=None):
     gates = [d['nets'][1] for d in ns]
     best = None
     for perm in itertools.permutations(gates):
-        sN, sP = euler_seq(ns, 'VSS', perm), euler_seq(ps, 'VDD', perm)
-        if sN and sP:
-            score = (sN[0] in RAILS) + (sN[-1] in RAILS) + (sP[0] in RAILS) + (sP[-1] in RAILS)
-            if best is None or score > best[0]:
-                best = (score, sN, sP)
+        for sN in euler_all(ns, perm):
+            for sP in euler_all(ps, perm):
+                # in a compact cell no contact place may carry two nets that both leave it
+                # (a net on both types needs a strap across the gap; a net of one type alone
+                # is joined over its own diffusion)
+                both = set(sN[0::2]) & set(sP[0::2])
+                clash = sum(a in both and b in both and a != b and a not in RAILS and b not in RAILS
+                            for a, b in zip(sN[0::2], sP[0::2]))
+                score = (-clash, (sN[0] in RAILS) + (sN[-1] in RAILS) + (sP[0] in RAILS) +
+                         (sP[-1] in RAILS), sN[0] == 'VSS', sP[0] == 'VDD')
+                if best is None or score > best[0]:
+                    best = (score, sN, sP)
     assert best, 'no common gate order for %s' % group
     _, sN, sP = best
     # an inverter wider than wmax is folded: [rail in out in rail]
@@ -444,6 +471,8 @@ def mim_pin_x(row, xu, d):
 
 def row_pins(row):
     """Pins of a row as (x, net): every terminal that leaves its strip."""
+    if row.kind == 'cell':
+        return list(row.pins)
     pins = []
     if row.kind == 'mim':
         for xu, d, _ in row.units:
@@ -693,6 +722,241 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
     return t
 
 
+# ---------------------------------------------------------------------------- cell rows
+# The phase generator is drawn as two rows of compact CMOS cells facing one channel: each gate
+# a pair of diffusions (NMOS on the channel side, PMOS beyond) under common poly gates, with a
+# short gap between them for the poly contacts and the drain straps in local interconnect. The
+# chain's stages sit in chain order in one row and each drives the next through local
+# interconnect in the gap; the decoder gates sit in the other row beside the tap each needs
+# last. Only the nets that leave a cell rise into the channel, on a second-metal drop to a pad
+# just past the rail. Local coordinate v: from the channel-side rail (VSS) into the row.
+GAP_PC = 0.36       # NMOS diffusion edge to the poly-contact line
+GAP_ST = 0.84       # NMOS diffusion edge to the strap line (drain pins)
+GAP = 1.20          # NMOS to PMOS diffusion across the gap
+GAP_CHAIN = 0.68    # the same in the chain row: poly contact to PMOS diffusion 0.235
+PAD_A = 0.50        # channel pads past the rail: gates on odd pin places, contacts on even
+PAD_B = 0.96
+CELL_WMAX = 1.26    # widest finger in the chain row (the clock inverter is folded)
+
+
+class CellRow(Row):
+    """A row of compact cells: units (x_left, NMOS strip, PMOS strip) with equal contact places.
+    face +1: the channel is above the row (pins up), -1: below. y: the channel-side rail."""
+
+    def __init__(self, face, name='', gap=GAP, st_off=GAP_ST):
+        super().__init__('cell', face, name)
+        self.gap, self.st_off = gap, st_off
+        self.units = []
+        self.links = []          # (x_from_contact, x_to_gate): local links in the gap
+        self.local = set()       # nets of one type alone, joined over their diffusion
+        self.localpts = {}
+
+    def place_unit(self, x, stN, stP):
+        self.units.append((sn(x), stN, stP))
+        self.items.append((sn(x), stN))
+        self.items.append((sn(x), stP))
+
+    def halfwidth(self):
+        xs = [abs(x) for x, n, p in self.units] + [abs(x + n.width) for x, n, p in self.units]
+        return max(xs) if xs else 0.0
+
+    def wn(self):
+        return max(n.w for _, n, _ in self.units)
+
+    def wp(self):
+        return max(p.w for _, _, p in self.units)
+
+    def vn(self):
+        return DIFF_Y0 + self.wn()
+
+    def vp(self):
+        return self.vn() + self.gap
+
+    def far(self):
+        """Channel-side rail to the far rail (VDD)."""
+        return self.vp() + self.wp() + DIFF_Y0
+
+    def extent(self):
+        return PAD_B + 0.16
+
+    def Y(self, v):
+        return self.y - self.face * v
+
+
+def pin_parity(x):
+    return int(round(x / PITCH)) % 2
+
+
+def cell_pins(row):
+    """Pins of a cell row: every gate not fed by a local link, every contact of a net that
+    leaves its cell (gate nets elsewhere, ports, nets at more than one contact) unless it only
+    feeds the next stage through a local link."""
+    pins = []
+    linked_gates = set(xg for _, xg in row.links)
+    for xl, stN, stP in row.units:
+        for gx, g in zip(stN.gx, stN.gates):
+            x = sn(xl + gx)
+            if x not in linked_gates:
+                pins.append((x, g))
+        for cx, a, b in zip(stN.cx, stN.contacts, stP.contacts):
+            x = sn(xl + cx)
+            for net, rail in ((a, 'VSS'), (b, 'VDD')):
+                if net != rail and net not in row.internal and net in row.leaving:
+                    if (x, net) not in pins:
+                        pins.append((x, net))
+    return pins
+
+
+def draw_cell_row(cv, row, halfw):
+    """Rails with their taps, implants, well, diffusions, poly gates common to both devices,
+    poly contacts, drain straps, local links, and the drops of the pins; returns the pads."""
+    Y = row.Y
+    vn, vp, vf = row.vn(), row.vp(), row.far()
+    ypc, yst = vn + GAP_PC, vn + row.st_off
+    pads = {}
+    # rails: VSS (channel side, p-tap) and VDD (far side, n-tap in the well)
+    for v, imp, sgn in ((0.0, 'psdm', 1), (vf, 'nsdm', -1)):
+        cv.box('tap', -halfw, Y(v - 0.235), halfw, Y(v + 0.235))
+        cv.box(imp, -halfw - 0.125, Y(v - sgn * 0.36), halfw + 0.125, Y(v + sgn * IMP_Y))
+        x = -halfw + 0.12
+        while x + LIC <= halfw - 0.12:
+            cv.box('licon', x, Y(v - 0.085), x + LIC, Y(v + 0.085))
+            cv.box('mcon', x, Y(v - 0.085), x + LIC, Y(v + 0.085))
+            x += 0.5
+        cv.box('li', -halfw, Y(v - 0.165), halfw, Y(v + 0.165))
+    cv.box('nsdm', -halfw - 0.125, Y(IMP_Y), halfw + 0.125, Y(vn + 0.125))
+    cv.box('psdm', -halfw - 0.125, Y(vp - 0.125), halfw + 0.125, Y(vf - IMP_Y))
+    cv.box('nwell', -halfw - 0.2, Y(vp - 0.18), halfw + 0.2, Y(vf + 0.42))
+    cv.box('npc', -halfw, Y(ypc - 0.185), halfw, Y(ypc + 0.185))
+    pinset = set(row.pins)
+    linked = dict((xg, xc) for xc, xg in row.links)
+    for xl, stN, stP in row.units:
+        for st, lo, hi in ((stN, vn, None), (stP, None, vp)):
+            for i, wf in enumerate(st.ws):
+                xa = xl if i == 0 else xl + st.cx[i]
+                xb = xl + st.width if i == len(st.ws) - 1 else xl + st.cx[i + 1]
+                if lo is not None:
+                    cv.box('diff', xa, Y(lo - wf), xb, Y(lo))
+                else:
+                    cv.box('diff', xa, Y(hi), xb, Y(hi + wf))
+        # gates: one poly from the NMOS across the gap to the PMOS, contacted on the line ypc
+        for gi, gx in enumerate(stN.gx):
+            x = sn(xl + gx)
+            lN, lP = stN.ls[gi], stP.ls[gi]
+            wN, wP = stN.ws[gi], stP.ws[gi]
+            cv.box('poly', x - lN / 2, Y(vn - wN - 0.13), x + lN / 2, Y(ypc))
+            cv.box('poly', x - lP / 2, Y(ypc), x + lP / 2, Y(vp + wP + 0.13))
+            pw = max(0.27, lN, lP)
+            cv.box('poly', x - pw / 2, Y(ypc - 0.165), x + pw / 2, Y(ypc + 0.165))
+            cv.box('licon', x - LIC / 2, Y(ypc - LIC / 2), x + LIC / 2, Y(ypc + LIC / 2))
+            cv.box('li', x - LIC / 2, Y(ypc - 0.165), x + LIC / 2, Y(ypc + 0.165))
+            if x in linked:
+                xc = linked[x]
+                cv.box('li', min(x, xc) - LIC / 2, Y(ypc - LIC / 2), max(x, xc) + LIC / 2, Y(ypc + LIC / 2))
+            if (x, stN.gates[gi]) in pinset:
+                cv.box('mcon', x - LIC / 2, Y(ypc - LIC / 2), x + LIC / 2, Y(ypc + LIC / 2))
+                cv.box('m1', x - 0.13, Y(ypc - 0.16), x + 0.13, Y(ypc + 0.16))
+                drop(cv, row, x, ypc, pads, stN.gates[gi])
+        # contacts: licons, rail ties, straps into the gap
+        for ci, cx in enumerate(stN.cx):
+            x = sn(xl + cx)
+            nets = []
+            for st, rail, d0, sgn in ((stN, 'VSS', vn, -1), (stP, 'VDD', vp, 1)):
+                net = st.contacts[ci]
+                near = [st.ws[j] for j in (ci - 1, ci) if 0 <= j < len(st.ws)]
+                wc = min(near)
+                nlic = max(1, int((wc - 2 * DIFF_END - LIC) / 0.34 + 1e-9) + 1)
+                span = LIC + (nlic - 1) * 0.34
+                # licons centred in the finger; e0: the gap-side edge of the first
+                e0 = d0 + sgn * (wc - span) / 2
+                for k in range(nlic):
+                    a = e0 + sgn * k * 0.34
+                    cv.box('licon', x - LIC / 2, Y(a), x + LIC / 2, Y(a + sgn * LIC))
+                far_end = e0 + sgn * (span + 0.08)
+                near_end = e0 - sgn * 0.08
+                if net == rail:
+                    rv = 0.0 if rail == 'VSS' else vf
+                    cv.box('li', x - LIC / 2, Y(rv), x + LIC / 2, Y(near_end))
+                    continue
+                cv.box('li', x - LIC / 2, Y(near_end), x + LIC / 2, Y(far_end))
+                if net in row.local:
+                    # a net of one type alone: first metal along its own diffusion
+                    cv.box('mcon', x - LIC / 2, Y(e0), x + LIC / 2, Y(e0 + sgn * LIC))
+                    yl = e0 + sgn * LIC / 2
+                    row.localpts.setdefault((id(st), net), []).append((x, yl))
+                    continue
+                if net in row.internal and (x, net) not in pinset and not any(xc == x for xc, _ in row.links):
+                    continue
+                nets.append((net, near_end))
+            for net, ne in nets:
+                # the strap from the contact to the strap line (both contacts of one net: one strap)
+                cv.box('li', x - LIC / 2, Y(ne), x + LIC / 2, Y(yst + (0.085 if ne < yst else -0.085)))
+            if len(nets) == 2 and nets[0][0] != nets[1][0]:
+                raise SystemExit('cell row: two nets on one strap at %.3f: %s' % (x, nets))
+            for net, ne in nets[:1]:
+                if (x, net) in pinset:
+                    cv.box('mcon', x - LIC / 2, Y(yst - LIC / 2), x + LIC / 2, Y(yst + LIC / 2))
+                    cv.box('m1', x - 0.13, Y(yst - 0.16), x + 0.13, Y(yst + 0.16))
+                    drop(cv, row, x, yst, pads, net)
+    for pts in row.localpts.values():
+        xs = [p[0] for p in pts]
+        yl = pts[0][1]
+        cv.box('m1', min(xs) - 0.145, Y(yl - 0.115), max(xs) + 0.145, Y(yl + 0.115))
+        for x, yv in pts:
+            cv.box('m1', x - 0.145, Y(yv - 0.115), x + 0.145, Y(yl))
+    return pads
+
+
+def drop(cv, row, x, v0, pads, net):
+    """Second-metal drop from a pin's first-metal pad at v0 to its pad past the channel-side
+    rail (odd pin places at PAD_A, even ones at PAD_B, so neighbours never meet)."""
+    Y = row.Y
+    vpad = -(PAD_A if pin_parity(x) else PAD_B)
+    cv.box('via1', x - 0.075, Y(v0 - 0.075), x + 0.075, Y(v0 + 0.075))
+    cv.box('m2', x - 0.13, Y(v0 - 0.16), x + 0.13, Y(v0 + 0.16))
+    cv.box('m2', x - 0.07, Y(vpad), x + 0.07, Y(v0))
+    cv.box('m2', x - 0.13, Y(vpad - 0.16), x + 0.13, Y(vpad + 0.16))
+    cv.box('via1', x - 0.075, Y(vpad - 0.075), x + 0.075, Y(vpad + 0.075))
+    cv.box('m1', x - 0.13, Y(vpad - 0.16), x + 0.13, Y(vpad + 0.16))
+    pads[(x, net)] = Y(vpad)
+
+
+def cell_strips(devs, group, wmax=None):
+    """NMOS and PMOS strips of one CMOS gate for a cell row, or None where an order of gates
+    would put two nets on one strap."""
+    stN, stP = gate_strips(devs, group, wmax)
+    return stN, stP
+
+
+# the decoder gates by output net: (the chain tap each needs last, order beside it); the gates
+# that take no tap sit beside the one they feed or follow. Checked against the netlist: a gate
+# with a later tap than its entry stops the script.
+PG_TAP = {'c': (0, 0), 'pe': (13, 0), 'cp': (13, 1), 'PCHB': (13, 2), 'dsb': (13, 3), 'ds': (13, 4),
+          'ck': (16, 0), 'dpb': (16, 1), 'xR': (17, 0), 'phir': (17, 1),
+          'phig': (18, 0), 'phil': (18, 1), 'phlb': (18, 2), 'phl2': (18, 3),
+          'phib': (19, 0), 'st': (24, 0)}
+
+
+def gate_output(devs, group):
+    """The net a CMOS gate drives: a drain or source that is on both an NMOS and a PMOS."""
+    nn = set(n for d in group if kind_of(devs[d]) == 'n' for n in (devs[d]['nets'][0], devs[d]['nets'][2]))
+    pn = set(n for d in group if kind_of(devs[d]) == 'p' for n in (devs[d]['nets'][0], devs[d]['nets'][2]))
+    out = (nn & pn) - set(RAILS)
+    assert len(out) == 1, 'gate %s drives %s' % (group, out)
+    return out.pop()
+
+
+def even_grid(x, st):
+    """Left edge at or right of x that puts the first contact on an even pin place."""
+    c = (x + st.cx[0]) / (2 * PITCH)
+    return sn(math.ceil(c - 1e-6) * 2 * PITCH - st.cx[0])
+
+
+def unit_pitch(st):
+    """A cell's contacts span and two pin places to the next cell (diffusion spacing)."""
+    return sn(st.cx[-1] - st.cx[0] + 2 * PITCH)
+
+
 def build(netlist, out):
     """Draw; where facing pins form a cycle, move the upper row's strips out by one pin pitch
     more (both halves alike) and draw again."""
@@ -781,7 +1045,10 @@ def draw(netlist, out, spread):
         'XM1P', 'XM1N', 'XMIP', 'XMIN'}
     pg = [n for n in order if n not in analog_names and n not in outs
           and 'cap_mim' not in devs[n]['model']]
-    gates = [gate_strips(devs, g, WMAX_ANALOG) for g in group_gates(devs, pg)]
+    pg_groups = group_gates(devs, pg)
+    # the clock inverter is folded to the chain row's finger; the decoders keep one finger
+    gates = [gate_strips(devs, g, CELL_WMAX if gate_output(devs, g) == 'c' else 3.0)
+             for g in pg_groups]
     halfw = max(r.halfwidth() for r in analog_rows)
 
     # ---- MIM units: two facing rows; each row mirrored about the axis ----
@@ -852,65 +1119,76 @@ def draw(netlist, out, spread):
         if keep + 3 * SPINE_P + 0.3 <= halfw + 1.5:
             break
 
-    # ---- phase generator: its gates in netlist order, neighbours joined where they meet on a
-    # rail (so two inverters share one rail contact), cut into rows about as wide as the core
-    # and snaked so the chain runs on at each turn ----
-    units = join_units(gates)
-    target = max(2 * halfw, 2 * (keep + 3 * SPINE_P))
-    def uw(u):
-        return max(st.width for st in u if st is not None)
-    widths = [uw(u) + STRIP_GAP for u in units]
-    total = sum(widths)
-    npair = max(1, int(math.ceil(total / target)))
-    def fill(cap):
-        rows, acc = [[]], 0.0
-        for u, w in zip(units, widths):
-            if rows[-1] and acc + w > cap + 1e-9:
-                rows.append([])
-                acc = 0.0
-            rows[-1].append(u)
-            acc += w
-        return rows
-    # the narrowest rows that still fit in npair pairs, gates kept in order
-    cands = sorted(set(sum(widths[i:j]) for i in range(len(widths))
-                       for j in range(i + 1, len(widths) + 1)))
-    cap = next(c for c in cands if c >= total / npair - 1e-9 and len(fill(c)) <= npair)
-    pgrows = fill(cap)
-    pgpairs = []
-    kinds = 'pn' if lp.kind == 'p' else 'np'
-    for i, rg in enumerate(pgrows):
-        lowkind = kinds[i % 2]
-        low = Row(lowkind, +1, 'pg%dlo' % i, spread)
-        high = Row('p' if lowkind == 'n' else 'n', -1, 'pg%dhi' % i, spread)
-        nrow, prow = (low, high) if lowkind == 'n' else (high, low)
-        wtot = sum(uw(u) for u in rg) + STRIP_GAP * (len(rg) - 1)
-        x = -wtot / 2 + high.spread * PITCH
-        for u in rg:
-            ref = [st for st in u if st is not None][0]
-            x = on_grid(x, ref)
-            w = uw(u)
-            for row, st in zip((nrow, prow), u):
-                if st is None:
-                    continue
-                if i % 2:
-                    row.place(-x - w, st.mirrored())
-                else:
-                    row.place(x, st)
-            x += w + STRIP_GAP
-        pgpairs.append((low, high))
-    halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] +
-                   [r.halfwidth() for p in pgpairs for r in p]) + 0.3)
+    # ---- phase generator: two rows of compact cells facing one channel. The chain row holds
+    # the clock inverter and the stages in chain order, each driving the next in local
+    # interconnect; the decoder row holds each decoder gate beside the tap it needs last
+    # (PG_TAP, by output net), in the order of that table ----
+    chain_g, dec_g = [], {}
+    for g, (stN, stP) in zip(pg_groups, gates):
+        outn = gate_output(devs, g)
+        if re.match(r'XD\d+\.', g[0]):
+            chain_g.append((g, stN, stP))
+        else:
+            dec_g[outn] = (g, stN, stP)
+    missing = set(dec_g) - set(PG_TAP)
+    if missing:
+        raise SystemExit('phase generator: no place for the gates of %s' % sorted(missing))
+    for n, (g, stN, _) in dec_g.items():
+        late = max([int(t[1:]) for t in stN.gates if re.fullmatch(r'd\d+', t)] or [0])
+        if late > PG_TAP[n][0]:
+            raise SystemExit('phase generator: %s takes d%d, later than its place' % (n, late))
+    # the chain row carries no gate pins beside its taps, so its taps' pads sit on the
+    # poly-contact line and its gap is the narrowest the rules allow
+    crow = CellRow(-1, 'pgchain', gap=GAP_CHAIN, st_off=GAP_PC)
+    drow = CellRow(+1, 'pgdec')
+    width = sum(unit_pitch(n) for _, n, _ in chain_g)
+    x = -width / 2
+    tapx = {}
+    prev_out = None
+    for g, stN, stP in chain_g:
+        x = even_grid(x, stN)
+        crow.place_unit(x, stN, stP)
+        ins = [n for n in stN.gates]
+        outn = gate_output(devs, g)
+        xo = [sn(x + cx) for cx, c in zip(stN.cx, stN.contacts) if c == outn]
+        if prev_out is not None and all(n == prev_out[0] for n in ins) and len(ins) == 1:
+            crow.links.append((prev_out[1], sn(x + stN.gx[0])))
+        prev_out = (outn, max(xo))
+        tapx[outn] = max(xo)
+        chain_out = outn
+        x += unit_pitch(stN)
+    tapx['c'] = crow.units[0][0] + crow.units[0][1].gx[0]
+    # decoders: wanted at their tap's place, packed left to right, then pushed back from the
+    # end; places in pin pitches of each cell's first contact (even, as in the chain row)
+    order_d = sorted(dec_g, key=lambda n: (PG_TAP[n][0], PG_TAP[n][1]))
+    want = [tapx['c' if PG_TAP[n][0] == 0 else 'd%d' % PG_TAP[n][0]] for n in order_d]
+    ws = [int(round(unit_pitch(dec_g[n][1]) / PITCH)) for n in order_d]
+    ps = []
+    for w0, wv in zip(want, ws):
+        p = 2 * int(math.ceil((w0 / PITCH - wv / 2) / 2))
+        if ps:
+            p = max(p, ps[-1] + ws[len(ps) - 1])
+        ps.append(p)
+    pend = 2 * int(math.floor(tapx[chain_out] / PITCH / 2)) + 2
+    for i in range(len(ps) - 1, -1, -1):
+        lim = pend if i == len(ps) - 1 else ps[i + 1]
+        ps[i] = min(ps[i], lim - ws[i])
+    for n, p in zip(order_d, ps):
+        g, stN, stP = dec_g[n]
+        drow.place_unit(sn(p * PITCH - stN.cx[0]), stN, stP)
+    cellrows = [drow, crow]
+    halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] + [r.halfwidth() for r in cellrows]) + 0.3)
 
     # ---- series nodes inside one strip need no pin ----
-    mosrows = list(analog_rows) + [r for p in pgpairs for r in p]
+    mosrows = list(analog_rows)
     count = {}
-    for r in mosrows:
+    for r in mosrows + cellrows:
         for _, st in r.items:
             for c in set(st.contacts):
                 count[c] = count.get(c, 0) + 1
-    gatenets = set(g for r in mosrows for _, st in r.items for g in st.gates)
+    gatenets = set(g for r in mosrows + cellrows for _, st in r.items for g in st.gates)
     capnets = set(n for d in devs.values() if 'cap_mim' in d['model'] for n in d['nets'])
-    for r in mosrows + mrows:
+    for r in mosrows + mrows + cellrows:
         r.internal = set()
         for _, st in r.items:
             for c in st.contacts:
@@ -918,9 +1196,41 @@ def draw(netlist, out, spread):
                         and st.contacts.count(c) == 1):
                     r.internal.add(c)
 
+    # nets that leave a cell row: used in another row, ports, or at more than one strap
+    rownets = {}
+    for r in mosrows + cellrows:
+        for _, st in r.items:
+            for n in st.seq:
+                rownets.setdefault(n, set()).add(id(r))
+    for r in mrows:
+        for _, d, _ in r.units:
+            for n in d['nets']:
+                rownets.setdefault(n, set()).add(id(r))
+    for r in cellrows:
+        straps = {}
+        for xl, stN, stP in r.units:
+            for cx, a, b in zip(stN.cx, stN.contacts, stP.contacts):
+                for n in (a, b):
+                    straps.setdefault(n, set()).add(sn(xl + cx))
+        linked_from = set(xc for xc, _ in r.links)
+        r.local = set()
+        for xl, stN, stP in r.units:
+            for st, other in ((stN, stP), (stP, stN)):
+                for n in set(st.contacts):
+                    if (n not in RAILS and st.contacts.count(n) > 1 and n not in other.contacts
+                            and len(rownets[n]) == 1 and n not in ports and
+                            sum(n in u.contacts for _, a, b in r.units for u in (a, b)) == 1):
+                        r.local.add(n)
+        linked_to = set(xg for _, xg in r.links)
+        gated = set(g for xl, stN, _ in r.units for gx, g in zip(stN.gx, stN.gates)
+                    if sn(xl + gx) not in linked_to)
+        r.leaving = set(n for n in rownets if (len(rownets[n]) > 1 or n in ports or n in gated or
+                        len(straps.get(n, ())) > 1) and n not in r.local and n not in RAILS)
+        r.pins = cell_pins(r)
+
     # ---- channels, spines and tracks ----
     mimpairs = [(mrows[i], mrows[i + 1]) for i in range(0, len(mrows), 2)]
-    rowpairs = mimpairs + [(fsn, fsn2), (ln, lp)] + pgpairs
+    rowpairs = mimpairs + [(fsn, fsn2), (ln, lp), (drow, crow)]
     chans = []
     for low, high in rowpairs:
         chans.append(dict(low=low, high=high, below=row_pins(low), above=row_pins(high)))
@@ -993,6 +1303,9 @@ def draw(netlist, out, spread):
             low.y = prev.y + 1.6
         elif prev.kind == 'mim':
             low.y = prev.y + 0.14 + 0.6
+        elif low.kind == 'cell':
+            assert prev.kind == 'p', 'a cell row shares its VDD rail'
+            low.y = prev.y + low.far()
         else:
             assert prev.kind == low.kind, 'rows back to back must share a rail'
             low.y = prev.y
@@ -1004,29 +1317,29 @@ def draw(netlist, out, spread):
     # ---- gates of the phase generator shared by its facing rows: one poly across ----
     def gate_pins(r):
         return set((sn(xl + gx), g) for xl, st in r.items for gx, g in zip(st.gx, st.gates))
-    for low, high in pgpairs:
-        both = gate_pins(low) & gate_pins(high)
-        low.shared = high.shared = both
     # ---- draw rows ----
     rowpads = {}
     for r, pl in zip(mrows, plates):
         rowpads[id(r)] = draw_mim_row(cv, r, pl)
     for r in mosrows:
         rowpads[id(r)] = draw_mos_row(cv, r, halfw)
+    for r in cellrows:
+        rowpads[id(r)] = draw_cell_row(cv, r, halfw)
     use = {'VDD': [], 'VSS': []}
-    for r in mosrows:
-        rail = 'VSS' if r.kind == 'n' else 'VDD'
-        use[rail].append(r.y)
+    rails = [('VSS' if r.kind == 'n' else 'VDD', r.y) for r in mosrows]
+    rails += [(n, y) for r in cellrows for n, y in (('VSS', r.y), ('VDD', r.Y(r.far())))]
+    for rail, yr in rails:
+        use[rail].append(yr)
         if rail == 'VSS':
-            cv.box('m1', -xe - 0.25, r.y - 0.2, xe + 0.25, r.y + 0.2)
+            cv.box('m1', -xe - 0.25, yr - 0.2, xe + 0.25, yr + 0.2)
             continue
         # a VDD rail stops short of the VSS spine and crosses over it in second metal
-        cv.box('m1', -xe + 0.45, r.y - 0.2, xe - 0.45, r.y + 0.2)
+        cv.box('m1', -xe + 0.45, yr - 0.2, xe - 0.45, yr + 0.2)
         for s in (-1, 1):
             x = s * (xe - 0.6)
-            cv.box('via1', x - 0.075, r.y - 0.075, x + 0.075, r.y + 0.075)
-            cv.box('m2', min(x, s * xe) - 0.2, r.y - 0.14, max(x, s * xe) + 0.2, r.y + 0.14)
-            cv.box('via2', s * xe - 0.1, r.y - 0.1, s * xe + 0.1, r.y + 0.1)
+            cv.box('via1', x - 0.075, yr - 0.075, x + 0.075, yr + 0.075)
+            cv.box('m2', min(x, s * xe) - 0.2, yr - 0.14, max(x, s * xe) + 0.2, yr + 0.14)
+            cv.box('via2', s * xe - 0.1, yr - 0.1, s * xe + 0.1, yr + 0.1)
     # ---- channels: tracks, stubs, vias, spines ----
     spine_y = {}
     labels = {}
