@@ -102,6 +102,8 @@ IMP_Y = 0.385       # the tap implant meets the device implant here
 HEAD_GAP = 0.27     # tallest diffusion to the gate contact's licon
 TRACK_H = 0.28      # second-metal track height
 TRACK_P = 0.46      # track pitch
+TRACK_H_PG = 0.14   # the phase generator's channel: narrow tracks at a wider pitch, so each
+TRACK_P_PG = 0.46   # tap sees less of its neighbours (0.32 um apart)
 STUB_W = 0.14
 SPINE_P = 0.70      # third-metal spine pitch
 SPINE_W = 0.34
@@ -1310,7 +1312,8 @@ def draw(netlist, out, spread):
             assert prev.kind == low.kind, 'rows back to back must share a rail'
             low.y = prev.y
         ch['ybot'] = low.y + low.extent()
-        ch['ytop'] = ch['ybot'] + 0.3 + max(1, ch['ntracks']) * TRACK_P + 0.1
+        ch['th'], ch['tp'] = ((TRACK_H_PG, TRACK_P_PG) if low.kind == 'cell' else (TRACK_H, TRACK_P))
+        ch['ytop'] = ch['ybot'] + 0.3 + max(1, ch['ntracks']) * ch['tp'] + 0.1 - (ch['tp'] - TRACK_P)
         high.y = ch['ytop'] + high.extent()
         prev = high
 
@@ -1348,22 +1351,26 @@ def draw(netlist, out, spread):
         pl, ph = rowpads[id(low)], rowpads[id(high)]
 
         def ty(t):
-            return sn(ch['ybot'] + 0.3 + TRACK_H / 2 + t * TRACK_P)
+            return sn(ch['ybot'] + 0.3 + TRACK_H / 2 + t * ch['tp'])
+        th = ch['th']
         vias = {}
         for n, (a, b) in ch['need'].items():
             yt = ty(ch['track'][n])
-            cv.box('m2', a, yt - TRACK_H / 2, b, yt + TRACK_H / 2)
+            cv.box('m2', a, yt - th / 2, b, yt + th / 2)
             labels.setdefault(n, (('m2pin', (a + b) / 2 if n not in spine_x else spine_x[n], yt)))
             if n in spine_x:
                 xs = spine_x[n]
                 cv.box('via2', xs - 0.1, yt - 0.1, xs + 0.1, yt + 0.1)
+                cv.box('m2', xs - 0.185, yt - 0.14, xs + 0.185, yt + 0.14)
                 spine_y.setdefault(n, []).append(yt)
             if n in edge:
                 for xe in edge[n]:
                     if n == 'VSS':
                         cv.box('via1', xe - 0.075, yt - 0.075, xe + 0.075, yt + 0.075)
+                        cv.box('m2', xe - 0.16, yt - 0.13, xe + 0.16, yt + 0.13)
                     else:
                         cv.box('via2', xe - 0.1, yt - 0.1, xe + 0.1, yt + 0.1)
+                        cv.box('m2', xe - 0.185, yt - 0.14, xe + 0.185, yt + 0.14)
                     use[n].append(yt)
         shared = low.shared & high.shared if low.kind != 'mim' else set()
         for x, n in shared:
@@ -1406,10 +1413,13 @@ def draw(netlist, out, spread):
                 # pins of one net closer than a via pitch share one via and a joined pad
                 if x - last >= 0.32:
                     cv.box('via1', x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+                    cv.box('m2', x - 0.16, yt - 0.13, x + 0.16, yt + 0.13)
                     last = x
             for a, b in zip(xs, xs[1:]):
                 if b - a < 0.40:
                     cv.box('m1', a - 0.13, yt - 0.16, b + 0.13, yt + 0.16)
+                if b - a < 0.62:
+                    cv.box('m2', a - 0.16, yt - 0.13, b + 0.16, yt + 0.13)
     for n, ys in spine_y.items():
         xs = spine_x[n]
         cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
