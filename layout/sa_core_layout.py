@@ -12,8 +12,10 @@ Floor plan, bottom to top, mirrored about the axis x = 0 (side P left, side N ri
   NMOS row (pins up)  | channel | PMOS row (pins down)  latch: input pair, tail, cross pairs;
                                                        resets, source switches (P), Di
                                                        precharge; buffers and SR latch outside
-  PMOS row (pins up)  | channel | NMOS row (pins down)  phase generator: CMOS gates in netlist
-  ...                                                  order, snaked over as many pairs as fit
+  decoder cells (pins up) | channel | chain cells (pins down)   phase generator: compact CMOS
+                                                       cells, the chain's stages in chain order
+                                                       linked in local interconnect, each
+                                                       decoder gate beside its last tap (PG_TAP)
 Each row holds diffusion strips with vertical poly gates; every terminal that leaves its strip
 rises on a first-metal stub into the channel that the row faces, where each net has a
 second-metal track (nets that do not overlap share a track, a net and its mirror image first);
