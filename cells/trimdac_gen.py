@@ -21,8 +21,8 @@ Why two predecoded switches and not one switch from a 32-line one-hot decoder, n
 five-level binary tree (five series switches were 1.95 of its 2.34 kohm, tau 0.32 ns):
   * tau: two w=6 switches are about 2 x 140 ohm (tt and ss_cold alike: the cold mobility offsets
     the slow process); with R_ref 20 ohm and the string's 200 ohm at mid-scale the DAC's output
-    is 480 ohm (300 ohm at the end codes), and with sa_core's plate switch (about 270 ohm) the
-    plate's path is 750 ohm: tau = 0.12 ns at tt (dacsettle: 1/(2 pi f-3dB) at the plate with
+    is 480 ohm (the first level is tapered to keep it so at every code, below), and with
+    sa_core's plate switch (about 270 ohm) the plate's path is 750 ohm: tau = 0.12 ns at tt (dacsettle: 1/(2 pi f-3dB) at the plate with
     its source held), against the window's fifth, 0.18 ns. One w=3 switch a tap would save
     about 140 ohm but put 32 drains on the plate line (the next point).
   * junction charge on the plate line: 8 drains here (8 second-level switches a side, the same on
@@ -79,6 +79,42 @@ RES_PAR = 4
 #     error; it only changes the time constant, and the kit minimum keeps that shortest.
 SW_W = 6.0
 SW_L = 0.15
+
+# ---- first-level switches tapered along the string ---------------------------------------------
+# With a one-segment half step the two plates' taps cannot both sit symmetric about the string's
+# centre in both modes (held: s(k+1) and s(32-k)), so their string Thevenin resistances differ by
+# up to one segment at the end codes (s1 against the VREFH pin: 43 against 20 ohm). Each plate's
+# pumped current at the end of storage times that difference is a differential error (0.47 mV at
+# tt, 0.8 mV at ff_hot with equal switches, dacsettle). So each first-level switch is sized for
+# switch + Thevenin = the same at every tap:
+#   w(j) = A (1 + (j - 16) mV / V_OV) / (K - Rth(j)),   K = Rth(16) + A / SW_W
+# Rth(j): the string's Thevenin at tap j with the references' stated 20 ohm each; A: a switch's
+# resistance times width at tt; V_OV: its resistance rises about 1/V_OV a volt of channel, so a
+# tap 16 mV up the string needs a slightly wider switch. V_OV = 1.15 V gives the least mismatch at
+# the hot corners, where the plates pump the most (tt alone is best at 0.86 V). The path from a
+# plate line to its reference then differs between the sides by at most 2.6 ohm at tt, 9.1
+# ss_cold, 3.3 sf_hot and 2.7 ff_hot (9.6 at code 8 there) over codes 0, 1, 4, 8, 15, 16, 24, 30,
+# 31 in both modes, against 14 to 20 ohm with equal switches (an op probe of trimdac alone with
+# 1 uA into each plate line). The end taps' switches are the narrowest (w about 2.4).
+R_REF = 20.0          # the references' stated output impedance, each
+R_SEG = 25.2          # a segment at tt (four res_high_po_5p73 l=0.5 in parallel)
+A_SW = 800.0          # ohm x um of a switch at tt, gate at VDD, channel near 0.09 V
+V_OV = 1.15           # chosen for the hot corners (see above)
+
+
+def rth(j):
+    """The string's Thevenin resistance at tap j, references included."""
+    lo = R_REF + j * R_SEG
+    hi = R_REF + (NSEG - j) * R_SEG
+    return lo * hi / (lo + hi)
+
+
+K_PATH = rth(NSEG // 2) + A_SW / SW_W
+
+
+def sw_w(j):
+    """Width of the first-level switch on tap j (SW_W at mid-string)."""
+    return round(A_SW * (1 + (j - NSEG / 2) * 1e-3 / V_OV) / (K_PATH - rth(j)), 2)
 
 # ---- logic: complements and predecoder ----------------------------------------------------------
 # Static CMOS, PMOS pfet_01v8_hvt (the kit's standard cells' choice: a tenth of the standard
@@ -186,7 +222,7 @@ def switches(L):
     for b in range(NGRP):
         for i in range(NPOS + 1):
             L.append(mos(f"XMPA{b}_{i}", f"gp{b}", f"lop{i}", tap(4 * b + i), "VSS",
-                         "nfet_01v8", SW_W, SW_L))
+                         "nfet_01v8", sw_w(4 * b + i), SW_L))
         L.append(mos(f"XMPB{b}", "VBP", f"hi{b}", f"gp{b}", "VSS", "nfet_01v8", SW_W, SW_L))
     L.append("* side N: code k = 4b + a puts tap s(32-k) on VBN. Group line gn_G (G = 7 - b) joins")
     L.append("* taps s(4G+1) .. s(4G+4), position I = 3 - a on lo_a; onto VBN on hi_(7-G). A dummy")
@@ -194,8 +230,9 @@ def switches(L):
     for G in range(NGRP):
         for I in range(NPOS):
             L.append(mos(f"XMNA{G}_{I}", f"gn{G}", f"lo{3 - I}", tap(4 * G + I + 1), "VSS",
-                         "nfet_01v8", SW_W, SW_L))
-        L.append(mos(f"XMND{G}", f"gn{G}", "VSS", tap(4 * G), "VSS", "nfet_01v8", SW_W, SW_L))
+                         "nfet_01v8", sw_w(4 * G + I + 1), SW_L))
+        L.append(mos(f"XMND{G}", f"gn{G}", "VSS", tap(4 * G), "VSS", "nfet_01v8", sw_w(4 * G),
+                     SW_L))
         L.append(mos(f"XMNB{G}", "VBN", f"hi{7 - G}", f"gn{G}", "VSS", "nfet_01v8", SW_W, SW_L))
 
 
@@ -258,9 +295,12 @@ def netlist():
     logic(L)
     L += [
         "*",
-        f"* ---- tap switches: NMOS w={SW_W:g} l={SW_L:g}, body at VSS ----",
+        f"* ---- tap switches: NMOS l={SW_L:g}, body at VSS; second level w={SW_W:g}, first level "
+        f"w={sw_w(0):g} (ends) to {sw_w(16):g} (mid) ----",
         "* w=6: about 140 ohm each (tt, ss_cold); two in series with R_ref, the string and sa_core's",
         "* plate switch give tau = 0.12 ns at mid-scale (tt), under a fifth of the 0.9 ns storage window.",
+        "* First level tapered: switch + string Thevenin the same at every tap, so both plates' paths",
+        "* match in both modes (the generator gives the rule).",
         "* l=0.15: no DC current flows, so Vth mismatch sets no static error; minimum length is fastest.",
     ]
     switches(L)
