@@ -3,22 +3,25 @@
 * plates. Trip point vos(code): the vd at which Q changes (Q = 1 when INP > INN, so Q = 1 above the
 * trip). Codes 0, 1, 15, 16, 30 and 31 held (CALEQ low) and code 16 in the search (CALEQ high).
 * One step of a search is one short transient: CLK at 250 MHz, tCH 1.2 ns, 70 ps edges, through
-* 200 ohm, starting high (PCHB high, the input applied) so that its first fall comes at once:
-*   fall 1 (0.035 ns)  the previous decision, with vd + 0.1 V or vd - 0.1 V: Q = 1 or Q = 0,
-*                      read at the next CLK rise (2.8 ns) and checked; then reset and storage
-*   fall 2 (4.035 ns)  the decision on vd, read on Q at the next CLK rise (6.8 ns)
+* 200 ohm, starting high so that its first fall comes at once:
+*   fall 1 (0.035 ns)  start-up evaluation (the sources come from the operating point, which
+*                      followed the input: unused); the storage after it is the first real one
+*   fall 2 (4.035 ns)  the previous decision, with vd + 0.3 V or vd - 0.3 V (a read's swing):
+*                      Q = 1 or Q = 0, read at the next CLK rise (6.8 ns) and checked
+*   fall 3 (8.035 ns)  the decision on vd, read on Q at the next CLK rise (10.8 ns)
 * Each trip point is searched twice, once after a previous decision of each sign; the figure is
 * the mean and the difference is printed as hysteresis.
 * The input reaches sa_core as in a read: both inputs sit at the supply through 1 kohm into 70 fF
 * (bitline-like load) and one side falls while PCHB is high (bitlines released), by vd on INN for
 * a positive vd and by |vd| on INP for a negative one; the sides are equal again when PCHB falls.
 * Searches (bisections), in this order, each from the results before it:
-*   codes 0 and 31, first sign: +-64 mV, 11 halvings (0.0625 mV)
-*   codes 1, 15, 16, 30 and search-16, first sign: +-5 mV around the straight line through
-*     vos(0) and vos(31), 7 halvings (0.078 mV)
-*   every code, second sign: +-8 mV around its first-sign trip point, 8 halvings (0.0625 mV)
+*   codes 0 and 31, first sign: +-48 mV, 10 halvings (0.094 mV)
+*   codes 1, 15, 16, 30 and search-16, first sign: +-4 mV around the straight line through
+*     vos(0) and vos(31), 7 halvings (0.0625 mV)
+*   every code, second sign: +-6 mV around its first-sign trip point, 7 halvings (0.094 mV)
 * A search whose bracket ends on one of its ends found no trip point: then no figure is printed and
-* the rows fail as missing. A transient whose Q could not be read, or whose previous decision
+* the rows fail as missing; so too when the held codes' trip points do not move one way with the
+* code (a folded transfer). A transient whose Q could not be read, or whose previous decision
 * did not take the sign it was driven to, does the same.
 * The transient's step is bounded by TSTEP = 50 ps (one search step at code 16, run at 50, 100 and
 * 200 ps: a decision 0.85 mV from its trip point came out wrong at 200 ps; 50 and 100 ps agreed).
@@ -63,14 +66,14 @@ Xdac vrefl vrefh t4 t3 t2 t1 t0 caleq vbp vbn vdd 0 trimdac
 * clock: high at the operating point, first fall at once, then 250 MHz with tCH = 1.2 ns
 Vclk clks 0 pulse({vdd} 0 0 {tedge} {tedge} {2.8n-tedge} 4n)
 Rclk clks clk 200
-* input: u = vd + s*0.1 V*w0, s = +-1 the previous decision's sign (Vps), w0 = 1 through the 1st
-* evaluation (0..2 ns, after PCHB has fallen); a positive u lowers INN, a negative one INP, while
-* PCHB is high
+* input: u = vd + s*0.3 V*w0, s = +-1 the previous decision's sign (Vps), w0 = 1 from 2.5 to
+* 5.5 ns (the 2nd evaluation's read, from before CLK rises until after PCHB has fallen); a
+* positive u lowers INN, a negative one INP, while PCHB is high
 Vdv dv 0 0
 Vps ps 0 0
-Vw0 w0 0 pwl(0 1 2n 1 2.07n 0)
-Binp inps 0 V = {vdd} - max(-(v(dv) + 0.1*v(ps)*v(w0)), 0)*v(pchb)/{vdd}
-Binn inns 0 V = {vdd} - max(v(dv) + 0.1*v(ps)*v(w0), 0)*v(pchb)/{vdd}
+Vw0 w0 0 pwl(0 0 2.5n 0 2.57n 1 5.5n 1 5.57n 0)
+Binp inps 0 V = {vdd} - max(-(v(dv) + 0.3*v(ps)*v(w0)), 0)*v(pchb)/{vdd}
+Binn inns 0 V = {vdd} - max(v(dv) + 0.3*v(ps)*v(w0), 0)*v(pchb)/{vdd}
 Rinp inps inp 1k
 Rinn inns inn 1k
 Cinp inp 0 70f
@@ -126,18 +129,18 @@ let i = 0
 while i < 14
   if (i % 2) = 1
     let ctr = res[i-1]
-    let half = 8
-    let nh = 8
+    let half = 6
+    let nh = 7
   else
     if i < 4
       let ctr = 0
-      let half = 64
-      let nh = 11
+      let half = 48
+      let nh = 10
     else
       let v0m = (res[0] + res[1])/2
       let v31m = (res[2] + res[3])/2
       let ctr = v0m + (v31m - v0m)*kpos[i]/31
-      let half = 5
+      let half = 4
       let nh = 7
     end
   end
@@ -163,11 +166,11 @@ while i < 14
     let mid = (lo + hi)/2*1e-3
     set vmid = "$&mid"
     alter vdv dc = $vmid
-    tran 50p 6.9n
+    tran 50p 10.9n
     let qv = -1
     let qp = -1
-    meas tran qp find v(q) when v(clk)=$hv rise=1
-    meas tran qv find v(q) when v(clk)=$hv rise=2
+    meas tran qp find v(q) when v(clk)=$hv rise=2
+    meas tran qv find v(q) when v(clk)=$hv rise=3
     let tmp = qv
     set qm = "$&tmp"
     let tmp = ((qp gt $hv) eq ($sgs gt 0)) & (qp gt -0.5)
@@ -197,6 +200,23 @@ while i < 14
   set tv = "$&tmp"
   echo "trim: search $&i: code $cs CALEQ $ces previous sign $sgs: trip point $tv mV"
   let i = i + 1
+end
+* the held codes' trip points must move one way with the code (0, 1, 15, 16, 30, 31); a transfer
+* that folds back has no gain, step or range to report
+if ok
+  compose ordr values 0 4 6 8 10 2
+  let mono = vector(5)
+  let j = 0
+  while j < 5
+    let ia = ordr[j]
+    let ib = ordr[j+1]
+    let mono[j] = ((res[ib] + res[ib+1]) - (res[ia] + res[ia+1]))/2
+    let j = j + 1
+  end
+  if (vecmax(mono) gt 0) & (vecmin(mono) lt 0)
+    echo "trim: held trip points not monotonic in the code (0, 1, 15, 16, 30, 31): no figure printed"
+    let ok = 0
+  end
 end
 if ok
   let vos0_mv = (res[0] + res[1])/2
