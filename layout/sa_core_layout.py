@@ -753,6 +753,10 @@ class CellRow(Row):
         self.units = []
         self.links = []          # (x_from_contact, x_to_gate): local links in the gap
         self.local = set()       # nets of one type alone, joined over their diffusion
+        self.bars = []           # (x_first, x_last): a folded gate's fingers on one poly bar
+        self.nogate = set()      # gate places on a bar without their own contact
+        self.joins = []          # (x_a, x_b): a folded gate's outputs joined in the gap
+        self.noout = set()       # output places joined to another that carries the pin
         self.localpts = {}
 
     def place_unit(self, x, stN, stP):
@@ -800,10 +804,12 @@ def cell_pins(row):
     for xl, stN, stP in row.units:
         for gx, g in zip(stN.gx, stN.gates):
             x = sn(xl + gx)
-            if x not in linked_gates:
+            if x not in linked_gates and x not in row.nogate:
                 pins.append((x, g))
         for cx, a, b in zip(stN.cx, stN.contacts, stP.contacts):
             x = sn(xl + cx)
+            if x in row.noout:
+                continue
             for net, rail in ((a, 'VSS'), (b, 'VDD')):
                 if net != rail and net not in row.internal and net in row.leaving:
                     if (x, net) not in pins:
@@ -848,8 +854,12 @@ def draw_cell_row(cv, row, halfw):
             x = sn(xl + gx)
             lN, lP = stN.ls[gi], stP.ls[gi]
             wN, wP = stN.ws[gi], stP.ws[gi]
-            cv.box('poly', x - lN / 2, Y(vn - wN - 0.13), x + lN / 2, Y(ypc))
-            cv.box('poly', x - lP / 2, Y(ypc), x + lP / 2, Y(vp + wP + 0.13))
+            # the two lengths meet on the contact line, or inside a folded gate's bar
+            ym = vn + 0.165 if any(xa <= x <= xb for xa, xb in row.bars) else ypc
+            cv.box('poly', x - lN / 2, Y(vn - wN - 0.13), x + lN / 2, Y(ym))
+            cv.box('poly', x - lP / 2, Y(ym), x + lP / 2, Y(vp + wP + 0.13))
+            if x in row.nogate:
+                continue
             pw = max(0.27, lN, lP)
             cv.box('poly', x - pw / 2, Y(ypc - 0.165), x + pw / 2, Y(ypc + 0.165))
             cv.box('licon', x - LIC / 2, Y(ypc - LIC / 2), x + LIC / 2, Y(ypc + LIC / 2))
@@ -861,6 +871,10 @@ def draw_cell_row(cv, row, halfw):
                 cv.box('mcon', x - LIC / 2, Y(ypc - LIC / 2), x + LIC / 2, Y(ypc + LIC / 2))
                 cv.box('m1', x - 0.13, Y(ypc - 0.16), x + 0.13, Y(ypc + 0.16))
                 drop(cv, row, x, ypc, pads, stN.gates[gi])
+        # a folded gate's fingers on one poly bar beside the NMOS, contacted once
+        for xa, xb in row.bars:
+            if xl <= xa <= xl + stN.width:
+                cv.box('poly', xa - 0.075, Y(vn + 0.09), xb + 0.075, Y(vn + 0.24))
         # contacts: licons, rail ties, straps into the gap
         for ci, cx in enumerate(stN.cx):
             x = sn(xl + cx)
@@ -902,6 +916,9 @@ def draw_cell_row(cv, row, halfw):
                     cv.box('mcon', x - LIC / 2, Y(yst - LIC / 2), x + LIC / 2, Y(yst + LIC / 2))
                     cv.box('m1', x - 0.13, Y(yst - 0.16), x + 0.13, Y(yst + 0.16))
                     drop(cv, row, x, yst, pads, net)
+    for xa, xb in row.joins:
+        # a folded gate's outputs joined on the poly-contact line
+        cv.box('li', xa - LIC / 2, Y(ypc - LIC / 2), xb + LIC / 2, Y(ypc + LIC / 2))
     for pts in row.localpts.values():
         xs = [p[0] for p in pts]
         yl = pts[0][1]
@@ -935,7 +952,7 @@ def cell_strips(devs, group, wmax=None):
 # the decoder gates by output net: (the chain tap each needs last, order beside it); the gates
 # that take no tap sit beside the one they feed or follow. Checked against the netlist: a gate
 # with a later tap than its entry stops the script.
-PG_TAP = {'c': (0, 0), 'pe': (13, 0), 'cp': (13, 1), 'PCHB': (13, 2), 'dsb': (13, 3), 'ds': (13, 4),
+PG_TAP = {'c': (1, 0), 'pe': (13, 0), 'cp': (13, 1), 'PCHB': (13, 2), 'dsb': (13, 3), 'ds': (13, 4),
           'ck': (16, 0), 'dpb': (16, 1), 'xR': (17, 0), 'phir': (17, 1),
           'phig': (18, 0), 'phil': (18, 1), 'phlb': (18, 2), 'phl2': (18, 3),
           'phib': (19, 0), 'st': (24, 0)}
@@ -1161,7 +1178,6 @@ def draw(netlist, out, spread):
         tapx[outn] = max(xo)
         chain_out = outn
         x += unit_pitch(stN)
-    tapx['c'] = crow.units[0][0] + crow.units[0][1].gx[0]
     # decoders: wanted at their tap's place, packed left to right, then pushed back from the
     # end; places in pin pitches of each cell's first contact (even, as in the chain row)
     order_d = sorted(dec_g, key=lambda n: (PG_TAP[n][0], PG_TAP[n][1]))
@@ -1180,6 +1196,18 @@ def draw(netlist, out, spread):
     for n, p in zip(order_d, ps):
         g, stN, stP = dec_g[n]
         drow.place_unit(sn(p * PITCH - stN.cx[0]), stN, stP)
+    for r in (crow, drow):
+        for xl, stN, stP in r.units:
+            if len(stN.gates) > 1 and len(set(stN.gates)) == 1:
+                # a folded inverter: its fingers on one poly bar beside the NMOS, contacted at
+                # the first; its outputs joined in the gap, the pin at the last, away from it
+                gxs = [sn(xl + gx) for gx in stN.gx]
+                r.bars.append((gxs[0], gxs[-1]))
+                r.nogate |= set(gxs[1:])
+                xo = [sn(xl + cx) for cx, c in zip(stN.cx, stN.contacts) if c not in RAILS]
+                if len(xo) > 1:
+                    r.joins.append((min(xo), max(xo)))
+                    r.noout |= set(xo) - {max(xo)}
     cellrows = [drow, crow]
     halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] + [r.halfwidth() for r in cellrows]) + 0.3)
 
@@ -1282,6 +1310,9 @@ def draw(netlist, out, spread):
                 raise SystemExit('no spine slot for %s / %s' % (n, m))
         else:
             k0 = int(round(mean_x(n) / SPINE_P))
+            if len(chans) - 1 in where[n]:
+                # a phase line from the phase generator serves both sides: near the axis
+                k0 = 0
             ks = sorted(range(-kmax, kmax + 1), key=lambda k: (abs(k - k0), k))
             for k in ks:
                 if abs(k) * SPINE_P >= minx and free(k, lo, hi):
