@@ -57,7 +57,8 @@ Cqb qb 0 5f
 .save v(vdd) v(clk) v(q) v(wl0a) v(wl1a) v(xcol.blm) v(xcol.blmb)
 .control
 set num_threads=1
-tran 10p 19n
+* TSTEP 10 ps: the figure is a delay, read from crossings
+tran 10p 21n
 let hv = v(vdd)[0]/2
 * k = 3: wordline A1 rises, CLK falls (fall 4), Q falls
 let twf = -1
@@ -77,9 +78,13 @@ meas tran tcr when v(clk)=$&hv fall=5
 if twr gt 0
   meas tran tqr when v(q)=$&hv rise=1 td=$&twr
 end
-* Q must cross inside its own cycle: after its CLK fall and before the next CLK rise
-let okf = (tqf gt tcf) and (tqf lt (tcf + 2.8e-9)) and (twf gt 0) and (tcf gt 0)
-let okr = (tqr gt tcr) and (tqr lt (tcr + 2.8e-9)) and (twr gt 0) and (tcr gt 0)
+* Q must cross inside its own cycle: after its CLK fall and before the next CLK rise (rises 5, 6)
+let tnf = -1
+let tnr = -1
+meas tran tnf when v(clk)=$&hv rise=5
+meas tran tnr when v(clk)=$&hv rise=6
+let okf = (tqf gt tcf) and (tqf lt tnf) and (twf gt 0) and (tcf gt 0)
+let okr = (tqr gt tcr) and (tqr lt tnr) and (twr gt 0) and (tcr gt 0)
 let t_wl_q_fall_ns = (tqf - twf)*1e9
 let t_wl_q_rise_ns = (tqr - twr)*1e9
 * the worse of the two reads: a*(a >= b) + b*(b > a)

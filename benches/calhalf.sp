@@ -17,7 +17,7 @@ calhalf: the trim's half step, a calibration whose trip point lies just under a 
 *           the second calibration must trim sits 0.85 of a step above the truncated code's, just
 *           under the next code boundary: without the half step the residual would be about
 *           0.85 s (1.6 mV); with it the held code is the next one and the residual about 0.15 s.
-* Q is read before each next CLK rise (bench windows 0.62..0.02 ns before it; the bench checks Q
+* Q is read before each next CLK rise (bench windows 0.30..0.02 ns before it; the bench checks Q
 * did not change inside them). The run stops at the CLK rise after part 2's searches are done.
 * Figures (all from this simulation):
 *   vres_mv          |residual trip point of part 2| (INP - INN of the bench's read, vinj
@@ -61,9 +61,9 @@ Rrh vrhs vrefh 20
 
 * ---- searches: windows before each CLK rise; part 1 from 93 ns, part 2 from 269 ns, each only
 * while CAL_DONE is high ----
-Vw1 w1 0 pulse(0 1 3.915n 10p 10p 0.17n 4n)
-Vw2 w2 0 pulse(0 1 4.135n 10p 10p 0.17n 4n)
-Vw3 w3 0 pulse(0 1 4.355n 10p 10p 0.15n 4n)
+Vw1 w1 0 pulse(0 1 4.235n 10p 10p 0.07n 4n)
+Vw2 w2 0 pulse(0 1 4.335n 10p 10p 0.07n 4n)
+Vw3 w3 0 pulse(0 1 4.435n 10p 10p 0.07n 4n)
 Venw1 enw1 0 pwl(0 0 93n 0 93.01n 1)
 Venw2 enw2 0 pwl(0 0 269n 0 269.01n 1)
 Ben1 en1 0 V = v(enw1)*(v(done) > {vdd/2} ? 1 : 0)
@@ -144,7 +144,7 @@ foreach ph 1 2
     meas tran tr when v(clk)=$&hv rise=$&kr
     meas tran tn when v(clk)=$&hv rise=$&kn
     if (tr gt 0) and (tn gt tr)
-      let tq0 = tn - 0.62e-9
+      let tq0 = tn - 0.30e-9
       meas tran mr find v(m$ph) at=$&tr
       meas tran nar find v(na$ph) at=$&tr
       meas tran nbr find v(nb$ph) at=$&tr

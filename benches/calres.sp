@@ -14,7 +14,7 @@ calres: residual offset of sa_core after start-up calibration by calfsm, in one 
 * point (benches/search2.inc): reads that follow a decision of 1 go to search A, reads that follow
 * a 0 to search B; 8 mV first step, ten decisions each: range +-15.98 mV, last step 0.016 mV.
 * The evaluation at f23 (the first of the held code) is the first search read. Q is read before
-* each next CLK rise (three bench windows ending 20 ps before it; the bench checks Q did not change
+* each next CLK rise (three bench windows 0.30..0.02 ns before it; the bench checks Q did not change
 * inside them). The run stops at the CLK rise after both searches have their ten decisions (at
 * most 28 reads, 204.6 ns).
 * Figures (all from this simulation):
@@ -70,9 +70,9 @@ Cinn inn 0 70f
 
 * ---- the searches: windows before each CLK rise (w1 values, w2 counts, w3 mode); they move
 * from the window before CLK rise 24 (the decision of f23) and only while CAL_DONE is high ----
-Vw1 w1 0 pulse(0 1 3.915n 10p 10p 0.17n 4n)
-Vw2 w2 0 pulse(0 1 4.135n 10p 10p 0.17n 4n)
-Vw3 w3 0 pulse(0 1 4.355n 10p 10p 0.15n 4n)
+Vw1 w1 0 pulse(0 1 4.235n 10p 10p 0.07n 4n)
+Vw2 w2 0 pulse(0 1 4.335n 10p 10p 0.07n 4n)
+Vw3 w3 0 pulse(0 1 4.435n 10p 10p 0.07n 4n)
 Venw enw 0 pwl(0 0 93n 0 93.01n 1)
 Ben en 0 V = v(enw)*(v(done) > {vdd/2} ? 1 : 0)
 xs q en w1 w2 w3 vx m vda vdb na nb search2 vhalf={vdd/2} s1=8m nd=10 pre=20m
@@ -137,7 +137,7 @@ while r le nr
     meas tran tpl when v(xsa.phil)=$&tenth rise=1 td=$&tr
   end
   if (tr gt 0) and (tn gt tr) and (tpl gt tr) and (tpl lt tn)
-    let tq0 = tn - 0.62e-9
+    let tq0 = tn - 0.30e-9
     meas tran mr find v(m) at=$&tr
     meas tran nar find v(na) at=$&tr
     meas tran nbr find v(nb) at=$&tr

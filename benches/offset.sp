@@ -15,9 +15,10 @@ offset: input-referred offset of sa_core before trim, two interleaved searches (
 * A search that has its ten decisions hands the next read that falls to it to the other: a
 * read at -48 mV after a 1 (must decide 0), +48 mV after a 0 (must decide 1).
 * Q is read where it has settled, in CLK low just before the next CLK rise, in three bench windows
-* that end 20 ps before it: 0.62..0.44 ns before the rise the searches' values move by Q; 0.40..0.22
-* ns the counts step; 0.18..0.02 ns the mode m (which search takes the next read) takes Q. The
-* bench checks that Q at the first window equals Q at the CLK rise, for every read.
+* that end 20 ps before it: 0.30..0.22 ns before the rise the searches' values move by Q; 0.20..0.12
+* ns the counts step; 0.10..0.02 ns the mode m (which search takes the next read) takes Q. The
+* bench checks that Q at the first window equals Q at the CLK rise, for every read (a decision
+* still moving there is not settled: no figure).
 * Reads: cycle r rises at 0.535 ns + 4 ns r (CLK through half supply); cycle 0 evaluates an unstored
 * start and moves nothing; reads 1..nr are the searches. The run stops at the CLK rise after both
 * searches have their ten decisions (at most 28 reads, 116.6 ns, with both trip points in range).
@@ -77,9 +78,9 @@ Cinn inn 0 70f
 * ---- the two searches (benches/search2.inc): windows before each CLK rise, w1 values, w2
 * counts, w3 mode; en from read 1's decision on; 20 mV first step, ten decisions each ----
 .include $ROOT/benches/search2.inc
-Vw1 w1 0 pulse(0 1 3.915n 10p 10p 0.17n 4n)
-Vw2 w2 0 pulse(0 1 4.135n 10p 10p 0.17n 4n)
-Vw3 w3 0 pulse(0 1 4.355n 10p 10p 0.15n 4n)
+Vw1 w1 0 pulse(0 1 4.235n 10p 10p 0.07n 4n)
+Vw2 w2 0 pulse(0 1 4.335n 10p 10p 0.07n 4n)
+Vw3 w3 0 pulse(0 1 4.435n 10p 10p 0.07n 4n)
 Ven en 0 pwl(0 0 7.5n 0 7.51n 1)
 xs q en w1 w2 w3 vx m vda vdb na nb search2 vhalf={vdd/2} s1=20m nd=10 pre=48m
 * end of the run: both searches have their ten decisions and CLK has risen after the last
@@ -140,7 +141,7 @@ while r le nr
   end
   let ok = (tr gt 0) and (tn gt tr) and (tpb gt tr) and (tpl gt tpb) and (tpl lt tn)
   if ok
-    let tq0 = tn - 0.62e-9
+    let tq0 = tn - 0.30e-9
     meas tran mr find v(m) at=$&tr
     meas tran nar find v(na) at=$&tr
     meas tran nbr find v(nb) at=$&tr

@@ -17,11 +17,13 @@ prevdata: shift of a small read's trip point by the previous read or write, insi
 * edges) and PCHB is high: vx > 0 pulls BLBA (INN falls), vx < 0 pulls BLA (bitlines only fall).
 * vx in bench units gives about 0.65 mV at sa_core's inputs a mV at tt; the bench measures that
 * gain, k_in, as d(BLM - BLMB at latch fire)/d(vx) over the first two small reads after a read of
-* a 1 (vx 0 and +-4 mV), and prints every trip point at the inputs (k_in * vx).
+* a 1 (vx 0 and +-8 mV), and prints every trip point at the inputs (k_in * vx).
 * Searches: one successive approximation for each history h (vd0..vd3, bench integrators, 1 pF):
-* the small read of round j moves its vd against Q by 4 mV / 2^j (Q = 1: the trip lies below),
-* in a bench window 0.62..0.44 ns before the next CLK rise, where Q has settled (the bench checks
-* Q there equals Q at the rise). Seven decisions: range +-7.94 mV, last step 0.0625 mV.
+* the small read of round j moves its vd against Q by 8 mV / 2^j (Q = 1: the trip lies below),
+* in a bench window 0.30..0.22 ns before the next CLK rise, where Q has settled (the bench checks
+* Q there equals Q at the rise). Seven decisions: range +-15.9 mV (the trim code is fixed: the
+* range holds the uncalibrated offset and the held rows' leakage), last step 0.125 mV (bench
+* units; about 0.08 mV at the inputs).
 * Figures (all from this simulation; schematic, transistors):
 *   trip_r1_mv, trip_r0_mv, trip_w1_mv, trip_w0_mv  the trip points at the inputs after a read of
 *                   a 1, a read of a 0, a write of a 1, a write of a 0 (mV, INP - INN; shown)
@@ -32,7 +34,7 @@ prevdata: shift of a small read's trip point by the previous read or write, insi
 *   bitline_split_mv  the larger of the two: the bitline_split_storage row's figure
 *   k_in            gain of the bench's input to the inputs at latch fire (shown)
 *   n_hist_wrong    history reads that decided against their cell (0 expected; shown)
-* No trip or shift figure if a search ended at its range (|vd| > 7.9 mV), a history read decided
+* No trip or shift figure if a search ended at its range (|vd| > 15.8 mV), a history read decided
 * wrong, Q changed inside a sampling window or a phase was not measured; no split figure if st was
 * not measured. Every measure is preset to a sentinel and checked.
 * Ideal elements are the bench's stimulus only (sources, the integrators, the input windows);
@@ -94,16 +96,16 @@ Vmask mask 0 pulse(0 1 125p 50p 50p 1.035n {tper})
 Bgate gate 0 V = min(max(v(xcol.pchb)/{vdd}, 0), 1)*v(mask)
 Bibla xcol.bla 0 I = 70e-6*max(-v(vx), 0)*v(gate)
 Biblba xcol.blba 0 I = 70e-6*max(v(vx), 0)*v(gate)
-* ---- searches: history h's window 0.62 ns before CLK rise k = 4 + 8j + 2h, step 4 mV / 2^j ----
+* ---- searches: history h's window 0.30..0.22 ns before CLK rise k = 4 + 8j + 2h, step 8 mV / 2^j ----
 Bdq dq 0 V = v(q) > {vdd/2} ? 1 : 0
-Vw0 w0 0 pulse(0 1 15.38n 10p 10p 0.17n 32n)
-Vw1 w1 0 pulse(0 1 23.38n 10p 10p 0.17n 32n)
-Vw2 w2 0 pulse(0 1 31.38n 10p 10p 0.17n 32n)
-Vw3 w3 0 pulse(0 1 39.38n 10p 10p 0.17n 32n)
-Bi0 0 vd0 I = 1e-12*v(w0)*(1 - 2*v(dq))*4e-3*pow(0.5, floor((time - 14.38e-9)/32e-9))/0.18e-9
-Bi1 0 vd1 I = 1e-12*v(w1)*(1 - 2*v(dq))*4e-3*pow(0.5, floor((time - 22.38e-9)/32e-9))/0.18e-9
-Bi2 0 vd2 I = 1e-12*v(w2)*(1 - 2*v(dq))*4e-3*pow(0.5, floor((time - 30.38e-9)/32e-9))/0.18e-9
-Bi3 0 vd3 I = 1e-12*v(w3)*(1 - 2*v(dq))*4e-3*pow(0.5, floor((time - 38.38e-9)/32e-9))/0.18e-9
+Vw0 w0 0 pulse(0 1 15.735n 10p 10p 0.07n 32n)
+Vw1 w1 0 pulse(0 1 23.735n 10p 10p 0.07n 32n)
+Vw2 w2 0 pulse(0 1 31.735n 10p 10p 0.07n 32n)
+Vw3 w3 0 pulse(0 1 39.735n 10p 10p 0.07n 32n)
+Bi0 0 vd0 I = 1e-12*v(w0)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 14.38e-9)/32e-9))/0.08e-9
+Bi1 0 vd1 I = 1e-12*v(w1)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 22.38e-9)/32e-9))/0.08e-9
+Bi2 0 vd2 I = 1e-12*v(w2)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 30.38e-9)/32e-9))/0.08e-9
+Bi3 0 vd3 I = 1e-12*v(w3)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 38.38e-9)/32e-9))/0.08e-9
 Cv0 vd0 0 1p
 Cv1 vd1 0 1p
 Cv2 vd2 0 1p
@@ -171,7 +173,7 @@ while j le 6
     if (trs gt tfh) and (trn gt trs) and (tpl gt trs) and (tpl lt trn)
       * the history's decision (read before the small read's rise) and the small read's
       meas tran qh find v(q) at=$&trs
-      let tq0 = trn - 0.62e-9
+      let tq0 = trn - 0.30e-9
       meas tran q0 find v(q) at=$&tq0
       meas tran q1 find v(q) at=$&trn
       meas tran vxs find v(vx) at=$&tpl
@@ -222,8 +224,8 @@ let vd3_mv = v(vd3)[nend]*1e3
 print vd0_mv vd1_mv vd2_mv vd3_mv
 let kok = (dvf00 gt -5) and (dvf01 gt -5) and (abs(vx01 - vx00) gt 1e-3)
 let sok = kok and (nmiss eq 0) and (n_hist_wrong eq 0) and (n_unsettled eq 0)
-if (abs(vd0_mv) gt 7.9) or (abs(vd1_mv) gt 7.9) or (abs(vd2_mv) gt 7.9) or (abs(vd3_mv) gt 7.9)
-  echo "prevdata: a search ended at its +-8 mV range: no trip point"
+if (abs(vd0_mv) gt 15.8) or (abs(vd1_mv) gt 15.8) or (abs(vd2_mv) gt 15.8) or (abs(vd3_mv) gt 15.8)
+  echo "prevdata: a search ended at its +-16 mV range: no trip point"
   let sok = 0
 end
 if sok
