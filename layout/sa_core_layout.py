@@ -1289,6 +1289,32 @@ def draw(netlist, out, spread):
     # mirrored nets first, in pairs at mirrored slots; then the nets of the axis
     done = set()
     order_nets = sorted(spine_nets, key=lambda n: (abs(mean_x(n)) < 0.5, -(max(where[n]) - min(where[n]))))
+    # the phase lines serve both sides: in pairs of equal channel span at mirrored slots about
+    # the axis (the widest spans outermost, beside the mirrored nets), a lone one on the axis,
+    # so each mirrored net sees the same neighbours as its image
+    phase = [n for n in order_nets if len(chans) - 1 in where[n] and not
+             (netmirror.get(n) in where and netmirror.get(n) != n)]
+    byspan = {}
+    for n in sorted(phase):
+        byspan.setdefault((min(where[n]), max(where[n])), []).append(n)
+    pairs, single = [], []
+    for sp_, lst in sorted(byspan.items(), key=lambda kv: kv[0][0] - kv[0][1]):
+        while len(lst) >= 2:
+            pairs.append((lst.pop(0), lst.pop(0)))
+        single += lst
+    while len(single) >= 2:
+        pairs.append((single.pop(0), single.pop(0)))
+    plan = {}
+    if single:
+        plan[single[0]] = 0
+    for i, (a_, b_) in enumerate(reversed(pairs)):
+        plan[a_], plan[b_] = -(i + 1), i + 1
+    for n, kk in plan.items():
+        lo, hi = min(where[n]), max(where[n])
+        if not free(kk, lo, hi):
+            raise SystemExit('no spine slot for %s' % n)
+        take(n, kk)
+        done.add(n)
     for n in order_nets:
         if n in done:
             continue
@@ -1310,9 +1336,6 @@ def draw(netlist, out, spread):
                 raise SystemExit('no spine slot for %s / %s' % (n, m))
         else:
             k0 = int(round(mean_x(n) / SPINE_P))
-            if len(chans) - 1 in where[n]:
-                # a phase line from the phase generator serves both sides: near the axis
-                k0 = 0
             ks = sorted(range(-kmax, kmax + 1), key=lambda k: (abs(k - k0), k))
             for k in ks:
                 if abs(k) * SPINE_P >= minx and free(k, lo, hi):
@@ -1345,7 +1368,7 @@ def draw(netlist, out, spread):
             assert prev.kind == low.kind, 'rows back to back must share a rail'
             low.y = prev.y
         ch['ybot'] = low.y + low.extent()
-        ch['th'], ch['tp'] = ((TRACK_H_PG, TRACK_P_PG) if low.kind == 'cell' else (TRACK_H, TRACK_P))
+        ch['th'], ch['tp'] = TRACK_H_PG, TRACK_P_PG
         ch['ytop'] = ch['ybot'] + 0.3 + max(1, ch['ntracks']) * ch['tp'] + 0.1 - (ch['tp'] - TRACK_P)
         high.y = ch['ytop'] + high.extent()
         prev = high
@@ -1387,6 +1410,7 @@ def draw(netlist, out, spread):
             return sn(ch['ybot'] + 0.3 + TRACK_H / 2 + t * ch['tp'])
         th = ch['th']
         vias = {}
+        m2pads = {}             # second-metal pads at the vias of each narrow track
         for n, (a, b) in ch['need'].items():
             yt = ty(ch['track'][n])
             cv.box('m2', a, yt - th / 2, b, yt + th / 2)
@@ -1394,16 +1418,16 @@ def draw(netlist, out, spread):
             if n in spine_x:
                 xs = spine_x[n]
                 cv.box('via2', xs - 0.1, yt - 0.1, xs + 0.1, yt + 0.1)
-                cv.box('m2', xs - 0.185, yt - 0.14, xs + 0.185, yt + 0.14)
+                m2pads.setdefault(yt, []).append((xs - 0.185, xs + 0.185, 0.14))
                 spine_y.setdefault(n, []).append(yt)
             if n in edge:
                 for xe in edge[n]:
                     if n == 'VSS':
                         cv.box('via1', xe - 0.075, yt - 0.075, xe + 0.075, yt + 0.075)
-                        cv.box('m2', xe - 0.16, yt - 0.13, xe + 0.16, yt + 0.13)
+                        m2pads.setdefault(yt, []).append((xe - 0.16, xe + 0.16, 0.13))
                     else:
                         cv.box('via2', xe - 0.1, yt - 0.1, xe + 0.1, yt + 0.1)
-                        cv.box('m2', xe - 0.185, yt - 0.14, xe + 0.185, yt + 0.14)
+                        m2pads.setdefault(yt, []).append((xe - 0.185, xe + 0.185, 0.14))
                     use[n].append(yt)
         shared = low.shared & high.shared if low.kind != 'mim' else set()
         for x, n in shared:
@@ -1446,13 +1470,20 @@ def draw(netlist, out, spread):
                 # pins of one net closer than a via pitch share one via and a joined pad
                 if x - last >= 0.32:
                     cv.box('via1', x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
-                    cv.box('m2', x - 0.16, yt - 0.13, x + 0.16, yt + 0.13)
+                    m2pads.setdefault(yt, []).append((x - 0.16, x + 0.16, 0.13))
                     last = x
             for a, b in zip(xs, xs[1:]):
                 if b - a < 0.40:
                     cv.box('m1', a - 0.13, yt - 0.16, b + 0.13, yt + 0.16)
-                if b - a < 0.62:
-                    cv.box('m2', a - 0.16, yt - 0.13, b + 0.16, yt + 0.13)
+        for yt, lst in m2pads.items():
+            # pads on one track closer than the spacing rule are drawn as one
+            lst = sorted(lst)
+            for (a0, a1, ah), (b0, b1, bh) in zip(lst, lst[1:]):
+                if b0 - a1 < 0.3:
+                    h = min(ah, bh)
+                    cv.box('m2', a1 - 0.01, yt - h, b0 + 0.01, yt + h)
+            for a0, a1, ah in lst:
+                cv.box('m2', a0, yt - ah, a1, yt + ah)
     for n, ys in spine_y.items():
         xs = spine_x[n]
         cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
