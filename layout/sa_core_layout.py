@@ -741,6 +741,7 @@ GAP_CHAIN = 0.68    # the same in the chain row: poly contact to PMOS diffusion 
 PAD_A = 0.50        # channel pads past the rail: gates on odd pin places, contacts on even
 PAD_B = 0.96
 CELL_WMAX = 1.26    # widest finger in the chain row (the clock inverter is folded)
+M3_SPAN = 6.0       # a phase-generator net whose pins span more runs in third metal
 
 
 class CellRow(Row):
@@ -755,8 +756,12 @@ class CellRow(Row):
         self.local = set()       # nets of one type alone, joined over their diffusion
         self.bars = []           # (x_first, x_last): a folded gate's fingers on one poly bar
         self.nogate = set()      # gate places on a bar without their own contact
-        self.joins = []          # (x_a, x_b): a folded gate's outputs joined in the gap
+        self.joins = []          # (x_a, x_b): a gate's outputs joined in the gap
         self.noout = set()       # output places joined to another that carries the pin
+        self.rises = {}          # (x, net) -> v: pins that rise to their third-metal track
+        self.rename = {}         # (x, net) -> the channel piece of a net on a third-metal track
+        self.feeds = []          # (x, piece, net, v): from the channel up to a track
+        self.m3 = {}             # net -> (v, x0, x1): third-metal tracks over the chain row
         self.localpts = {}
 
     def place_unit(self, x, stN, stP):
@@ -838,7 +843,7 @@ def draw_cell_row(cv, row, halfw):
     cv.box('psdm', -halfw - 0.125, Y(vp - 0.125), halfw + 0.125, Y(vf - IMP_Y))
     cv.box('nwell', -halfw - 0.2, Y(vp - 0.18), halfw + 0.2, Y(vf + 0.42))
     cv.box('npc', -halfw, Y(ypc - 0.185), halfw, Y(ypc + 0.185))
-    pinset = set(row.pins)
+    pinset = set(row.pins) | set(row.rename) | set(row.rises)
     linked = dict((xg, xc) for xc, xg in row.links)
     for xl, stN, stP in row.units:
         for st, lo, hi in ((stN, vn, None), (stP, None, vp)):
@@ -870,7 +875,7 @@ def draw_cell_row(cv, row, halfw):
             if (x, stN.gates[gi]) in pinset:
                 cv.box('mcon', x - LIC / 2, Y(ypc - LIC / 2), x + LIC / 2, Y(ypc + LIC / 2))
                 cv.box('m1', x - 0.13, Y(ypc - 0.16), x + 0.13, Y(ypc + 0.16))
-                drop(cv, row, x, ypc, pads, stN.gates[gi])
+                pin_out(cv, row, x, ypc, pads, stN.gates[gi])
         # a folded gate's fingers on one poly bar beside the NMOS, contacted once
         for xa, xb in row.bars:
             if xl <= xa <= xl + stN.width:
@@ -915,10 +920,10 @@ def draw_cell_row(cv, row, halfw):
                 if (x, net) in pinset:
                     cv.box('mcon', x - LIC / 2, Y(yst - LIC / 2), x + LIC / 2, Y(yst + LIC / 2))
                     cv.box('m1', x - 0.13, Y(yst - 0.16), x + 0.13, Y(yst + 0.16))
-                    drop(cv, row, x, yst, pads, net)
+                    pin_out(cv, row, x, yst, pads, net)
     for xa, xb in row.joins:
-        # a folded gate's outputs joined on the poly-contact line
-        cv.box('li', xa - LIC / 2, Y(ypc - LIC / 2), xb + LIC / 2, Y(ypc + LIC / 2))
+        # a gate's outputs joined on the strap line
+        cv.box('li', xa - LIC / 2, Y(yst - LIC / 2), xb + LIC / 2, Y(yst + LIC / 2))
     for pts in row.localpts.values():
         xs = [p[0] for p in pts]
         yl = pts[0][1]
@@ -926,6 +931,44 @@ def draw_cell_row(cv, row, halfw):
         for x, yv in pts:
             cv.box('m1', x - 0.145, Y(yv - 0.115), x + 0.145, Y(yl))
     return pads
+
+
+def pin_out(cv, row, x, v0, pads, net):
+    """A pin leaves its cell: down into the channel, or up to its third-metal track."""
+    if (x, net) in row.rises:
+        rise(cv, row, x, v0, row.rises[(x, net)])
+    else:
+        drop(cv, row, x, v0, pads, row.rename.get((x, net), net))
+
+
+def rise(cv, row, x, v0, vt):
+    """Second metal from a pin's pad at v0 to a via onto its third-metal track at vt."""
+    Y = row.Y
+    cv.box('via1', x - 0.075, Y(v0 - 0.075), x + 0.075, Y(v0 + 0.075))
+    cv.box('m2', x - 0.13, Y(v0 - 0.16), x + 0.13, Y(v0 + 0.16))
+    cv.box('m2', x - 0.07, Y(v0), x + 0.07, Y(vt))
+    via23(cv, x, Y(vt))
+
+
+def via23(cv, x, y):
+    cv.box('via2', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cv.box('m2', x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    cv.box('m3', x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+
+
+def draw_m3_tracks(cv, row, pads):
+    """The chain row's third-metal tracks and the feedthroughs from the channel up to them."""
+    Y = row.Y
+    for x, piece, net, vt in row.feeds:
+        vpad = -(PAD_A if pin_parity(x) else PAD_B)
+        cv.box('m2', x - 0.13, Y(vpad - 0.16), x + 0.13, Y(vpad + 0.16))
+        cv.box('via1', x - 0.075, Y(vpad - 0.075), x + 0.075, Y(vpad + 0.075))
+        cv.box('m1', x - 0.13, Y(vpad - 0.16), x + 0.13, Y(vpad + 0.16))
+        cv.box('m2', x - 0.07, Y(vpad), x + 0.07, Y(vt))
+        via23(cv, x, Y(vt))
+        pads[(x, piece)] = Y(vpad)
+    for net, (vt, x0, x1) in row.m3.items():
+        cv.box('m3', x0 - 0.17, Y(vt - 0.17), x1 + 0.17, Y(vt + 0.17))
 
 
 def drop(cv, row, x, v0, pads, net):
@@ -1204,10 +1247,18 @@ def draw(netlist, out, spread):
                 gxs = [sn(xl + gx) for gx in stN.gx]
                 r.bars.append((gxs[0], gxs[-1]))
                 r.nogate |= set(gxs[1:])
-                xo = [sn(xl + cx) for cx, c in zip(stN.cx, stN.contacts) if c not in RAILS]
-                if len(xo) > 1:
-                    r.joins.append((min(xo), max(xo)))
-                    r.noout |= set(xo) - {max(xo)}
+            # a gate's output at more than one contact: joined in the gap on the strap line,
+            # its one pin where the fewest input pins stand beside it
+            outs = (set(stN.contacts) & set(stP.contacts)) - set(RAILS)
+            for on in outs:
+                xo = sorted(set(sn(xl + cx) for cx, a, b in zip(stN.cx, stN.contacts, stP.contacts)
+                                if on in (a, b)))
+                if len(xo) < 2:
+                    continue
+                gpins = set(sn(xl + gx) for gx in stN.gx) - r.nogate
+                keep_x = min(xo, key=lambda x: (sum(abs(x - g) < PITCH + 0.01 for g in gpins), -x))
+                r.joins.append((xo[0], xo[-1]))
+                r.noout |= set(xo) - {keep_x}
     cellrows = [drow, crow]
     halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] + [r.halfwidth() for r in cellrows]) + 0.3)
 
@@ -1259,6 +1310,57 @@ def draw(netlist, out, spread):
         r.leaving = set(n for n in rownets if (len(rownets[n]) > 1 or n in ports or n in gated or
                         len(straps.get(n, ())) > 1) and n not in r.local and n not in RAILS)
         r.pins = cell_pins(r)
+    # ---- nets that run far along the phase generator: on third-metal tracks over the chain
+    # row, away from the channel's crowd; chain pins rise to them, each group of decoder pins
+    # reaches them through one feedthrough across the chain row ----
+    analog_nets = set(n for r in list(mosrows) + list(mrows) for n in rownets if id(r) in rownets[n])
+    vts = [v for v in (-0.7, 0.0, crow.far())]
+    busy = {v: [] for v in vts}
+    cand = []
+    for n in sorted(set(nn for _, nn in crow.pins + drow.pins)):
+        xs = [x for x, nn in crow.pins + drow.pins if nn == n]
+        if n in ports or n in analog_nets or n in RAILS or max(xs) - min(xs) < M3_SPAN:
+            continue
+        cand.append((max(xs) - min(xs), n))
+    taken_x = set(x for x, _ in crow.pins)
+    for _, n in sorted(cand, reverse=True):
+        cx = sorted(x for x, nn in crow.pins if nn == n)
+        dx = sorted(x for x, nn in drow.pins if nn == n)
+        groups = []
+        for x in dx:
+            if groups and x - groups[-1][-1] < 2.0:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        # a feedthrough at an odd pin place clear of every chain pin and other feedthrough
+        feeds = []
+        for gl in groups:
+            xm = sum(gl) / len(gl)
+            ks = sorted(range(-200, 201), key=lambda k: abs((2 * k + 1) * PITCH - xm))
+            for k in ks:
+                xf = sn((2 * k + 1) * PITCH)
+                if (abs(xf) < crow.halfwidth() - 0.5 and
+                        all(abs(xf - t) > 0.5 for t in taken_x | set(f for f, _ in feeds))):
+                    feeds.append((xf, gl))
+                    break
+        xs = cx + [f for f, _ in feeds]
+        lo, hi = min(xs), max(xs)
+        vt = next((v for v in vts if all(hi + 0.7 < a or lo - 0.7 > b for a, b in busy[v])), None)
+        if vt is None or len(feeds) != len(groups):
+            continue
+        busy[vt].append((lo, hi))
+        crow.m3[n] = (vt, lo, hi)
+        for x in cx:
+            crow.rises[(x, n)] = vt
+        crow.pins = [(x, nn) for x, nn in crow.pins if nn != n]
+        for k, (xf, gl) in enumerate(feeds):
+            piece = '%s#%d' % (n, k)
+            crow.feeds.append((xf, piece, n, vt))
+            crow.pins.append((xf, piece))
+            taken_x.add(xf)
+            for x in gl:
+                drow.rename[(x, n)] = piece
+        drow.pins = [(x, drow.rename.get((x, nn), nn)) for x, nn in drow.pins]
 
     # ---- channels, spines and tracks ----
     mimpairs = [(mrows[i], mrows[i + 1]) for i in range(0, len(mrows), 2)]
@@ -1384,6 +1486,7 @@ def draw(netlist, out, spread):
         rowpads[id(r)] = draw_mos_row(cv, r, halfw)
     for r in cellrows:
         rowpads[id(r)] = draw_cell_row(cv, r, halfw)
+    draw_m3_tracks(cv, crow, rowpads[id(crow)])
     use = {'VDD': [], 'VSS': []}
     rails = [('VSS' if r.kind == 'n' else 'VDD', r.y) for r in mosrows]
     rails += [(n, y) for r in cellrows for n, y in (('VSS', r.y), ('VDD', r.Y(r.far())))]
