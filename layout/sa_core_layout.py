@@ -20,8 +20,12 @@ Each row holds diffusion strips with vertical poly gates; every terminal that le
 rises on a first-metal stub into the channel that the row faces, where each net has a
 second-metal track (nets that do not overlap share a track, a net and its mirror image first);
 all pins sit on a 0.34 um grid, so facing pins meet exactly or not at all. A net used in more
-than one channel rises on a third-metal spine, mirrored nets at mirrored places and phase lines
-nearest the axis; the MIM channel's nets rise beside the MIM rows, 1.34 um clear of every capm.
+than one channel rises on a third-metal spine, mirrored nets at mirrored places and the phase
+lines in pairs of equal span about the axis; the MIM channel's nets rise beside the MIM rows,
+1.34 um clear of every capm. In the phase generator only the nets that leave a cell reach the
+channel, on second-metal drops; its nets that run far (pins more than M3_SPAN apart) take
+third-metal tracks over the chain row's rails instead. Channel tracks are narrow second metal
+(0.14 um at a 0.46 um pitch) with pads at their vias.
 VSS: the substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps
 and third-metal edge spines. Rows back to back share their rail.
 """
