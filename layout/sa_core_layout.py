@@ -116,6 +116,7 @@ SPINE_W = 0.34
 STRIP_GAP = 0.56    # diffusion gap between strips of one row
 WMAX_ANALOG = 2.0   # widest finger in the analog rows
 PITCH = 0.34        # every pin on this grid: facing pins meet exactly or not at all
+MIM_PINZ = 1.15     # a MIM row's bottom-plate pins: capm edge to the channel
 
 
 class Canvas:
@@ -426,7 +427,7 @@ class Row:
     def extent(self):
         """Distance from the rail centre (or capm base) to the row's channel-side edge."""
         if self.kind == 'mim':
-            return max(d['l'] for _, d, _ in self.units) + 2.35
+            return max(d['l'] for _, d, _ in self.units) + MIM_PINZ
         return DIFF_Y0 + self.wmax() + HEAD_GAP + LIC + 0.1 + 0.05
 
 
@@ -485,7 +486,6 @@ def row_pins(row):
     if row.kind == 'mim':
         for xu, d, _ in row.units:
             xt, xb = mim_pin_x(row, xu, d)
-            pins.append((xt, d['nets'][0]))
             pins.append((xb, d['nets'][1]))
         return pins
     rail = 'VSS' if row.kind == 'n' else 'VDD'
@@ -588,9 +588,13 @@ def draw_mos_row(cv, row, halfw):
     return pads
 
 
-def draw_mim_row(cv, row, plates):
-    """MIM units: third-metal bottom plates (one plate for neighbours on one net), capm, via3 on
-    the top plate, a fourth-metal strap to a landing 1.4 um clear of every capm, and both pins."""
+def draw_mim_row(cv, row, plates, spine_x, lines):
+    """MIM units: third-metal bottom plates (one plate for neighbours on one net), capm, the
+    bottom plates' pins into the channel; the top plates joined along the row in fourth metal,
+    one line for each side's top net over one half of every unit (via3 only under its own units),
+    each line run on to its net's spine, where a via3 takes it down; each net has the far half
+    in one row and the near half in the other, so both sides' lines are alike.
+    lines: (net, y) of every line, for the spines."""
     f, y0 = row.face, row.y
 
     def Y(v):
@@ -598,27 +602,40 @@ def draw_mim_row(cv, row, plates):
     pads = {}
     for (x0, x1, top) in plates:
         cv.box('m3', x0 - 0.14, Y(-0.14), x1 + 0.14, Y(top + 0.14))
+    l = max(d['l'] for _, d, _ in row.units)
+    tops = sorted(set(d['nets'][0] for _, d, _ in row.units), key=lambda n: (spine_x.get(n, 0), n))
+    # the side whose spine is on the left (side P) takes the far half in an upward row
+    half = {}
+    for i, n in enumerate(tops[:2]):
+        far = (i == 0) == (row.face > 0)
+        half[n] = (0.075, sn(l / 2 - 0.15)) if far else (sn(l / 2 + 0.15), sn(l - 0.075))
+    xs0 = min(xu for xu, _, _ in row.units)
+    xs1 = max(xu + d['w'] for xu, d, _ in row.units)
+    # each line runs along the row just outside the capm edge of its half, and reaches over
+    # its own units only, so the two sides' top plates see little of each other
+    strip = {}
+    for n, (a, b) in half.items():
+        xa, xb_ = xs0, xs1
+        if n in spine_x:
+            xa, xb_ = min(xa, spine_x[n] - 0.3), max(xb_, spine_x[n] + 0.3)
+        sa, sb = (-0.45, -0.1) if a < l / 2 else (l + 0.1, l + 0.45)
+        strip[n] = (sa, sb)
+        cv.box('m4', xa, Y(sa), xb_, Y(sb))
+        lines.append((n, sn(Y((sa + sb) / 2))))
     for xu, d, _ in row.units:
-        w, l = d['w'], d['l']
+        w = d['w']
         top, bot = d['nets'][0], d['nets'][1]
-        cv.box('capm', xu, Y(0), xu + w, Y(l))
+        cv.box('capm', xu, Y(0), xu + w, Y(d['l']))
+        a, b = half[top]
+        c = sn((a + b) / 2)
+        sa, sb = strip[top]
+        cv.box('m4', xu, Y(min(a, sa)), xu + w, Y(max(b, sb)))
         nx = max(1, int((w - 0.48) / 0.4) + 1)
-        ny = max(1, int((l - 0.48) / 0.4) + 1)
         sx = sn(xu + (w - (0.2 + (nx - 1) * 0.4)) / 2)
-        sy = sn((l - (0.2 + (ny - 1) * 0.4)) / 2)
         for i in range(nx):
-            for j in range(ny):
-                cv.box('via3', sx + i * 0.4, Y(sy + j * 0.4), sx + i * 0.4 + 0.2, Y(sy + j * 0.4 + 0.2))
-        cv.box('m4', sx - 0.065, Y(sy - 0.065), sx + (nx - 1) * 0.4 + 0.265, Y(sy + (ny - 1) * 0.4 + 0.265))
+            for vy in (c - 0.3, c + 0.1):
+                cv.box('via3', sx + i * 0.4, Y(vy), sx + i * 0.4 + 0.2, Y(vy + 0.2))
         xc, xb = mim_pin_x(row, xu, d)
-        cv.box('m4', xc - 0.2, Y(l / 2), xc + 0.2, Y(l + 2.265))
-        cv.box('m3', xc - 0.25, Y(l + 1.40), xc + 0.25, Y(l + 2.30))
-        cv.box('via3', xc - 0.1, Y(l + 2.0), xc + 0.1, Y(l + 2.2))
-        cv.box('via2', xc - 0.1, Y(l + 1.5), xc + 0.1, Y(l + 1.7))
-        cv.box('m2', xc - 0.14, Y(l + 1.415), xc + 0.14, Y(l + 2.25))
-        cv.box('via1', xc - 0.075, Y(l + 2.0), xc + 0.075, Y(l + 2.15))
-        cv.box('m1', xc - 0.13, Y(l + 1.915), xc + 0.13, Y(l + 2.235))
-        pads[(xc, top)] = Y(l + 2.075)
         cv.box('m3', xb - 0.165, Y(l), xb + 0.165, Y(l + 0.565))
         cv.box('via2', xb - 0.1, Y(l + 0.3), xb + 0.1, Y(l + 0.5))
         cv.box('m2', xb - 0.14, Y(l + 0.215), xb + 0.14, Y(l + 0.935))
@@ -1376,6 +1393,10 @@ def draw(netlist, out, spread):
     for i, ch in enumerate(chans):
         for x, n in ch['below'] + ch['above']:
             where.setdefault(n, {}).setdefault(i, []).append(x)
+    # the MIM top plates reach their spines along fourth-metal lines over the rows
+    for k, r in enumerate(mrows):
+        for xu, d, _ in r.units:
+            where.setdefault(d['nets'][0], {}).setdefault(k // 2, []).append(xu + d['w'] / 2)
     spine_nets = [n for n, d in where.items() if len(d) > 1 and n not in RAILS]
     slots = {}                      # slot index -> list of (ch_lo, ch_hi)
     spine_x = {}
@@ -1484,8 +1505,9 @@ def draw(netlist, out, spread):
         return set((sn(xl + gx), g) for xl, st in r.items for gx, g in zip(st.gx, st.gates))
     # ---- draw rows ----
     rowpads = {}
+    mimlines = []
     for r, pl in zip(mrows, plates):
-        rowpads[id(r)] = draw_mim_row(cv, r, pl)
+        rowpads[id(r)] = draw_mim_row(cv, r, pl, spine_x, mimlines)
     for r in mosrows:
         rowpads[id(r)] = draw_mos_row(cv, r, halfw)
     for r in cellrows:
@@ -1591,6 +1613,12 @@ def draw(netlist, out, spread):
                     cv.box('m2', a1 - 0.01, yt - h, b0 + 0.01, yt + h)
             for a0, a1, ah in lst:
                 cv.box('m2', a0, yt - ah, a1, yt + ah)
+    for n, yl in mimlines:
+        if n in spine_x:
+            xs = spine_x[n]
+            cv.box('via3', xs - 0.1, yl - 0.1, xs + 0.1, yl + 0.1)
+            cv.box('m3', xs - 0.19, yl - 0.19, xs + 0.19, yl + 0.19)
+            spine_y.setdefault(n, []).append(yl)
     for n, ys in spine_y.items():
         xs = spine_x[n]
         cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
