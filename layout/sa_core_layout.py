@@ -162,6 +162,16 @@ class Strip:
         self.gx = [sn((a + b) / 2) for a, b in zip(self.cx, self.cx[1:])]
         self.width = sn(self.cx[-1] + LIC / 2 + DIFF_END)
 
+    def space_min(self, lmax):
+        """Contact centres at the rules' least distance from each gate (off the pin grid: for
+        a strip none of whose terminals is a pin)."""
+        xs = [DIFF_END + LIC / 2]
+        for l in lmax:
+            xs.append(xs[-1] + 2 * sn(LIC / 2 + 0.06 + l / 2 + 0.0024))
+        self.cx = [sn(x) for x in xs]
+        self.gx = [sn((a + b) / 2) for a, b in zip(self.cx, self.cx[1:])]
+        self.width = sn(self.cx[-1] + LIC / 2 + DIFF_END)
+
     def mirrored(self, netmap=None):
         m = netmap or {}
         seq = [m.get(n, n) for n in reversed(self.seq)]
@@ -1230,8 +1240,29 @@ def draw(netlist, out, spread):
     x = -width / 2
     tapx = {}
     prev_out = None
-    for g, stN, stP in chain_g:
-        x = even_grid(x, stN)
+    # a long-gate stage whose input and output are plain links has no pin: its contacts sit at
+    # the rules' least distance, off the pin grid; the next stage goes back on the grid
+    gate_groups = {}
+    for gi_, g in enumerate(pg_groups):
+        for dn in g:
+            gate_groups.setdefault(devs[dn]['nets'][1], set()).add(gi_)
+    gidx = {id(g): gi_ for gi_, g in enumerate(pg_groups)}
+    nextc = None
+    for ci_, (g, stN, stP) in enumerate(chain_g):
+        ins_ = set(stN.gates)
+        outn_ = gate_output(devs, g)
+        nxt = chain_g[ci_ + 1][0] if ci_ + 1 < len(chain_g) else None
+        compact = (max(stN.ls + stP.ls) > 0.3 and prev_out is not None and ins_ == {prev_out[0]}
+                   and nxt is not None and outn_ not in ports and
+                   gate_groups.get(outn_) == {gidx[id(nxt)]})
+        if compact:
+            lmax = [max(a_, b_) for a_, b_ in zip(stN.ls, stP.ls)]
+            stN.space_min(lmax)
+            stP.space_min(lmax)
+            x = sn(nextc - stN.cx[0])
+        else:
+            x = even_grid(x if nextc is None else nextc - stN.cx[0], stN)
+        nextc = x + stN.cx[-1] + 2 * (LIC / 2 + DIFF_END) + 0.27
         crow.place_unit(x, stN, stP)
         ins = [n for n in stN.gates]
         outn = gate_output(devs, g)
@@ -1241,7 +1272,12 @@ def draw(netlist, out, spread):
         prev_out = (outn, max(xo))
         tapx[outn] = max(xo)
         chain_out = outn
-        x += unit_pitch(stN)
+    # centred on the axis, by whole pairs of pin places
+    shift = -2 * PITCH * round((crow.units[0][0] + crow.units[-1][0] + crow.units[-1][1].width) / 2 / (2 * PITCH))
+    crow.units = [(sn(xl + shift), a_, b_) for xl, a_, b_ in crow.units]
+    crow.items = [(sn(xl + shift), st) for xl, st in crow.items]
+    crow.links = [(sn(a_ + shift), sn(b_ + shift)) for a_, b_ in crow.links]
+    tapx = {k: sn(v + shift) for k, v in tapx.items()}
     # decoders: wanted at their tap's place, packed left to right, then pushed back from the
     # end; places in pin pitches of each cell's first contact (even, as in the chain row)
     order_d = sorted(dec_g, key=lambda n: (PG_TAP[n][0], PG_TAP[n][1]))
@@ -1250,6 +1286,8 @@ def draw(netlist, out, spread):
     ps = []
     for w0, wv in zip(want, ws):
         p = 2 * int(math.ceil((w0 / PITCH - wv / 2) / 2))
+        # not past the chain row's left end
+        p = max(p, 2 * int(math.ceil((crow.units[0][0] + crow.units[0][1].cx[0]) / PITCH / 2 - 1e-6)))
         if ps:
             p = max(p, ps[-1] + ws[len(ps) - 1])
         ps.append(p)
