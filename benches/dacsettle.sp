@@ -24,6 +24,9 @@
 *   t_store_ns       CLK falling to the start of storage (xsa.st rising), cycle 2, code 16
 *   t_code_ns        toggle case: CLK falling to VBP halfway between its old and new tap (code 31
 *                    to 0), the code's own delay through trimdac's predecoder
+*   code_settle_mv   toggle case: largest |VBP - vbpr|, |VBN - vbnr| 0.1 ns before phib rises
+*                    through 0.2 V (before the plate switches' gates start to kick the lines), in
+*                    cycles 2..6: how far each plate line is from its new tap when the plates return
 *   i_refh_ua        largest mean current the VREFH source delivers into trimdac over cycles 2..6
 *   i_refl_ua        largest mean current the VREFL source sinks from trimdac over cycles 2..6
 *                    (string current plus the charge the plates pump into their taps, less what
@@ -83,7 +86,7 @@ Cqb qb 0 10f
 Rsgp xsa.sp 0 1e12
 Rsgn xsa.sn 0 1e12
 Iac 0 xsa.pp dc 0 ac 1
-.save v(xsa.pp) v(xsa.pn) v(vbp) v(vbn) v(vbpr) v(vbnr) v(xsa.st) v(clk) v(vdd) i(vrl) i(vrh)
+.save v(xsa.pp) v(xsa.pn) v(vbp) v(vbn) v(vbpr) v(vbnr) v(xsa.st) v(xsa.phib) v(clk) v(vdd) i(vrl) i(vrh)
 .control
 set num_threads=1
 op
@@ -241,7 +244,25 @@ foreach case 0 15 16 31 116 99
     let e6 = (tsf - tsr)*1e9
   end
   let e7 = 0
+  let e8 = 0
   if $case = 99
+    let n = 2
+    while n <= 6
+      set nn = "$&n"
+      let tpb = -1
+      meas tran tpb when v(xsa.phib)=0.2 rise=$nn
+      if tpb > 0
+        let tpb = tpb - 0.1n
+        meas tran vpl find v(vbp) at=tpb
+        meas tran vnl find v(vbn) at=tpb
+        meas tran vplr find v(vbpr) at=tpb
+        meas tran vnlr find v(vbnr) at=tpb
+        let e8 = max(e8, max(abs(vpl - vplr), abs(vnl - vnlr))*1e3)
+      else
+        let bad = 1
+      end
+      let n = n + 1
+    end
 * code 31 from the 1st CLK fall to the 2nd; 31 -> 0 at the 2nd fall (5.435 ns) + 0.35 ns
     meas tran vhi find v(vbpr) at=5.3n
     meas tran vlo find v(vbpr) at=9.3n
@@ -264,6 +285,7 @@ foreach case 0 15 16 31 116 99
   set s5 = "$&e5"
   set s6 = "$&e6"
   set s7 = "$&e7"
+  set s8 = "$&e8"
   echo "dacsettle: case $case: plate error $s1 mV, differential $s2 mV; references $s3 uA in, $s4 uA out"
   setplot const
   if $s0
@@ -279,6 +301,7 @@ foreach case 0 15 16 31 116 99
   end
   if $case = 99
     let t_code_ns = $s7
+    let code_settle_mv = $s8
   end
 end
 alter @vtog[pulse] = [ 0 0 1.75n 70p 70p 3.93n 8n ]
@@ -296,7 +319,7 @@ else
   let step_min_mv = vecmin(st)
   let step_max_mv = vecmax(st)
   print plate_err_mv settle_diff_mv r_path_ohm tau_ns st_window_ns tau_window_ratio t_store_ns
-  print t_code_ns i_refh_ua i_refl_ua i_string_ua step_min_mv step_max_mv half_step_mv
+  print t_code_ns code_settle_mv i_refh_ua i_refl_ua i_string_ua step_min_mv step_max_mv half_step_mv
 end
 .endc
 .end
