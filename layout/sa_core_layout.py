@@ -790,6 +790,7 @@ class CellRow(Row):
         self.joins = []          # (x_a, x_b): a gate's outputs joined in the gap
         self.noout = set()       # output places joined to another that carries the pin
         self.rises = {}          # (x, net) -> v: pins that rise to their third-metal track
+        self.padoff = {}         # gate x -> x of its contact over the rail contact beside it
         self.rename = {}         # (x, net) -> the channel piece of a net on a third-metal track
         self.feeds = []          # (x, piece, net, v): from the channel up to a track
         self.m3 = {}             # net -> (v, x0, x1): third-metal tracks over the chain row
@@ -895,6 +896,16 @@ def draw_cell_row(cv, row, halfw):
             cv.box('poly', x - lN / 2, Y(vn - wN - 0.13), x + lN / 2, Y(ym))
             cv.box('poly', x - lP / 2, Y(ym), x + lP / 2, Y(vp + wP + 0.13))
             if x in row.nogate:
+                continue
+            if x in row.padoff:
+                # the contact over the rail contact beside the gate, on a poly arm
+                xp = row.padoff[x]
+                cv.box('poly', min(xp - 0.165, x - lN / 2), Y(ypc - 0.135), max(xp + 0.165, x + lN / 2), Y(ypc + 0.135))
+                cv.box('licon', xp - LIC / 2, Y(ypc - LIC / 2), xp + LIC / 2, Y(ypc + LIC / 2))
+                cv.box('li', xp - 0.165, Y(ypc - LIC / 2), xp + 0.165, Y(ypc + LIC / 2))
+                if x in linked:
+                    xc = linked[x]
+                    cv.box('li', min(xp, xc) - LIC / 2, Y(ypc - LIC / 2), max(xp, xc) + LIC / 2, Y(ypc + LIC / 2))
                 continue
             pw = max(0.27, lN, lP)
             cv.box('poly', x - pw / 2, Y(ypc - 0.165), x + pw / 2, Y(ypc + 0.165))
@@ -1252,14 +1263,22 @@ def draw(netlist, out, spread):
         ins_ = set(stN.gates)
         outn_ = gate_output(devs, g)
         nxt = chain_g[ci_ + 1][0] if ci_ + 1 < len(chain_g) else None
-        compact = (max(stN.ls + stP.ls) > 0.3 and prev_out is not None and ins_ == {prev_out[0]}
-                   and nxt is not None and outn_ not in ports and
-                   gate_groups.get(outn_) == {gidx[id(nxt)]})
+        compact = (prev_out is not None and ins_ == {prev_out[0]} and len(stN.gates) == 1 and
+                   stN.contacts[0] == 'VSS' and stP.contacts[0] == 'VDD')
         if compact:
+            # its input contacted over its own rail contact, so the link from the stage before
+            # is short and the contacts may sit at the rules' least distance from the gate
             lmax = [max(a_, b_) for a_, b_ in zip(stN.ls, stP.ls)]
             stN.space_min(lmax)
             stP.space_min(lmax)
             x = sn(nextc - stN.cx[0])
+            plain = (nxt is not None and outn_ not in ports and
+                     gate_groups.get(outn_) == {gidx[id(nxt)]})
+            if not plain:
+                # a tap: its output on an even pin place
+                yx = 2 * PITCH * math.ceil((x + stN.cx[-1]) / (2 * PITCH) - 1e-6)
+                x = sn(yx - stN.cx[-1])
+            crow.padoff[sn(x + stN.gx[0])] = sn(x + stN.cx[0])
         else:
             x = even_grid(x if nextc is None else nextc - stN.cx[0], stN)
         nextc = x + stN.cx[-1] + 2 * (LIC / 2 + DIFF_END) + 0.27
@@ -1277,6 +1296,7 @@ def draw(netlist, out, spread):
     crow.units = [(sn(xl + shift), a_, b_) for xl, a_, b_ in crow.units]
     crow.items = [(sn(xl + shift), st) for xl, st in crow.items]
     crow.links = [(sn(a_ + shift), sn(b_ + shift)) for a_, b_ in crow.links]
+    crow.padoff = {sn(a_ + shift): sn(b_ + shift) for a_, b_ in crow.padoff.items()}
     tapx = {k: sn(v + shift) for k, v in tapx.items()}
     # decoders: wanted at their tap's place, packed left to right, then pushed back from the
     # end; places in pin pitches of each cell's first contact (even, as in the chain row)
@@ -1319,7 +1339,9 @@ def draw(netlist, out, spread):
                 r.joins.append((xo[0], xo[-1]))
                 r.noout |= set(xo) - {keep_x}
     cellrows = [drow, crow]
-    halfw = sn(max([halfw, keep + 3 * SPINE_P + 0.3] + [r.halfwidth() for r in cellrows]) + 0.3)
+    # the core holds every row, and beside the MIM block's keep-out the two spines a side of its
+    # top- and bottom-plate nets
+    halfw = sn(max([halfw, keep + 2 * SPINE_P + 0.3] + [r.halfwidth() for r in cellrows]) + 0.3)
 
     # ---- series nodes inside one strip need no pin ----
     mosrows = list(analog_rows)
