@@ -91,13 +91,14 @@ XMDSP3 dsb st xDS VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd
 XMDSN1 dsb d2 xDN VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMDSN2 xDN d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMDSN3 dsb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* st (storage window): NOR3(d19, d24, ck): d19 .. d24 (about 1.0 ns at tt) and only while CLK is
-* low (the guard: a read is never stored); drives one AOI input; series PMOS 2.52 so that storage
-* starts within 10 ps of d19
-XMSP1 xS1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* st (storage window): NOR3(d19, d24, CLK): d19 .. d24 (about 1.0 ns at tt) and only while CLK
+* is low (the guard: a read is never stored; CLK itself, not ck, so that the guard ends storage
+* two gate delays after CLK rises, before the wordline); drives one AOI input; series PMOS 2.52 so
+* that storage starts within 10 ps of d19
+XMSP1 xS1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XMSP2 xS2 d19 xS1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XMSP3 st d24 xS2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMSN1 st ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN1 st CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSN2 st d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSN3 st d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * dpb (Di precharge off while high): NOR(ck, d16): from CLK fall until the latch has resolved
