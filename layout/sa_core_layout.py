@@ -117,6 +117,8 @@ STRIP_GAP = 0.56    # diffusion gap between strips of one row
 WMAX_ANALOG = 2.0   # widest finger in the analog rows
 PITCH = 0.34        # every pin on this grid: facing pins meet exactly or not at all
 MIM_PINZ = 1.15     # a MIM row's bottom-plate pins: capm edge to the channel
+M4_SPINE0 = 0.6     # the MIM block's fourth-metal spines: the first from its widest row's edge
+M4_SPINE_P = 0.8    # and their pitch (0.4 um wide, 0.3 um from the fourth-metal lines' ends)
 
 
 class Canvas:
@@ -1339,9 +1341,10 @@ def draw(netlist, out, spread):
                 r.joins.append((xo[0], xo[-1]))
                 r.noout |= set(xo) - {keep_x}
     cellrows = [drow, crow]
-    # the core holds every row, and beside the MIM block's keep-out the two spines a side of its
-    # top- and bottom-plate nets
-    halfw = sn(max([halfw, keep + 2 * SPINE_P + 0.3] + [r.halfwidth() for r in cellrows]) + 0.3)
+    # the core holds every row, and beside the MIM block the two spines a side of its top- and
+    # bottom-plate nets; the third-metal edge spines 1.34 um from every capm
+    halfw = sn(max([halfw, mim_half + M4_SPINE0 + M4_SPINE_P + 0.5,
+                    mim_half + 1.34 + 0.25 - 0.6] + [r.halfwidth() for r in cellrows]) + 0.3)
 
     # ---- series nodes inside one strip need no pin ----
     mosrows = list(analog_rows)
@@ -1475,6 +1478,20 @@ def draw(netlist, out, spread):
         return sum(xs) / len(xs)
     # mirrored nets first, in pairs at mirrored slots; then the nets of the axis
     done = set()
+    # the MIM block's nets rise on fourth-metal spines right beside its widest row (fourth metal
+    # may pass a capm closely; third metal keeps 1.34 um): the top-plate net beside the row, its
+    # bottom-plate net outside it, side P left
+    m4sp = {}
+    for d in devs.values():
+        if 'cap_mim' in d['model']:
+            for j, n in enumerate(d['nets']):
+                if n not in RAILS and n in where:
+                    m4sp[n] = j
+    for n, j in m4sp.items():
+        m = netmirror.get(n, n)
+        side = -1 if mean_x(n) < mean_x(m) or (mean_x(n) == mean_x(m) and n < m) else 1
+        spine_x[n] = sn(side * (mim_half + M4_SPINE0 + j * M4_SPINE_P))
+        done.add(n)
     order_nets = sorted(spine_nets, key=lambda n: (abs(mean_x(n)) < 0.5, -(max(where[n]) - min(where[n]))))
     # the phase lines serve both sides: in pairs of equal channel span at mirrored slots about
     # the axis (the widest spans outermost, beside the mirrored nets), a lone one on the axis,
@@ -1673,14 +1690,21 @@ def draw(netlist, out, spread):
                     cv.box('m2', a1 - 0.01, yt - h, b0 + 0.01, yt + h)
             for a0, a1, ah in lst:
                 cv.box('m2', a0, yt - ah, a1, yt + ah)
+    for n, ys in list(spine_y.items()):
+        if n in m4sp:
+            # each channel via of a fourth-metal spine goes on up: third-metal pad, via3
+            for yv in ys:
+                xs = spine_x[n]
+                cv.box('m3', xs - 0.25, yv - 0.25, xs + 0.25, yv + 0.25)
+                cv.box('via3', xs - 0.1, yv - 0.1, xs + 0.1, yv + 0.1)
     for n, yl in mimlines:
         if n in spine_x:
-            xs = spine_x[n]
-            cv.box('via3', xs - 0.1, yl - 0.1, xs + 0.1, yl + 0.1)
-            cv.box('m3', xs - 0.19, yl - 0.19, xs + 0.19, yl + 0.19)
             spine_y.setdefault(n, []).append(yl)
     for n, ys in spine_y.items():
         xs = spine_x[n]
+        if n in m4sp:
+            cv.box('m4', xs - 0.2, min(ys) - 0.2, xs + 0.2, max(ys) + 0.2)
+            continue
         cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
     for s in (-1, 1):
         cv.box('m1', s * xe - 0.25, min(use['VSS']) - 0.2, s * xe + 0.25, max(use['VSS']) + 0.2)
