@@ -774,7 +774,7 @@ GAP_CHAIN = 0.68    # the same in the chain row: poly contact to PMOS diffusion 
 PAD_A = 0.50        # channel pads past the rail: gates on odd pin places, contacts on even
 PAD_B = 0.96
 CELL_WMAX = 1.26    # widest finger in the chain row (the clock inverter is folded)
-M3_SPAN = 6.0       # a phase-generator net whose pins span more runs in third metal
+M3_SPAN = 10.0      # a phase-generator net whose pins span more runs in third metal
 
 
 class CellRow(Row):
