@@ -5,8 +5,8 @@ prevdata: shift of a small read's trip point by the previous read or write, insi
 * Clock: T = 4 ns, CLK high 1.2 ns between half-supply points, 70 ps edges, through 200 ohm; cycle
 * k rises at k*T. Wordlines rise 125 ps after CLK rises and fall at CLK fall (50 ps edges, 200 ohm);
 * WE and DIN change 2 ns after the CLK fall before their cycle (70 ps edges, 200 ohm).
-* Cycles: k = 0, 1 start (no wordline; the first evaluation is unstored). Then seven rounds
-* j = 0..6 of eight cycles from k = 2 + 8j, each a history cycle and a small read after it:
+* Cycles: k = 0, 1 start (no wordline; the first evaluation is unstored). Then eight rounds
+* j = 0..7 of eight cycles from k = 2 + 8j, each a history cycle and a small read after it:
 *   history h = 0  read A0 (a 1)               small read s0
 *   history h = 1  read A1 (a 0)               small read s1
 *   history h = 2  write A0 <- 1 (WE, DIN = 1)  small read s2
@@ -17,13 +17,13 @@ prevdata: shift of a small read's trip point by the previous read or write, insi
 * edges) and PCHB is high: vx > 0 pulls BLBA (INN falls), vx < 0 pulls BLA (bitlines only fall).
 * vx in bench units gives about 0.65 mV at sa_core's inputs a mV at tt; the bench measures that
 * gain, k_in, as d(BLM - BLMB at latch fire)/d(vx) over the first two small reads after a read of
-* a 1 (vx 0 and +-8 mV), and prints every trip point at the inputs (k_in * vx).
+* a 1 (vx 0 and +-16 mV), and prints every trip point at the inputs (k_in * vx).
 * Searches: one successive approximation for each history h (vd0..vd3, bench integrators, 1 pF):
-* the small read of round j moves its vd against Q by 8 mV / 2^j (Q = 1: the trip lies below),
+* the small read of round j moves its vd against Q by 16 mV / 2^j (Q = 1: the trip lies below),
 * in a bench window 0.30..0.22 ns before the next CLK rise, where Q has settled (the bench checks
-* Q there equals Q at the rise). Seven decisions: range +-15.9 mV (the trim code is fixed: the
-* range holds the uncalibrated offset and the held rows' leakage), last step 0.125 mV (bench
-* units; about 0.08 mV at the inputs).
+* Q there equals Q at the rise). Eight decisions: range +-31.9 mV (the trim code is fixed: the
+* range holds the uncalibrated offset and the held rows' leakage, about -15 mV in these units at
+* sf_hot), last step 0.125 mV (bench units; about 0.08 mV at the inputs).
 * Figures (all from this simulation; schematic, transistors):
 *   trip_r1_mv, trip_r0_mv, trip_w1_mv, trip_w0_mv  the trip points at the inputs after a read of
 *                   a 1, a read of a 0, a write of a 1, a write of a 0 (mV, INP - INN; shown)
@@ -34,7 +34,7 @@ prevdata: shift of a small read's trip point by the previous read or write, insi
 *   bitline_split_mv  the larger of the two: the bitline_split_storage row's figure
 *   k_in            gain of the bench's input to the inputs at latch fire (shown)
 *   n_hist_wrong    history reads that decided against their cell (0 expected; shown)
-* No trip or shift figure if a search ended at its range (|vd| > 15.8 mV), a history read decided
+* No trip or shift figure if a search ended at its range (|vd| > 31.8 mV), a history read decided
 * wrong, Q changed inside a sampling window or a phase was not measured; no split figure if st was
 * not measured. Every measure is preset to a sentinel and checked.
 * Ideal elements are the bench's stimulus only (sources, the integrators, the input windows);
@@ -96,16 +96,16 @@ Vmask mask 0 pulse(0 1 125p 50p 50p 1.035n {tper})
 Bgate gate 0 V = min(max(v(xcol.pchb)/{vdd}, 0), 1)*v(mask)
 Bibla xcol.bla 0 I = 70e-6*max(-v(vx), 0)*v(gate)
 Biblba xcol.blba 0 I = 70e-6*max(v(vx), 0)*v(gate)
-* ---- searches: history h's window 0.30..0.22 ns before CLK rise k = 4 + 8j + 2h, step 8 mV / 2^j ----
+* ---- searches: history h's window 0.30..0.22 ns before CLK rise k = 4 + 8j + 2h, step 16 mV / 2^j ----
 Bdq dq 0 V = v(q) > {vdd/2} ? 1 : 0
 Vw0 w0 0 pulse(0 1 15.735n 10p 10p 0.07n 32n)
 Vw1 w1 0 pulse(0 1 23.735n 10p 10p 0.07n 32n)
 Vw2 w2 0 pulse(0 1 31.735n 10p 10p 0.07n 32n)
 Vw3 w3 0 pulse(0 1 39.735n 10p 10p 0.07n 32n)
-Bi0 0 vd0 I = 1e-12*v(w0)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 14.38e-9)/32e-9))/0.08e-9
-Bi1 0 vd1 I = 1e-12*v(w1)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 22.38e-9)/32e-9))/0.08e-9
-Bi2 0 vd2 I = 1e-12*v(w2)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 30.38e-9)/32e-9))/0.08e-9
-Bi3 0 vd3 I = 1e-12*v(w3)*(1 - 2*v(dq))*8e-3*pow(0.5, floor((time - 38.38e-9)/32e-9))/0.08e-9
+Bi0 0 vd0 I = 1e-12*v(w0)*(1 - 2*v(dq))*16e-3*pow(0.5, floor((time - 14.38e-9)/32e-9))/0.08e-9
+Bi1 0 vd1 I = 1e-12*v(w1)*(1 - 2*v(dq))*16e-3*pow(0.5, floor((time - 22.38e-9)/32e-9))/0.08e-9
+Bi2 0 vd2 I = 1e-12*v(w2)*(1 - 2*v(dq))*16e-3*pow(0.5, floor((time - 30.38e-9)/32e-9))/0.08e-9
+Bi3 0 vd3 I = 1e-12*v(w3)*(1 - 2*v(dq))*16e-3*pow(0.5, floor((time - 38.38e-9)/32e-9))/0.08e-9
 Cv0 vd0 0 1p
 Cv1 vd1 0 1p
 Cv2 vd2 0 1p
@@ -118,8 +118,8 @@ Rv3 vd3 0 1e15
 + v(xcol.xsa.st) v(xcol.xsa.phil) v(xcol.pchb) v(wl0a) v(wl1a) v(we)
 .control
 set num_threads=1
-* 58 cycles and the last decision's CLK rise; TSTEP 50 ps, the error control sets the step
-tran 50p 232.1n
+* 66 cycles and the last decision's CLK rise; TSTEP 50 ps, the error control sets the step
+tran 50p 264.1n
 let hv = v(vdd)[0]/2
 let tenth = v(vdd)[0]/10
 let nend = length(v(vd0)) - 1
@@ -135,7 +135,7 @@ let dvf01 = -9
 let vx00 = -9
 let vx01 = -9
 let j = 0
-while j le 6
+while j le 7
   let h = 0
   while h le 3
     * history cycle kh (rise kh + 1, fall kh + 1), small read kh + 1, its decision at rise kh + 3
@@ -210,7 +210,7 @@ while j le 6
 end
 print n_hist_wrong n_unsettled nmiss
 * ---- bitline split at storage start ----
-if nst eq 28
+if nst eq 32
   let bitline_split_mv = max(split_read_mv, split_write_mv)
   print split_read_mv split_write_mv bitline_split_mv
 else
@@ -224,8 +224,8 @@ let vd3_mv = v(vd3)[nend]*1e3
 print vd0_mv vd1_mv vd2_mv vd3_mv
 let kok = (dvf00 gt -5) and (dvf01 gt -5) and (abs(vx01 - vx00) gt 1e-3)
 let sok = kok and (nmiss eq 0) and (n_hist_wrong eq 0) and (n_unsettled eq 0)
-if (abs(vd0_mv) gt 15.8) or (abs(vd1_mv) gt 15.8) or (abs(vd2_mv) gt 15.8) or (abs(vd3_mv) gt 15.8)
-  echo "prevdata: a search ended at its +-16 mV range: no trip point"
+if (abs(vd0_mv) gt 31.8) or (abs(vd1_mv) gt 31.8) or (abs(vd2_mv) gt 31.8) or (abs(vd3_mv) gt 31.8)
+  echo "prevdata: a search ended at its +-32 mV range: no trip point"
   let sok = 0
 end
 if sok
