@@ -724,7 +724,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
         # side with like neighbours
         first = set(mir.get(n) for n, tt in track.items() if tt == t - 1)
         for n in sorted((n for n in left if preds[n] <= done),
-                        key=lambda n: (n not in first, need[n][0])):
+                        key=lambda n: (n not in first, need[n][0], n)):
             if n in placed or not fits(n):
                 continue
             occ.append(need[n])
@@ -755,6 +755,21 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
                 if all(trial[p] < trial[n] for n in trial for p in preds[n]):
                     track = trial
                     bytrack[k + 1], bytrack[k + 2], bytrack[k + 3] = [b], [b2], [a2]
+    # a mirrored pair beside a lone net of neither side, s a a', becomes a s a': each net of the
+    # pair then has the same neighbours
+    for k in range(t - 2):
+        lst = [bytrack.get(k + i, []) for i in range(3)]
+        if not all(len(v) == 1 for v in lst):
+            continue
+        x0, x1, x2 = (v[0] for v in lst)
+        for sym, a, b in ((x0, x1, x2), (x2, x0, x1)):
+            if mir.get(a) == b and a != b and sym not in mir:
+                trial = dict(track)
+                trial[a], trial[sym], trial[b] = k, k + 1, k + 2
+                if all(trial[p] < trial[n] for n in trial for p in preds[n]):
+                    track = trial
+                    bytrack[k], bytrack[k + 1], bytrack[k + 2] = [a], [sym], [b]
+                break
     ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
     return t
 
@@ -1492,7 +1507,7 @@ def draw(netlist, out, spread):
         side = -1 if mean_x(n) < mean_x(m) or (mean_x(n) == mean_x(m) and n < m) else 1
         spine_x[n] = sn(side * (mim_half + M4_SPINE0 + j * M4_SPINE_P))
         done.add(n)
-    order_nets = sorted(spine_nets, key=lambda n: (abs(mean_x(n)) < 0.5, -(max(where[n]) - min(where[n]))))
+    order_nets = sorted(spine_nets, key=lambda n: (abs(mean_x(n)) < 0.5, -(max(where[n]) - min(where[n])), n))
     # the phase lines serve both sides: in pairs of equal channel span at mirrored slots about
     # the axis (the widest spans outermost, beside the mirrored nets), a lone one on the axis,
     # so each mirrored net sees the same neighbours as its image
