@@ -85,10 +85,10 @@ Vrst rsts 0 pwl(0 0 5.7n 0 5.77n {vdd})
 Rrst rsts rst_n 1k
 Vcal cals 0 {vdd}
 Rcal cals cal 1k
-* ---- trim string references: vbmid 0.09 V +- 15.5 mV through 20 ohm (reference buffers) ----
-Vrl rl 0 {0.09 - 15.5m}
+* ---- trim string references: vbmid 0.09 V +- 16 mV (32 segments of 1 mV) through 20 ohm (reference buffers) ----
+Vrl rl 0 {0.09 - 16m}
 Rrl rl vrefl 20
-Vrh rh 0 {0.09 + 15.5m}
+Vrh rh 0 {0.09 + 16m}
 Rrh rh vrefh 20
 * ---- every wordline low, SEL = 0 (column A), no write: through their driver impedances ----
 Rwl0a vss wl0a 200

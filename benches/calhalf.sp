@@ -53,9 +53,9 @@ Rcal cals cal 1k
 Vhold holds 0 pwl(0 {vdd} 177n {vdd} 177.07n 0)
 Rhold holds hold 1k
 
-* references for the trim string: vbmid 0.09 V +- 15.5 mV, through 20 ohm
-Vrl vrls 0 {0.09 - 0.0155}
-Vrh vrhs 0 {0.09 + 0.0155}
+* references for the trim string: vbmid 0.09 V +- 16 mV (32 segments of 1 mV), through 20 ohm
+Vrl vrls 0 {0.09 - 0.016}
+Vrh vrhs 0 {0.09 + 0.016}
 Rrl vrls vrefl 20
 Rrh vrhs vrefh 20
 

@@ -13,9 +13,11 @@ declare -A block=([bitline]="bitcol, pch, wdrv (read swing, held-cell leakage, w
                   [dacsettle]="trimdac with sa_core's plates (settling at storage end)"
                   [access]="column (wordline rise to Q)"
                   [idle]="sa_core (current with the clock stopped)")
-out=build/crossings; mkdir -p "$out"
-for b in "${!block[@]}"; do for c in $corners; do echo "$b $c"; done; done |
-  xargs -P "$jobs" -n 2 sh -c 'signoff sim '"$cfg"' "$0" --corner "$1" --samples 0 > '"$out"'/"$0"_"$1".log 2>&1; echo $? > '"$out"'/"$0"_"$1".rc'
+out=build/crossings; rm -rf "$out"; mkdir -p "$out"
+# one signoff sim over every bench and corner (it shares the cores itself; one folder for its runs)
+signoff sim "$cfg" bitline offset dacsettle access idle --corner "${corners// /,}" --samples 0 \
+  -j "$jobs" --out "$out/sim" > "$out/all.log" 2>&1
+echo $? > "$out/all.rc"
 {
   echo "# Crossings"
   echo
@@ -30,9 +32,8 @@ for b in "${!block[@]}"; do for c in $corners; do echo "$b $c"; done; done |
     echo "## $b: ${block[$b]}"
     echo
     for c in $corners; do
-      log=$out/${b}_$c.log
-      line=$(grep -E "^$b $c: " "$log" | tail -1)
-      [ -n "$line" ] || line="no figure printed (exit $(cat "$out/${b}_$c.rc")): $(grep -iE 'error|fail' "$log" | head -1)"
+      line=$(grep -E "^$b $c: " "$out/all.log" | tail -1)
+      [ -n "$line" ] || line="no line printed for this bench and corner (signoff sim exit $(cat "$out/all.rc"))"
       echo "- \`signoff sim $cfg $b --corner $c --samples 0\`"
       echo "  - $line"
     done

@@ -85,9 +85,9 @@ Vclk clks 0 pwl(0 0 {rk(0)} 0 {rk(0)+tedge} {vdd} {fk(0)} {vdd} {fk(0)+tedge} 0
 Rclk clks clk 200
 Rclkp1 clks clkp1 200
 Rclkp2 clks clkp2 200
-* ---- trim string references: vbmid 0.09 V +- 15.5 mV, 20 ohm to each DAC ----
-Vrl rl 0 {0.09 - 15.5m}
-Vrh rh 0 {0.09 + 15.5m}
+* ---- trim string references: vbmid 0.09 V +- 16 mV (32 segments of 1 mV), 20 ohm to each DAC ----
+Vrl rl 0 {0.09 - 16m}
+Vrh rh 0 {0.09 + 16m}
 Rrl rl vrefl 20
 Rrh rh vrefh 20
 Rrl1 rl vrefl1 20

@@ -53,9 +53,9 @@ Vss vss 0 0
 Vclk clks 0 pulse(0 {vdd} 0.5n 70p 70p 1.13n 4n)
 Rclk clks clk 200
 
-* references for the trim string: vbmid 0.09 V +- 15.5 mV, through 20 ohm
-Vrl vrls 0 {0.09 - 0.0155}
-Vrh vrhs 0 {0.09 + 0.0155}
+* references for the trim string: vbmid 0.09 V +- 16 mV (32 segments of 1 mV), through 20 ohm
+Vrl vrls 0 {0.09 - 0.016}
+Vrh vrhs 0 {0.09 + 0.016}
 Rrl vrls vrefl 20
 Rrh vrhs vrefh 20
 * trim code 10000 and CALEQ low, through 1 kohm

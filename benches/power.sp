@@ -31,10 +31,10 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clks 0 pulse(0 {vdd} 0 {tedge} {tedge} {tch-tedge} {tper})
 Rclk clks clk 200
-* trim string references: vbmid 0.09 V +- 15.5 mV through 20 ohm (not counted)
-Vrl rl 0 {0.09 - 15.5m}
+* trim string references: vbmid 0.09 V +- 16 mV (32 segments of 1 mV) through 20 ohm (not counted)
+Vrl rl 0 {0.09 - 16m}
 Rrl rl vrefl 20
-Vrh rh 0 {0.09 + 15.5m}
+Vrh rh 0 {0.09 + 16m}
 Rrh rh vrefh 20
 * trim code 10000 and static controls through 1 kohm from the bench supply (not counted)
 Rt4 vdd t4 1k

@@ -31,10 +31,10 @@ Vrst rsts 0 pwl(0 0 {rk(1)+tch+0.5n} 0 {rk(1)+tch+0.5n+tedge} {vdd})
 Rrst rsts rst_n 1k
 Vcal cals 0 {vdd}
 Rcal cals cal 1k
-* ---- trim string references: vbmid 0.09 V +- 15.5 mV through 20 ohm (reference buffers) ----
-Vrl rl 0 {0.09 - 15.5m}
+* ---- trim string references: vbmid 0.09 V +- 16 mV (32 segments of 1 mV) through 20 ohm (reference buffers) ----
+Vrl rl 0 {0.09 - 16m}
 Rrl rl vrefl 20
-Vrh rh 0 {0.09 + 15.5m}
+Vrh rh 0 {0.09 + 16m}
 Rrh rh vrefh 20
 * ---- wordlines (50 ps edges, 200 ohm): A0 k24 m0 m4; A1 k25 m1 m6; B0 k26 m2 m5 m7; B1 k27 m3 ----
 Vwl0a wl0as 0 pwl(0 0 {wu(rk(24))} 0 {wu(rk(24))+50p} {vdd} {wd(rk(24))} {vdd} {wd(rk(24))+50p} 0
