@@ -236,10 +236,11 @@ def abba_islands(dA, dB, wmax, rail):
     half = n // 2
     # sources at the island ends: each side's drain then has the same contacts (two shared)
     a_left = Strip(kind_of(dA), fingers(dA, half, 's'), wf, [dA['l']] * half, tag=dA['name'])
-    b_mid = Strip(kind_of(dB), fingers(dB, n, 's'), wf, [dB['l']] * n, tag=dB['name'])
+    # B in two islands like A, so that each side's source has the same four end contacts
+    b_mid = Strip(kind_of(dB), fingers(dB, half, 's'), wf, [dB['l']] * half, tag=dB['name'])
     a_right = a_left.mirrored()
     dummy = Strip(kind_of(dA), [rail, rail, rail], wf, [dA['l']], tag='dummy')
-    return [dummy, a_left, b_mid, a_right, dummy]
+    return [dummy, a_left, b_mid, b_mid.mirrored(), a_right, dummy]
 
 
 def abba_pairs(dA, dB, wmax, rail):
@@ -256,16 +257,18 @@ def abba_pairs(dA, dB, wmax, rail):
 
 
 def abba_shared(dA, dB, rail):
-    """A B B A in one strip for a pair sharing its source (the latch's input pair on the tail):
-    [dA gA s gB dB gB s gA dA], with shorted dummy islands at both ends."""
+    """A B B A for a pair sharing its source (the latch's input pair on the tail) in two
+    islands mirrored about the axis, [dA gA s gB dB] [dB gB s gA dA], so that both drains sit at
+    island ends (equal junctions and contacts on both sides); shorted dummy islands at both
+    ends."""
     dA_, gA, s = dA['nets'][:3]
     dB_, gB, sB = dB['nets'][:3]
     assert s == sB, 'shared ABBA needs a common source'
     wf = dA['w'] / 2
     l = dA['l']
-    seq = [dA_, gA, s, gB, dB_, gB, s, gA, dA_]
+    half = Strip(kind_of(dA), [dA_, gA, s, gB, dB_], wf, [l] * 2, tag=dA['name'] + dB['name'])
     dummy = Strip(kind_of(dA), [rail, rail, rail], wf, [l], tag='dummy')
-    return [dummy, Strip(kind_of(dA), seq, wf, [l] * 4, tag=dA['name'] + dB['name']), dummy]
+    return [dummy, half, half.mirrored(), dummy]
 
 
 # ---------------------------------------------------------------------------- CMOS gates
@@ -454,15 +457,22 @@ def place_mirrored(row, center, pairs, gap=STRIP_GAP, start=0.0):
     start += row.spread * PITCH
     """center: a symmetric group of strips laid left to right about x = 0; pairs: (left, right)
     strips placed outward, the left one a mirror image of the right. Pins stay on the grid."""
-    xs, x = [], 0.0
-    for st in center:
-        x = on_grid(x, st)
-        xs.append(x)
-        x += st.width + gap
+    for extra in (0.0, PITCH):
+        # an even group whose pins span an odd count of grid steps: one step more at its middle
+        xs, x = [], 0.0
+        for i, st in enumerate(center):
+            if i == len(center) // 2 and len(center) % 2 == 0:
+                x += extra
+            x = on_grid(x, st)
+            xs.append(x)
+            x += st.width + gap
+        if center:
+            c0 = xs[0] + center[0].cx[0]
+            c1 = xs[-1] + center[-1].cx[-1]
+            shift = -(c0 + c1) / 2
+            if abs(shift / PITCH - round(shift / PITCH)) < 1e-6:
+                break
     if center:
-        c0 = xs[0] + center[0].cx[0]
-        c1 = xs[-1] + center[-1].cx[-1]
-        shift = -(c0 + c1) / 2
         assert abs(shift / PITCH - round(shift / PITCH)) < 1e-6, 'centre group off the grid'
         for xv, st in zip(xs, center):
             row.place(xv + shift, st)
@@ -680,7 +690,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
     for n, xs in nets.items():
         span = set(xs)
         if n in spine_x:
-            span.add(spine_x[n])
+            span |= set(spine_x[n])
         if n in edge:
             span |= set(edge[n])
         x0 = min(xs)
@@ -700,6 +710,12 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
             lb, rb = need[b]
             need[a] = (min(la, -rb), max(ra, -lb))
             need[b] = (min(lb, -ra), max(rb, -la))
+    # where mirrored nets run, every net of neither side spans alike about the axis, so that it
+    # lies over both images equally
+    if any((netmirror or {}).get(n, n) != n for n in need):
+        for n, (a, b) in list(need.items()):
+            if (netmirror or {}).get(n, n) == n and n not in edge:
+                need[n] = (min(a, -b), max(b, -a))
     preds = {n: set() for n in need}
     for xb, nb in below:
         for xa, na in above:
@@ -770,8 +786,57 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
                     track = trial
                     bytrack[k], bytrack[k + 1], bytrack[k + 2] = [a], [sym], [b]
                 break
+    track, t, shields = shield_tracks(need, track, mir, edge)
     ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
+    ch['shields'] = shields
     return t
+
+
+def shield_tracks(need, track, mir, edge):
+    """VSS shield tracks between the channel's tracks where the two sides would otherwise see
+    unlike neighbours. A track is its own mirror image (nets of the axis, or a net and its image
+    on one track) or has an image track; between two shields the tracks must read the same when
+    mirrored: all their own images, or a run T .. T' whose k-th track from one end is the image
+    of the k-th from the other (a a' or a s a' or a b b' a'). Returns the new track numbers, the
+    count of tracks and the shields' track numbers."""
+    if not any(mir.get(n, n) != n for n in track) or 'VSS' in track:
+        return track, (max(track.values()) + 1 if track else 0), []
+    bytrack = {}
+    for n, k in track.items():
+        bytrack.setdefault(k, []).append(n)
+    seq = [bytrack[k] for k in sorted(bytrack)]
+
+    def image(nets):
+        return sorted((mir.get(n, n), sn(-need[n][1]), sn(-need[n][0])) for n in nets)
+
+    def own(nets):
+        return sorted((n, sn(need[n][0]), sn(need[n][1])) for n in nets)
+    L = len(seq)
+    img = [next((j for j in range(L) if own(seq[j]) == image(seq[i])), None) for i in range(L)]
+    out, shields, i = [], [], 0
+    while i < L:
+        best = i
+        for j in range(i, L):
+            if all(img[k] == k for k in range(i, j + 1)) or all(
+                    img[i + k] == j - k for k in range(j - i + 1)):
+                best = j
+        selfimg = all(img[k] == k for k in range(i, best + 1))
+        # a run T .. T' at the channel's edge has the row on one side only: a shield there too,
+        # so that T and T' both lie between shields
+        if out or not selfimg:
+            shields.append(len(out))
+            out.append(None)
+        out.extend(range(i, best + 1))
+        i = best + 1
+        if i == L and not selfimg:
+            shields.append(len(out))
+            out.append(None)
+    new = {}
+    for pos, k in enumerate(out):
+        if k is not None and pos not in shields:
+            for n in seq[k]:
+                new[n] = pos
+    return new, len(out), shields
 
 
 # ---------------------------------------------------------------------------- cell rows
@@ -1478,6 +1543,7 @@ def draw(netlist, out, spread):
     spine_nets = [n for n, d in where.items() if len(d) > 1 and n not in RAILS]
     slots = {}                      # slot index -> list of (ch_lo, ch_hi)
     spine_x = {}
+    twins = {}                      # net -> every x of its spines (a phase line: two)
     kmax = int((halfw - 0.4) / SPINE_P)
 
     def free(k, lo, hi):
@@ -1486,7 +1552,8 @@ def draw(netlist, out, spread):
     def take(n, k):
         lo, hi = min(where[n]), max(where[n])
         slots.setdefault(k, []).append((lo, hi))
-        spine_x[n] = sn(k * SPINE_P)
+        twins.setdefault(n, []).append(sn(k * SPINE_P))
+        spine_x[n] = twins[n][0]
 
     def mean_x(n):
         xs = [x for lst in where[n].values() for x in lst]
@@ -1506,6 +1573,7 @@ def draw(netlist, out, spread):
         m = netmirror.get(n, n)
         side = -1 if mean_x(n) < mean_x(m) or (mean_x(n) == mean_x(m) and n < m) else 1
         spine_x[n] = sn(side * (mim_half + M4_SPINE0 + j * M4_SPINE_P))
+        twins[n] = [spine_x[n]]
         done.add(n)
     order_nets = sorted(spine_nets, key=lambda n: (abs(mean_x(n)) < 0.5, -(max(where[n]) - min(where[n])), n))
     # the phase lines serve both sides: in pairs of equal channel span at mirrored slots about
@@ -1523,16 +1591,16 @@ def draw(netlist, out, spread):
         single += lst
     while len(single) >= 2:
         pairs.append((single.pop(0), single.pop(0)))
-    plan = {}
-    if single:
-        plan[single[0]] = 0
-    for i, (a_, b_) in enumerate(reversed(pairs)):
-        plan[a_], plan[b_] = -(i + 1), i + 1
-    for n, kk in plan.items():
+    # each phase line that reaches a mirrored net's channel rises on two spines, a mirrored pair
+    # of branches at +-k, so that it lies alike beside both sides' spines, tracks and stubs; the
+    # first on the axis alone
+    for k, n in enumerate([n for ab in reversed(pairs) for n in ab] + single):
         lo, hi = min(where[n]), max(where[n])
-        if not free(kk, lo, hi):
+        ks = (k, -k) if k else (0,)
+        if not all(free(k_, lo, hi) for k_ in ks):
             raise SystemExit('no spine slot for %s' % n)
-        take(n, kk)
+        for k_ in ks:
+            take(n, k_)
         done.add(n)
     for n in order_nets:
         if n in done:
@@ -1567,7 +1635,7 @@ def draw(netlist, out, spread):
     xe = sn(halfw + 0.6)
     edge = {'VSS': [-xe, xe], 'VDD': [-xe, xe]}
     for ch in chans:
-        assign_tracks(ch, {n: x for n, x in spine_x.items()
+        assign_tracks(ch, {n: twins[n] for n, x in spine_x.items()
                            if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror)
 
     # ---- vertical stacking ----
@@ -1637,9 +1705,9 @@ def draw(netlist, out, spread):
             cv.box('m2', a, yt - th / 2, b, yt + th / 2)
             labels.setdefault(n, (('m2pin', (a + b) / 2 if n not in spine_x else spine_x[n], yt)))
             if n in spine_x:
-                xs = spine_x[n]
-                cv.box('via2', xs - 0.1, yt - 0.1, xs + 0.1, yt + 0.1)
-                m2pads.setdefault(yt, []).append((xs - 0.185, xs + 0.185, 0.14))
+                for xs in twins[n]:
+                    cv.box('via2', xs - 0.1, yt - 0.1, xs + 0.1, yt + 0.1)
+                    m2pads.setdefault(yt, []).append((xs - 0.185, xs + 0.185, 0.14))
                 spine_y.setdefault(n, []).append(yt)
             if n in edge:
                 for xe in edge[n]:
@@ -1650,6 +1718,15 @@ def draw(netlist, out, spread):
                         cv.box('via2', xe - 0.1, yt - 0.1, xe + 0.1, yt + 0.1)
                         m2pads.setdefault(yt, []).append((xe - 0.185, xe + 0.185, 0.14))
                     use[n].append(yt)
+        for k in ch.get('shields', []):
+            # a shield: VSS across the channel, on the edge spines at both ends
+            yt = ty(k)
+            x0, x1 = min(edge['VSS']), max(edge['VSS'])
+            cv.box('m2', x0 - 0.2, yt - th / 2, x1 + 0.2, yt + th / 2)
+            for xv in (x0, x1):
+                cv.box('via1', xv - 0.075, yt - 0.075, xv + 0.075, yt + 0.075)
+                m2pads.setdefault(yt, []).append((xv - 0.16, xv + 0.16, 0.13))
+            use['VSS'].append(yt)
         shared = low.shared & high.shared if low.kind != 'mim' else set()
         for x, n in shared:
             l = 0.15
@@ -1720,7 +1797,8 @@ def draw(netlist, out, spread):
         if n in m4sp:
             cv.box('m4', xs - 0.2, min(ys) - 0.2, xs + 0.2, max(ys) + 0.2)
             continue
-        cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
+        for xs in twins[n]:
+            cv.box('m3', xs - SPINE_W / 2, min(ys) - 0.165, xs + SPINE_W / 2, max(ys) + 0.165)
     for s in (-1, 1):
         cv.box('m1', s * xe - 0.25, min(use['VSS']) - 0.2, s * xe + 0.25, max(use['VSS']) + 0.2)
         cv.box('m3', s * xe - 0.25, min(use['VDD']) - 0.2, s * xe + 0.25, max(use['VDD']) + 0.2)
