@@ -66,7 +66,7 @@ signoff: all
 # each block's shortest bench at the crossings of the specification's ranges; writes docs/crossings.md
 .PHONY: crossings
 crossings: all
-	bash benches/crossings.sh 3
+	bash benches/crossings.sh 4
 
 clean:
 	rm -rf build
