@@ -79,6 +79,9 @@ corner. Unmet rows stand in signoff/pending with their figures.
 | calibration_false_input (own) | <= 0.25 mV | 0.053 mV | 0.17 mV sf_hot | CI, calcol | met |
 | long_stop_recovery (own) | 0 errors | 0 | 0 at every corner | CI, longstop | met |
 | long_stop_time (own) | >= 1 us | - | 2.10 us ff_hot | CI, longstop | met |
+| cycle_spare (own) | >= 0.15 ns | 0.750 ns | -0.115 ns ss_cold (CLK ends storage) | sim, phases | unmet at ss_cold |
+| storage_window (own) | >= 0.9 ns | 0.994 ns | 0.781 ns ff_hot | sim, phases | unmet at ff_hot |
+| evaluation_time (own, tt) | <= 0.6 ns | 0.593 ns | - | sim, phases | met |
 
 ## Use
 
