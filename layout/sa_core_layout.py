@@ -7,11 +7,12 @@ Every size comes from the netlist when the script runs (analog devices found by 
 the phase generator's gates grouped from its devices), so a size change needs no edit here.
 Floor plan, bottom to top, mirrored about the axis x = 0 (side P left, side N right):
   MIM row (pins up)   | channel | MIM row (pins down)   Cc and Cs units, A B B A over B A A B
-  NMOS row (pins up)  | channel | NMOS row (pins down)  input pair A B B A, source switches (N);
-                                                       source resets, plate switches
+  NMOS row (pins up)  | channel | NMOS row (pins down)  source resets, plate switches;
+                                                       input pair A B B A, source switches (N)
   NMOS row (pins up)  | channel | PMOS row (pins down)  latch: input pair, tail, cross pairs;
-                                                       resets, source switches (P), Di
-                                                       precharge; buffers and SR latch outside
+                                                       Di precharge in the centre, source
+                                                       switches (P), resets, cross pair over
+                                                       the NMOS one; buffers and SR latch outside
   decoder cells (pins up) | channel | chain cells (pins down)   phase generator: compact CMOS
                                                        cells, the chain's stages in chain order
                                                        linked in local interconnect, each
@@ -20,9 +21,14 @@ Each row holds diffusion strips with vertical poly gates; every terminal that le
 rises on a first-metal stub into the channel that the row faces, where each net has a
 second-metal track (nets that do not overlap share a track, a net and its mirror image first);
 all pins sit on a 0.34 um grid, so facing pins meet exactly or not at all. A net used in more
-than one channel rises on a third-metal spine, mirrored nets at mirrored places and the phase
-lines in pairs of equal span about the axis; the MIM channel's nets rise beside the MIM rows,
-1.34 um clear of every capm. In the phase generator only the nets that leave a cell reach the
+than one channel rises on a third-metal spine, mirrored nets at mirrored places and each phase
+line on a mirrored pair of spines, all of them DI_CLEAR from the Di columns; the MIM channel's
+nets rise beside the MIM rows, 1.34 um clear of every capm. Di (the input pair's drains) is
+wired locally (draw_di): the input pair's row and the latch's NMOS row are back to back, and
+each Di finger pair goes from the input drain across the shared rail to the latch input gate
+in second metal, then straight across the latch channel to the Di precharge drain drawn right
+above it, with VSS walls beside the Di stubs; each Di net crosses the axis once in third
+metal over the rows. In the phase generator only the nets that leave a cell reach the
 channel, on second-metal drops; its nets that run far (pins more than M3_SPAN apart) take
 third-metal tracks over the chain row's rails instead. Channel tracks are narrow second metal
 (0.14 um at a 0.46 um pitch) with pads at their vias.
@@ -119,6 +125,9 @@ PITCH = 0.34        # every pin on this grid: facing pins meet exactly or not at
 MIM_PINZ = 1.15     # a MIM row's bottom-plate pins: capm edge to the channel
 M4_SPINE0 = 0.6     # the MIM block's fourth-metal spines: the first from its widest row's edge
 M4_SPINE_P = 0.8    # and their pitch (0.4 um wide, 0.3 um from the fourth-metal lines' ends)
+DI_CROSS_Y = 1.2    # the Di crossings' distance from the rail of fin and ln
+DI_CLEAR = 2.0      # third-metal spines this far from the Di columns (the extractor's sidewall
+                    # coupling reaches 8 um and falls as 1/d)
 
 
 class Canvas:
@@ -427,6 +436,7 @@ class Row:
         self.units = []          # MIM: (x_left, dev, bottom-plate group id)
         self.pins = []           # (x, net, y_start)
         self.y = 0.0             # rail centre (MOS) or capm base (MIM)
+        self.nopin = set()       # nets that leave the row elsewhere, not into its channel
 
     def place(self, x, st):
         self.items.append((sn(x), st))
@@ -513,7 +523,7 @@ def row_pins(row):
     rail = 'VSS' if row.kind == 'n' else 'VDD'
     for xl, st in row.items:
         for cx, net in zip(st.cx, st.contacts):
-            if net != rail and net not in row.internal:
+            if net != rail and net not in row.internal and net not in row.nopin:
                 pins.append((sn(xl + cx), net))
         for i, (gx, net) in enumerate(zip(st.gx, st.gates)):
             if rail_gate(st, i, rail) is None:
@@ -667,6 +677,68 @@ def draw_mim_row(cv, row, plates, spine_x, lines):
     return pads
 
 
+def draw_di(cv, fin, ln, nets, pfin, pln):
+    """Di, local: the input pair's drains (row fin) to the latch input gates (row ln, back to
+    back with fin on one rail) in second metal over the two rows, a column a finger pair from
+    the drain's pad over its own contact to the rail and from the rail over the gate's own poly
+    to its pad; where the two x differ, a jog along the rail (VSS alone beneath it), and the
+    other net a stub of the same length along the rail toward the axis. The latch channel is
+    crossed on straight stubs from the gates to the Di precharge's drains above them (row lp).
+    Each net crosses the axis once in third metal, over ln or fin at DI_CROSS_Y from the rail
+    (no spine runs near: kmin in draw); a VSS wall runs up the axis between the inner net's
+    columns."""
+    yr = fin.y
+    assert abs(ln.y - yr) < 1e-6 and fin.face == -1 and ln.face == 1, 'fin and ln share a rail'
+    # each gate column of a net with the drain of that net nearest it on its side of the axis
+    # (a drain left over, as in a planted fault, stays open for LVS to find)
+    cols = {}
+    for n in nets:
+        xds = [x for (x, m) in pfin if m == n]
+        cols[n] = []
+        for xg in sorted(x for (x, m) in pln if m == n):
+            side = [x for x in xds if x * xg > 0]
+            cols[n].append((min(side, key=lambda x: abs(x - xg)) if side else None, xg))
+    jog = max(abs(a - b) for n in nets for a, b in cols[n] if a is not None)
+
+    def pad12(x, y):
+        cv.box('m1', x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        cv.box('via1', x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        cv.box('m2', x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    for n in nets:
+        for xd, xg in cols[n]:
+            yg = pln[(xg, n)]
+            pad12(xg, yg)
+            cv.box('m2', xg - 0.07, yr, xg + 0.07, yg)
+            s = 1 if xg > 0 else -1
+            if xd is None:
+                continue
+            yd = pfin[(xd, n)]
+            pad12(xd, yd)
+            cv.box('m2', xd - 0.07, yd, xd + 0.07, yr)
+            a, b = (xd, xg) if abs(xd - xg) > 1e-6 else (xg, xg - s * jog)
+            cv.box('m2', min(a, b) - 0.07, yr - 0.07, max(a, b) + 0.07, yr + 0.07)
+    # the axis crossings in third metal at one distance from the rail on either side: the net
+    # with the outer gates over ln between its gate columns, the other over fin between its
+    # drain columns, drawn to the same length
+    outer = max(nets, key=lambda n: max(abs(xg) for _, xg in cols[n]))
+    half = max(abs(xg) for _, xg in cols[outer])
+    for n in nets:
+        y = yr + (ln.face if n == outer else fin.face) * DI_CROSS_Y
+        for xd, xg in cols[n]:
+            x = xg if n == outer or xd is None else xd
+            via23(cv, x, y)
+            if xd is None and n != outer:
+                cv.box('m2', x - 0.07, y, x + 0.07, yr)
+        cv.box('m3', -half - 0.17, y - 0.15, half + 0.17, y + 0.15)
+    # a VSS wall in second metal on the axis from the drains' pads to the gates' pads, tied to
+    # the rail: the inner net's columns then face VSS across the axis as the outer net's face
+    # open ground, not their own mirror images
+    y0 = min(pfin[(xd, n)] for n in nets for xd, _ in cols[n] if xd is not None)
+    y1 = max(pln[(xg, n)] for n in nets for _, xg in cols[n])
+    cv.box('m2', -0.07, y0, 0.07, y1)
+    pad12(0.0, yr)
+
+
 # ---------------------------------------------------------------------------- channels
 class Cycle(Exception):
     """Facing pins that no order of tracks can serve; the upper row is then spread."""
@@ -676,9 +748,12 @@ class Cycle(Exception):
         self.ch = ch
 
 
-def assign_tracks(ch, spine_x, edge, netmirror=None):
+def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=()):
     """Tracks of one channel: each net's span on second metal, nets packed left to right on
-    shared tracks; a pin from below must land lower than a pin from above at the same x."""
+    shared tracks; a pin from below must land lower than a pin from above at the same x.
+    direct: nets whose pins face each other in pairs, each pair joined by a straight stub across
+    the channel (no track); top: nets moved to the highest tracks in this order, each where no
+    pin from above at its x must lie higher."""
     below, above = ch['below'], ch['above']
     nets = {}
     for x, n in below + above:
@@ -694,6 +769,15 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
         if n in edge:
             span |= set(edge[n])
         x0 = min(xs)
+        if n in direct:
+            # every pin faces its partner across the channel, nothing else near: a straight stub
+            # at each x, no track (the net is joined elsewhere)
+            xb_ = set(x for x, m in below if m == n)
+            if (xb_ != set(x for x, m in above if m == n) or n in spine_x or n in edge or any(
+                    m != n and abs(x - x1) < 0.335 for x1 in xb_ for x, m in below + above)):
+                raise SystemExit('channel: the pins of %s do not face each other alone (%s)' % (n, sorted(xs)))
+            straight[n] = sorted(xb_)
+            continue
         # one x, pins on both sides, nothing else near: a straight stub across the channel
         lone = len(span) == 1 and n not in spine_x and n not in edge and (x0, n) in bx and (x0, n) in ax and not any(
             m != n and abs(x - x0) < 0.335 for x, m in below + above)
@@ -786,6 +870,24 @@ def assign_tracks(ch, spine_x, edge, netmirror=None):
                     track = trial
                     bytrack[k], bytrack[k + 1], bytrack[k + 2] = [a], [sym], [b]
                 break
+    # nets wanted nearest the row above (short stubs beside their neighbours) move to the top
+    for n in top:
+        if n in track and not any(n in p for p in preds.values()):
+            track[n] = t
+            t += 1
+    used = sorted(set(track.values()))
+    track = {n: used.index(k) for n, k in track.items()}
+    # tracks left with a net and its mirror image apart join where they fit
+    for k in range(max(track.values(), default=-1), 0, -1):
+        up = [n for n, v in track.items() if v == k]
+        dn = [n for n, v in track.items() if v == k - 1]
+        if (up and dn and all(mir.get(n) in dn for n in up) and
+                all(need[a][1] + 0.3 <= need[b][0] or need[b][1] + 0.3 <= need[a][0]
+                    for a in up for b in dn) and
+                all(track[p] < k - 1 for n in up for p in preds[n])):
+            for n in up:
+                track[n] = k - 1
+            track = {n: (v - 1 if v > k else v) for n, v in track.items()}
     track, t, shields = shield_tracks(need, track, mir, edge)
     ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
     ch['shields'] = shields
@@ -1177,17 +1279,22 @@ def draw(netlist, out, spread):
     def pairs_of(names):
         return [pair(a, b) for a, b in names if a in devs and b in devs]
     # ---- first stage: two NMOS rows facing channel C1 ----
-    # input pair ABBA in the centre, then the source switches' NMOS
-    fsn = Row('n', +1, 'fsn', spread)
+    DI = (devs['XM1P']['nets'][0], devs['XM1N']['nets'][0])     # Di+, Di-: the input drains
+    # the lower row, beside the MIM block: source resets, plate switches to ground, then to the
+    # taps
+    fsw = Row('n', +1, 'fsw', spread)
+    place_mirrored(fsw, [], pairs_of([('XMRSP', 'XMRSN'), ('XMGPP', 'XMGPN'),
+                                      ('XMBPP', 'XMBPN')]))
+    # the upper row, back to back with the latch's NMOS row on one rail: the input pair ABBA in
+    # the centre, then the source switches' NMOS; the input pair's drains (Di) leave it upward
+    # across the shared rail to the latch, not into the channel (draw_di)
+    fin = Row('n', -1, 'fin', spread)
     mirror_nets(devs['XM1P']['nets'], devs['XM1N']['nets'])
     center = abba_islands(devs['XM1P'], devs['XM1N'], WMAX_ANALOG, 'VSS')
-    place_mirrored(fsn, center, pairs_of([('XMZP', 'XMZN'), ('XMSSNP', 'XMSSNN')]))
-    # source resets, plate switches to ground, then to the taps
-    fsn2 = Row('n', -1, 'fsn2', spread)
-    place_mirrored(fsn2, [], pairs_of([('XMRSP', 'XMRSN'), ('XMGPP', 'XMGPN'),
-                                       ('XMBPP', 'XMBPN')]))
-    # ---- latch: NMOS row (pins up); PMOS row (pins down) with the source switches' PMOS and
-    # the Di precharge; the output buffers and the SR latch at both ends ----
+    place_mirrored(fin, center, pairs_of([('XMZP', 'XMZN'), ('XMSSNP', 'XMSSNN')]))
+    fin.nopin = set(DI)
+    # ---- latch: NMOS row (pins up); PMOS row (pins down) with the Di precharge in its centre,
+    # the source switches' PMOS; the output buffers and the SR latch at both ends ----
     ln, lp = Row('n', +1, 'ln', spread), Row('p', -1, 'lp', spread)
     mirror_nets(devs['XMIP']['nets'], devs['XMIN']['nets'])
     t_right = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
@@ -1203,14 +1310,38 @@ def draw(netlist, out, spread):
     xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'),
                         [(t_left, t_right)] +
                         abba_pairs(devs['XMXP'], devs['XMXN'], WMAX_ANALOG / 2, 'VSS'))
+    # the Di precharge: each finger's drain right over the latch input gate of its net, so that
+    # Di crosses the latch channel on one straight stub a finger, no track; the fingers of both
+    # devices on both sides of the axis like the latch input pair's gates, sources (VDD) outside:
+    # [VDD dpb Dout] [Din dpb VDD] | [VDD dpb Din] [Dout dpb VDD]
+    di_gate = {}
+    for xl, st in ln.items:
+        for gx, g in zip(st.gx, st.gates):
+            if g in DI:
+                di_gate.setdefault(g, []).append(sn(xl + gx))
+    pdP, pdN = devs['XMPDP'], devs['XMPDN']
+    mirror_nets(pdP['nets'], pdN['nets'])
+    xpd = 0.0
+    for d in (pdP, pdN):
+        xg = min(di_gate[d['nets'][0]])                  # the left gate of the device's Di net
+        # the finger left of the axis: drain toward the other device's finger
+        other = max(min(v) for k, v in di_gate.items() if k != d['nets'][0])
+        st = dev_strip(d, WMAX_ANALOG, 's' if other > xg else 'd', 1, 0.5)
+        xc = st.cx[st.contacts.index(d['nets'][0])]
+        xl = sn(xg - xc)
+        lp.place(xl, st)
+        lp.place(sn(-xl - st.width), st.mirrored())
+        xpd = max(xpd, -xl + STRIP_GAP)
     # the four resets in two strips sharing their VDD contact: [ap phil VDD phil op]
     r31 = dev_strip(devs['XMR3'], WMAX_ANALOG).joined(dev_strip(devs['XMR1'], WMAX_ANALOG, 's'))
     r42 = dev_strip(devs['XMR4'], WMAX_ANALOG).joined(dev_strip(devs['XMR2'], WMAX_ANALOG, 's'))
     mirror_nets(devs['XMR3']['nets'], devs['XMR4']['nets'])
     mirror_nets(devs['XMR1']['nets'], devs['XMR2']['nets'])
-    xp = place_mirrored(lp, [], abba_pairs(devs['XMYP'], devs['XMYN'], WMAX_ANALOG / 2, 'VDD')
-                        + [(r31.mirrored(), r42)] +
-                        pairs_of([('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN'), ('XMPDP', 'XMPDN')]))
+    # then the source switches' PMOS, the resets, and the cross-coupled PMOS right over the
+    # cross-coupled NMOS
+    xp = place_mirrored(lp, [], pairs_of([('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN')]) +
+                        [(r31.mirrored(), r42)] +
+                        abba_pairs(devs['XMYP'], devs['XMYN'], WMAX_ANALOG / 2, 'VDD'), start=xpd)
     outs = [n for n in order if re.match(r'XM[OS]\d', n)]
     ogroups = group_gates(devs, outs)
     # one side's output gates joined into one strip each where they meet on a rail
@@ -1227,9 +1358,9 @@ def draw(netlist, out, spread):
         lp.place(-x - pl.width, pl.mirrored())
         x += max(nr.width, pr.width) + STRIP_GAP
     assert len(ogroups) % 2 == 0, 'output gates come in mirrored pairs'
-    analog_rows = (fsn, fsn2, ln, lp)
+    analog_rows = (fsw, fin, ln, lp)
 
-    analog_names = set(t for r in (fsn, fsn2, ln, lp) for _, st in r.items for t in st.tag.split('+')) | {
+    analog_names = set(t for r in analog_rows for _, st in r.items for t in st.tag.split('+')) | {
         'XM1P', 'XM1N', 'XMIP', 'XMIN'}
     pg = [n for n in order if n not in analog_names and n not in outs
           and 'cap_mim' not in devs[n]['model']]
@@ -1528,7 +1659,7 @@ def draw(netlist, out, spread):
 
     # ---- channels, spines and tracks ----
     mimpairs = [(mrows[i], mrows[i + 1]) for i in range(0, len(mrows), 2)]
-    rowpairs = mimpairs + [(fsn, fsn2), (ln, lp), (drow, crow)]
+    rowpairs = mimpairs + [(fsw, fin), (ln, lp), (drow, crow)]
     chans = []
     for low, high in rowpairs:
         chans.append(dict(low=low, high=high, below=row_pins(low), above=row_pins(high)))
@@ -1576,44 +1707,46 @@ def draw(netlist, out, spread):
         twins[n] = [spine_x[n]]
         done.add(n)
     order_nets = sorted(spine_nets, key=lambda n: (abs(mean_x(n)) < 0.5, -(max(where[n]) - min(where[n])), n))
-    # the phase lines serve both sides: in pairs of equal channel span at mirrored slots about
-    # the axis (the widest spans outermost, beside the mirrored nets), a lone one on the axis,
-    # so each mirrored net sees the same neighbours as its image
+    # the phase lines serve both sides
     phase = [n for n in order_nets if len(chans) - 1 in where[n] and not
              (netmirror.get(n) in where and netmirror.get(n) != n)]
-    byspan = {}
-    for n in sorted(phase):
-        byspan.setdefault((min(where[n]), max(where[n])), []).append(n)
-    pairs, single = [], []
-    for sp_, lst in sorted(byspan.items(), key=lambda kv: kv[0][0] - kv[0][1]):
-        while len(lst) >= 2:
-            pairs.append((lst.pop(0), lst.pop(0)))
-        single += lst
-    while len(single) >= 2:
-        pairs.append((single.pop(0), single.pop(0)))
     # each phase line that reaches a mirrored net's channel rises on two spines, a mirrored pair
-    # of branches at +-k, so that it lies alike beside both sides' spines, tracks and stubs; the
-    # first on the axis alone
-    for k, n in enumerate([n for ab in reversed(pairs) for n in ab] + single):
+    # of branches at +-k, so that it lies alike beside both sides' spines, tracks and stubs.
+    # No spine runs over the Di columns (the input drains and the latch input gates, joined
+    # across the rows in second metal and across the axis in third): every slot is at least
+    # DI_CLEAR clear of them
+    xdi = max(abs(x) for r in (fin, ln) for xl, st in r.items
+              for xs_, ns_ in ((st.cx, st.contacts), (st.gx, st.gates))
+              for x, n in zip(xs_, ns_) for x in (sn(xl + x),) if n in DI)
+    kmin = int(math.ceil((xdi + 0.07 + DI_CLEAR + SPINE_W / 2) / SPINE_P - 1e-6))
+    # the lines with pins nearest the axis on the inner slots, so no track runs far past its pins
+    def pin_r(n):
+        xs = [abs(x) for i, lst in where[n].items() if i < len(chans) - 1 for x in lst]
+        return (sum(xs) / len(xs) if xs else 1e9, n)
+    for k, n in enumerate(sorted(phase, key=pin_r)):
         lo, hi = min(where[n]), max(where[n])
-        ks = (k, -k) if k else (0,)
+        ks = (kmin + k, -kmin - k)
         if not all(free(k_, lo, hi) for k_ in ks):
             raise SystemExit('no spine slot for %s' % n)
         for k_ in ks:
             take(n, k_)
         done.add(n)
+    # a mirrored pair's spines keep a free slot from every phase line's (the sources beside a
+    # switch gate's spine would take its edges over 15 um)
+    kphase = set(abs(int(round(x / SPINE_P))) for n in phase for x in twins.get(n, []))
     for n in order_nets:
         if n in done:
             continue
         m = netmirror.get(n)
         lo, hi = min(where[n]), max(where[n])
-        minx = keep if any(i < len(mimpairs) for i in where[n]) else 0.0
+        minx = keep if any(i < len(mimpairs) for i in where[n]) else kmin * SPINE_P
         if m and m in where and m != n and len(where[m]) > 1:
             lo, hi = min(lo, min(where[m])), max(hi, max(where[m]))
             k0 = max(1, int(round(abs(mean_x(n)) / SPINE_P)))
             ks = sorted(range(1, kmax + 1), key=lambda k: abs(k - k0))
             for k in ks:
-                if k * SPINE_P >= minx and free(k, lo, hi) and free(-k, lo, hi):
+                if (k * SPINE_P >= minx and free(k, lo, hi) and free(-k, lo, hi) and
+                        all(abs(k - kp) >= 2 for kp in kphase)):
                     s = -1 if mean_x(n) < 0 else 1
                     take(n, s * k)
                     take(m, -s * k)
@@ -1635,8 +1768,19 @@ def draw(netlist, out, spread):
     xe = sn(halfw + 0.6)
     edge = {'VSS': [-xe, xe], 'VDD': [-xe, xe]}
     for ch in chans:
+        # nearest the row above: in the first stage's channel the input pair's gates and
+        # sources (short stubs, the sources clear of the switches' phase stubs from below),
+        # nested INP s1p s1n INN; in the latch channel the tail (its stubs between the Di
+        # stubs) and the Di precharge's gate
+        top = ()
+        if ch['high'] is fin:
+            top = (devs['XM1P']['nets'][1], devs['XM1P']['nets'][2], devs['XM1N']['nets'][2],
+                   devs['XM1N']['nets'][1])
+        elif any(n in DI for _, n in ch['below'] + ch['above']):
+            top = (devs['XMT']['nets'][0], pdP['nets'][1])
         assign_tracks(ch, {n: twins[n] for n, x in spine_x.items()
-                           if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror)
+                           if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror,
+                      direct=DI, top=top)
 
     # ---- vertical stacking ----
     y = 0.0
@@ -1672,6 +1816,7 @@ def draw(netlist, out, spread):
         rowpads[id(r)] = draw_mos_row(cv, r, halfw)
     for r in cellrows:
         rowpads[id(r)] = draw_cell_row(cv, r, halfw)
+    draw_di(cv, fin, ln, DI, rowpads[id(fin)], rowpads[id(ln)])
     draw_m3_tracks(cv, crow, rowpads[id(crow)])
     use = {'VDD': [], 'VSS': []}
     rails = [('VSS' if r.kind == 'n' else 'VDD', r.y) for r in mosrows]
@@ -1727,6 +1872,42 @@ def draw(netlist, out, spread):
                 cv.box('via1', xv - 0.075, yt - 0.075, xv + 0.075, yt + 0.075)
                 m2pads.setdefault(yt, []).append((xv - 0.16, xv + 0.16, 0.13))
             use['VSS'].append(yt)
+        # the Di channel: a VSS wall across it (from pad to pad) on the axis and one outside each
+        # outer Di stub as far from it as the axis is from the inner one, so that each Di stub
+        # has the latch tail's stub on one side and a wall at the same distance on the other
+        # (the extractor's sidewall coupling reaches 8 um); each tied to every shield it crosses
+        dix = sorted(set(abs(x) for n in DI for x in ch['straight'].get(n, [])))
+        if len(dix) == 2 and ch.get('shields'):
+            xi, xo = dix
+            for xw in (0.0, xo + xi, -(xo + xi)):
+                if any(abs(x - xw) < 0.335 for x, _ in ch['below'] + ch['above']):
+                    raise SystemExit('Di wall at %.2f meets a pin' % xw)
+                # from the Di pads in the row below to those in the row above
+                ya = min(pl[(x, n)] for x, n in ch['below'] if n in DI)
+                yb = max(ph[(x, n)] for x, n in ch['above'] if n in DI)
+                cv.box('m1', xw - STUB_W / 2, ya, xw + STUB_W / 2, yb)
+                for k in ch['shields']:
+                    yt = ty(k)
+                    cv.box('m1', xw - 0.13, yt - 0.16, xw + 0.13, yt + 0.16)
+                    cv.box('via1', xw - 0.075, yt - 0.075, xw + 0.075, yt + 0.075)
+                    m2pads.setdefault(yt, []).append((xw - 0.16, xw + 0.16, 0.13))
+        # stubs beside a Di stub: a mirrored pair's (the latch's ap beside Di+, an beside Di-)
+        # drawn to the same length, the shorter on past its via
+        reach = {}
+        if len(dix) == 2:
+            for side, pins in (('below', ch['below']), ('above', ch['above'])):
+                near = [(x, n) for x, n in pins if n in ch['need'] and n not in DI and
+                        any(0 < abs(abs(x) - xd) <= 0.7 for xd in dix)]
+                for x, n in near:
+                    m = netmirror.get(n, n)
+                    ys = [ty(ch['track'][k]) for _, k in near if k in (n, m)]
+                    reach[(x, n)] = max(ys) if side == 'below' else min(ys)
+                    if dix[0] < abs(x) < dix[1]:
+                        # a stub between the two Di stubs runs on to the far row's Di pads, so
+                        # the two never face each other across the channel
+                        far = ph if side == 'below' else pl
+                        ys = [far[(x_, n_)] for x_, n_ in far if n_ in DI]
+                        reach[(x, n)] = min(ys) if side == 'below' else max(ys)
         shared = low.shared & high.shared if low.kind != 'mim' else set()
         for x, n in shared:
             l = 0.15
@@ -1748,7 +1929,7 @@ def draw(netlist, out, spread):
                 yp = pads[(x, n)]
                 if n in ch['need']:
                     yt = ty(ch['track'][n])
-                    cv.box('m1', x - STUB_W / 2, yp, x + STUB_W / 2, yt)
+                    cv.box('m1', x - STUB_W / 2, yp, x + STUB_W / 2, reach.get((x, n), yt))
                     vias.setdefault(yt, []).append(x)
                     cv.box('m1', x - 0.13, yt - 0.16, x + 0.13, yt + 0.16)
                 else:
