@@ -9,10 +9,13 @@ Floor plan, bottom to top, mirrored about the axis x = 0 (side P left, side N ri
   MIM row (pins up)   | channel | MIM row (pins down)   Cc and Cs units, A B B A over B A A B
   NMOS row (pins up)  | channel | NMOS row (pins down)  source resets, plate switches;
                                                        input pair A B B A, source switches (N)
-  NMOS row (pins up)  | channel | PMOS row (pins down)  latch: input pair, tail, cross pairs;
+  NMOS row (pins up)  | channel | PMOS row (pins down)  latch: input pair (common centroid),
+                                                       then a side each: cross-coupled NMOS,
+                                                       pulldown and tail half in one diffusion;
                                                        Di precharge in the centre, source
-                                                       switches (P), resets, cross pair over
-                                                       the NMOS one; buffers and SR latch outside
+                                                       switches (P), resets and cross-coupled
+                                                       PMOS in one diffusion over the NMOS;
+                                                       buffers and SR latch outside
   decoder cells (pins up) | channel | chain cells (pins down)   phase generator: compact CMOS
                                                        cells, the chain's stages in chain order
                                                        linked in local interconnect, each
@@ -28,10 +31,13 @@ wired locally (draw_di): the input pair's row and the latch's NMOS row are back 
 each Di finger pair goes from the input drain across the shared rail to the latch input gate
 in second metal, then straight across the latch channel to the Di precharge drain drawn right
 above it, with VSS walls beside the Di stubs; each Di net crosses the axis once in third
-metal over the rows. In the phase generator only the nets that leave a cell reach the
-channel, on second-metal drops; its nets that run far (pins more than M3_SPAN apart) take
-third-metal tracks over the chain row's rails instead. Channel tracks are narrow second metal
-(0.14 um at a 0.46 um pitch) with pads at their vias.
+metal over the rows. Outside its input pair the latch is drawn mirrored, each device whole on
+its own side; the latch's nets (ap, an, op, on) cross the axis on channel tracks that lie
+between VSS shields, and each of their stubs runs to the farther of the net's and its image's
+tracks, so a net and its image have like wires. In the phase generator only the nets that
+leave a cell reach the channel, on second-metal drops; its nets that run far (pins more than
+M3_SPAN apart) take third-metal tracks over the chain row's rails instead. Channel tracks are
+narrow second metal (0.14 um at a 0.46 um pitch) with pads at their vias.
 VSS: the substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps
 and third-metal edge spines. Rows back to back share their rail.
 """
@@ -748,12 +754,14 @@ class Cycle(Exception):
         self.ch = ch
 
 
-def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=()):
+def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
     """Tracks of one channel: each net's span on second metal, nets packed left to right on
     shared tracks; a pin from below must land lower than a pin from above at the same x.
     direct: nets whose pins face each other in pairs, each pair joined by a straight stub across
     the channel (no track); top: nets moved to the highest tracks in this order, each where no
-    pin from above at its x must lie higher."""
+    pin from above at its x must lie higher; sep: nets whose tracks lie between VSS shields, never
+    beside another track (the latch's nets: no coupling to their own images, none to anything
+    that the image does not see alike)."""
     below, above = ch['below'], ch['above']
     nets = {}
     for x, n in below + above:
@@ -812,6 +820,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=()):
     t = 0
     left = set(need)
     mir = netmirror or {}
+    only_above = set(n for n in need if not any(m == n for _, m in below) and n not in edge)
     while left:
         done = set(track)
         occ = []
@@ -823,8 +832,13 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=()):
         # the mirror images of the last track's nets go first, so a pair of wires lies side by
         # side with like neighbours
         first = set(mir.get(n) for n, tt in track.items() if tt == t - 1)
-        for n in sorted((n for n in left if preds[n] <= done),
-                        key=lambda n: (n not in first, need[n][0], n)):
+        ready = [n for n in left if preds[n] <= done]
+        if sep:
+            # in the latch's channel a net with no pin from below waits for the others, so the
+            # nets of the row below (the latch's) take the low tracks and short stubs
+            low = [n for n in ready if n not in only_above]
+            ready = low or ready
+        for n in sorted(ready, key=lambda n: (n not in first, need[n][0], n)):
             if n in placed or not fits(n):
                 continue
             occ.append(need[n])
@@ -863,7 +877,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=()):
             continue
         x0, x1, x2 = (v[0] for v in lst)
         for sym, a, b in ((x0, x1, x2), (x2, x0, x1)):
-            if mir.get(a) == b and a != b and sym not in mir:
+            if mir.get(a) == b and a != b and sym not in mir and a not in sep:
                 trial = dict(track)
                 trial[a], trial[sym], trial[b] = k, k + 1, k + 2
                 if all(trial[p] < trial[n] for n in trial for p in preds[n]):
@@ -888,19 +902,20 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=()):
             for n in up:
                 track[n] = k - 1
             track = {n: (v - 1 if v > k else v) for n, v in track.items()}
-    track, t, shields = shield_tracks(need, track, mir, edge)
+    track, t, shields = shield_tracks(need, track, mir, edge, sep)
     ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
     ch['shields'] = shields
     return t
 
 
-def shield_tracks(need, track, mir, edge):
+def shield_tracks(need, track, mir, edge, sep=()):
     """VSS shield tracks between the channel's tracks where the two sides would otherwise see
     unlike neighbours. A track is its own mirror image (nets of the axis, or a net and its image
     on one track) or has an image track; between two shields the tracks must read the same when
     mirrored: all their own images, or a run T .. T' whose k-th track from one end is the image
-    of the k-th from the other (a a' or a s a' or a b b' a'). Returns the new track numbers, the
-    count of tracks and the shields' track numbers."""
+    of the k-th from the other (a a' or a s a' or a b b' a'). A track of a net in sep has a
+    shield on both sides. Returns the new track numbers, the count of tracks and the shields'
+    track numbers."""
     if not any(mir.get(n, n) != n for n in track) or 'VSS' in track:
         return track, (max(track.values()) + 1 if track else 0), []
     bytrack = {}
@@ -933,6 +948,23 @@ def shield_tracks(need, track, mir, edge):
         if i == L and not selfimg:
             shields.append(len(out))
             out.append(None)
+    if sep:
+        out2, after = [], False
+        for k in out:
+            own_sep = k is not None and any(n in sep for n in seq[k])
+            if k is None:
+                if out2 and out2[-1] is None:
+                    continue
+            elif (own_sep or after) and out2 and out2[-1] is not None:
+                out2.append(None)
+            elif own_sep and not out2:
+                out2.append(None)
+            out2.append(k)
+            after = own_sep
+        if after:
+            out2.append(None)
+        out = out2
+        shields = [pos for pos, k in enumerate(out) if k is None]
     new = {}
     for pos, k in enumerate(out):
         if k is not None and pos not in shields:
@@ -1280,6 +1312,9 @@ def draw(netlist, out, spread):
         return [pair(a, b) for a, b in names if a in devs and b in devs]
     # ---- first stage: two NMOS rows facing channel C1 ----
     DI = (devs['XM1P']['nets'][0], devs['XM1N']['nets'][0])     # Di+, Di-: the input drains
+    # the latch's own nets (its input pair's drains and outputs): each track between shields
+    LATCH = set(devs['XMIP']['nets'][:1] + devs['XMIN']['nets'][:1] +
+                devs['XMXP']['nets'][:1] + devs['XMXN']['nets'][:1])
     # the lower row, beside the MIM block: source resets, plate switches to ground, then to the
     # taps
     fsw = Row('n', +1, 'fsw', spread)
@@ -1294,22 +1329,29 @@ def draw(netlist, out, spread):
     place_mirrored(fin, center, pairs_of([('XMZP', 'XMZN'), ('XMSSNP', 'XMSSNN')]))
     fin.nopin = set(DI)
     # ---- latch: NMOS row (pins up); PMOS row (pins down) with the Di precharge in its centre,
-    # the source switches' PMOS; the output buffers and the SR latch at both ends ----
+    # the source switches' PMOS; the output buffers and the SR latch at both ends. Outside the
+    # input pair (common centroid: Di is wired locally through it) the latch is drawn mirrored
+    # about the axis, side P left and side N right, each device whole on its own side, so that
+    # every wire of one side has its image on the other with the image's neighbours ----
     ln, lp = Row('n', +1, 'ln', spread), Row('p', -1, 'lp', spread)
     mirror_nets(devs['XMIP']['nets'], devs['XMIN']['nets'])
-    t_right = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
+    t_half = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
     mirror_nets(devs['XMXP']['nets'], devs['XMXN']['nets'])
     mirror_nets(devs['XMYP']['nets'], devs['XMYN']['nets'])
-    # cross-coupled pairs: A B B A split about the axis, dummies outside
-    t_left = t_right.mirrored()
+    # the cross-coupled NMOS right beside the input pair's dummies (the shortest cross-over
+    # between the two sides), two fingers with the drain in the middle; its sources shared with
+    # the latch-completion pulldown's drain, then the tail half, in one diffusion a side:
+    # [an op on op an phl2 VSS phil tl] (side N)
+    xN = dev_strip(devs['XMXN'], WMAX_ANALOG, 's', 2)
+    xP = dev_strip(devs['XMXP'], WMAX_ANALOG, 's', 2)
     if 'XMAP' in devs and 'XMAN' in devs:
-        # the latch-completion pulldowns share the tail halves' VSS contact: [tl phil VSS phl2 an]
         mirror_nets(devs['XMAP']['nets'], devs['XMAN']['nets'])
-        t_left = t_right.joined(dev_strip(devs['XMAP'], WMAX_ANALOG, 's')).mirrored()
-        t_right = t_right.joined(dev_strip(devs['XMAN'], WMAX_ANALOG, 's'))
-    xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'),
-                        [(t_left, t_right)] +
-                        abba_pairs(devs['XMXP'], devs['XMXN'], WMAX_ANALOG / 2, 'VSS'))
+        tN = t_half.joined(dev_strip(devs['XMAN'], WMAX_ANALOG, 's'))
+        tP = t_half.joined(dev_strip(devs['XMAP'], WMAX_ANALOG, 's'))
+        lpairs = [(xP.joined(tP.mirrored()).mirrored(), xN.joined(tN.mirrored()))]
+    else:
+        lpairs = [(xP.mirrored(), xN), (t_half.mirrored(), t_half)]
+    xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'), lpairs)
     # the Di precharge: each finger's drain right over the latch input gate of its net, so that
     # Di crosses the latch channel on one straight stub a finger, no track; the fingers of both
     # devices on both sides of the axis like the latch input pair's gates, sources (VDD) outside:
@@ -1332,16 +1374,17 @@ def draw(netlist, out, spread):
         lp.place(xl, st)
         lp.place(sn(-xl - st.width), st.mirrored())
         xpd = max(xpd, -xl + STRIP_GAP)
-    # the four resets in two strips sharing their VDD contact: [ap phil VDD phil op]
+    # the resets of a side and its cross-coupled PMOS in one diffusion sharing the latch
+    # output, right over the cross-coupled NMOS: [an phil VDD phil on op VDD] (side N)
     r31 = dev_strip(devs['XMR3'], WMAX_ANALOG).joined(dev_strip(devs['XMR1'], WMAX_ANALOG, 's'))
     r42 = dev_strip(devs['XMR4'], WMAX_ANALOG).joined(dev_strip(devs['XMR2'], WMAX_ANALOG, 's'))
     mirror_nets(devs['XMR3']['nets'], devs['XMR4']['nets'])
     mirror_nets(devs['XMR1']['nets'], devs['XMR2']['nets'])
-    # then the source switches' PMOS, the resets, and the cross-coupled PMOS right over the
-    # cross-coupled NMOS
+    yN = r42.joined(dev_strip(devs['XMYN'], WMAX_ANALOG, 'd', 1))
+    yP = r31.joined(dev_strip(devs['XMYP'], WMAX_ANALOG, 'd', 1))
+    # then the source switches' PMOS, and the latch's PMOS over its NMOS
     xp = place_mirrored(lp, [], pairs_of([('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN')]) +
-                        [(r31.mirrored(), r42)] +
-                        abba_pairs(devs['XMYP'], devs['XMYN'], WMAX_ANALOG / 2, 'VDD'), start=xpd)
+                        [(yP.mirrored(), yN)], start=xpd)
     outs = [n for n in order if re.match(r'XM[OS]\d', n)]
     ogroups = group_gates(devs, outs)
     # one side's output gates joined into one strip each where they meet on a rail
@@ -1430,13 +1473,6 @@ def draw(netlist, out, spread):
             if cur:
                 plates[r].append(tuple(cur[:3]))
         return rows, plates
-    # as few rows as keep the block, its keep-out and three spines a side about within the core
-    for R in (2, 4, 6, 8):
-        mrows, plates = mim_block(R)
-        mim_half = max(r.halfwidth() for r in mrows)
-        keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
-        if keep + 3 * SPINE_P + 0.3 <= halfw + 1.5:
-            break
 
     # ---- phase generator: two rows of compact cells facing one channel. The chain row holds
     # the clock inverter and the stages in chain order, each driving the next in local
@@ -1552,6 +1588,15 @@ def draw(netlist, out, spread):
                 r.joins.append((xo[0], xo[-1]))
                 r.noout |= set(xo) - {keep_x}
     cellrows = [drow, crow]
+    # as few MIM rows as keep the block, its keep-out and three spines a side about within the
+    # core (the widest of the analog and the phase generator's rows)
+    wide = max([halfw] + [r.halfwidth() for r in cellrows])
+    for R in (2, 4, 6, 8):
+        mrows, plates = mim_block(R)
+        mim_half = max(r.halfwidth() for r in mrows)
+        keep = mim_half + 0.14 + 1.34 + SPINE_W / 2      # third metal clear of every capm
+        if keep + 3 * SPINE_P + 0.3 <= wide + 1.5:
+            break
     # the core holds every row, and beside the MIM block the two spines a side of its top- and
     # bottom-plate nets; the third-metal edge spines 1.34 um from every capm
     halfw = sn(max([halfw, mim_half + M4_SPINE0 + M4_SPINE_P + 0.5,
@@ -1780,7 +1825,7 @@ def draw(netlist, out, spread):
             top = (devs['XMT']['nets'][0], pdP['nets'][1])
         assign_tracks(ch, {n: twins[n] for n, x in spine_x.items()
                            if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror,
-                      direct=DI, top=top)
+                      direct=DI, top=top, sep=LATCH)
 
     # ---- vertical stacking ----
     y = 0.0
@@ -1908,6 +1953,27 @@ def draw(netlist, out, spread):
                         far = ph if side == 'below' else pl
                         ys = [far[(x_, n_)] for x_, n_ in far if n_ in DI]
                         reach[(x, n)] = min(ys) if side == 'below' else max(ys)
+        # the latch's nets: a net and its image lie on two tracks (their spans overlap at the
+        # axis), so every stub of either runs to the farther of the two, past its own via: each
+        # pin's stub then has its image's length
+        for side, pins, fpins in (('below', ch['below'], ch['above']),
+                                  ('above', ch['above'], ch['below'])):
+            for x, n in pins:
+                m = netmirror.get(n, n)
+                if n not in LATCH or m not in ch['track'] or n not in ch['track']:
+                    continue
+                kt = [ch['track'][n], ch['track'][m]]
+                k = max(kt) if side == 'below' else min(kt)
+                for xf, nf in fpins:
+                    # a facing pin of another net at this x must keep its track beyond the end
+                    if nf != n and abs(xf - x) < 0.335 and nf in ch['track'] and (
+                            ch['track'][nf] <= k if side == 'below' else ch['track'][nf] >= k):
+                        raise SystemExit('latch stub of %s at %.2f meets %s' % (n, x, nf))
+                y = ty(k)
+                old_r = reach.get((x, n))
+                if old_r is not None:
+                    y = max(old_r, y) if side == 'below' else min(old_r, y)
+                reach[(x, n)] = y
         shared = low.shared & high.shared if low.kind != 'mim' else set()
         for x, n in shared:
             l = 0.15
