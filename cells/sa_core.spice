@@ -36,7 +36,8 @@
 *   CLK high: PCHB rises; the bitlines are read onto INP/INN; the frozen sources do not follow.
 * Leakage: every PMOS that is off while the clock is stopped in precharge is at l >= 0.18 (a
 * minimum-length PMOS leaks about 115 nA/um at ff_hot, one at l = 0.18 about 3.6 nA/um).
-* Estimated wire loads: none drawn here yet (the drawn core's extraction replaces the schematic).
+* Estimated wire loads: none. The core is drawn (layout/sa_core_layout.py); every row of the
+* sign-off simulates its extracted netlist in place of this schematic.
 * Sizes in um. ad/as/pd/ps: single finger, 0.29 um diffusion each side.
 .subckt sa_core INP INN VBP VBN CLK PCHB Q QB VDD VSS
 *
