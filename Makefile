@@ -52,8 +52,10 @@ setup:
 	bash .ci/setup
 
 # the main job: start-up calibration, checkerboard written, 1 us stop, read back at 250 MHz, tt
+# DEMO_FLAGS=--schematic runs it on sa_core's schematic in place of its extraction
+DEMO_FLAGS ?=
 demo: all
-	signoff sim signoff/sabreadpath.toml rw250 --corner tt --samples 0
+	signoff sim signoff/sabreadpath.toml rw250 --corner tt --samples 0 $(DEMO_FLAGS)
 
 # own tests: the measurement scripts' unit tests, then the logic benches
 test: build/calfsm.vvp
