@@ -71,7 +71,7 @@ on the way are in ``notes/``.
      - the CI time did not close
      - major
      - every search inside one transient (offset, calres, calcol, trim); one ngspice a point; the whole CI timed on a clean clone
-     - .ci/run prints its own time; the README gives it. CI time in the README (CI section). @@CITIME
+     - .ci/run prints its own time; the README gives it. CI on a clean clone: 53 min 06 s (README, CI section), over the 30 minute aim: listed as ci_time.
    * - DR10
      - the half step that the residual budget needs had no mechanism: the search ends on the floor code
      - serious
