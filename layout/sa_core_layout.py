@@ -128,6 +128,7 @@ SPINE_W = 0.34
 STRIP_GAP = 0.56    # diffusion gap between strips of one row
 WMAX_ANALOG = 2.0   # widest finger in the analog rows
 PITCH = 0.34        # every pin on this grid: facing pins meet exactly or not at all
+SAME_X = 0.335      # two pins nearer than one grid step stand at the same x
 MIM_PINZ = 1.15     # a MIM row's bottom-plate pins: capm edge to the channel
 M4_SPINE0 = 0.6     # the MIM block's fourth-metal spines: the first from its widest row's edge
 M4_SPINE_P = 0.8    # and their pitch (0.4 um wide, 0.3 um from the fourth-metal lines' ends)
@@ -782,13 +783,13 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
             # at each x, no track (the net is joined elsewhere)
             xb_ = set(x for x, m in below if m == n)
             if (xb_ != set(x for x, m in above if m == n) or n in spine_x or n in edge or any(
-                    m != n and abs(x - x1) < 0.335 for x1 in xb_ for x, m in below + above)):
+                    m != n and abs(x - x1) < SAME_X for x1 in xb_ for x, m in below + above)):
                 raise SystemExit('channel: the pins of %s do not face each other alone (%s)' % (n, sorted(xs)))
             straight[n] = sorted(xb_)
             continue
         # one x, pins on both sides, nothing else near: a straight stub across the channel
         lone = len(span) == 1 and n not in spine_x and n not in edge and (x0, n) in bx and (x0, n) in ax and not any(
-            m != n and abs(x - x0) < 0.335 for x, m in below + above)
+            m != n and abs(x - x0) < SAME_X for x, m in below + above)
         if lone:
             straight[n] = x0
         else:
@@ -811,7 +812,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
     preds = {n: set() for n in need}
     for xb, nb in below:
         for xa, na in above:
-            if nb != na and abs(xb - xa) < 0.335:
+            if nb != na and abs(xb - xa) < SAME_X:
                 if nb in straight or na in straight:
                     raise SystemExit('channel: pin %s at %.3f over a straight stub %s at %.3f (%s / %s)' % (
                         na, xa, nb, xb, sorted(nets.get(na, [])), sorted(nets.get(nb, []))))
@@ -1924,12 +1925,12 @@ def draw(netlist, out, spread):
         dix = sorted(set(abs(x) for n in DI for x in ch['straight'].get(n, [])))
         if len(dix) == 2 and ch.get('shields'):
             xi, xo = dix
+            # each wall runs from the Di pads in the row below to those in the row above
+            ya = min(pl[(x, n)] for x, n in ch['below'] if n in DI)
+            yb = max(ph[(x, n)] for x, n in ch['above'] if n in DI)
             for xw in (0.0, xo + xi, -(xo + xi)):
-                if any(abs(x - xw) < 0.335 for x, _ in ch['below'] + ch['above']):
+                if any(abs(x - xw) < SAME_X for x, _ in ch['below'] + ch['above']):
                     raise SystemExit('Di wall at %.2f meets a pin' % xw)
-                # from the Di pads in the row below to those in the row above
-                ya = min(pl[(x, n)] for x, n in ch['below'] if n in DI)
-                yb = max(ph[(x, n)] for x, n in ch['above'] if n in DI)
                 cv.box('m1', xw - STUB_W / 2, ya, xw + STUB_W / 2, yb)
                 for k in ch['shields']:
                     yt = ty(k)
@@ -1966,7 +1967,7 @@ def draw(netlist, out, spread):
                 k = max(kt) if side == 'below' else min(kt)
                 for xf, nf in fpins:
                     # a facing pin of another net at this x must keep its track beyond the end
-                    if nf != n and abs(xf - x) < 0.335 and nf in ch['track'] and (
+                    if nf != n and abs(xf - x) < SAME_X and nf in ch['track'] and (
                             ch['track'][nf] <= k if side == 'below' else ch['track'][nf] >= k):
                         raise SystemExit('latch stub of %s at %.2f meets %s' % (n, x, nf))
                 y = ty(k)
