@@ -54,8 +54,11 @@ def read(path):
         if len(t) < 4 or not t[0][:1] in 'Cc':
             continue
         a, b, v = t[1], t[2], t[3]
-        m = re.match(r'([-+0-9.eE]+)([a-zA-Z]*)', v)
-        scale = {'': 1e15, 'f': 1.0, 'a': 1e-3, 'p': 1e3}.get(m.group(2).lower()[:1], 1e15)
+        m = re.match(r'([-+0-9.eE]+)([a-zA-Z]*)$', v)
+        scale = {'': 1e15, 'f': 1.0, 'a': 1e-3, 'p': 1e3, 'n': 1e6, 'u': 1e9}.get(
+            m.group(2).lower()[:1] if m else None)
+        if scale is None:
+            raise SystemExit('coupling_table: a value it cannot read: %s' % ln.strip())
         if a != b:
             cap[tuple(sorted((a, b)))] += float(m.group(1)) * scale
     return cap

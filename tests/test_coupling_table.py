@@ -36,6 +36,11 @@ class CouplingTable(unittest.TestCase):
         self.assertAlmostEqual(cap[("VSS", "ap")], 2.0)
         self.assertAlmostEqual(cap[("an", "ap")], 0.2)
 
+    def test_unreadable_value_fails(self):
+        # a value in a unit it does not know is an error, never read as farads
+        with self.assertRaises(SystemExit):
+            netlist([("ap", "VSS", "1.5x")])
+
     def test_net_of_neither_side(self):
         cap = netlist([("ap", "phil", "0.80"), ("an", "phil", "0.89")])
         r = row(ct.compare(cap, "ap", "an"), "phil")
