@@ -36,8 +36,9 @@ its own side; the latch's nets (ap, an, op, on) cross the axis on channel tracks
 between VSS shields, and each of their stubs runs to the farther of the net's and its image's
 tracks, so a net and its image have like wires. In the phase generator only the nets that
 leave a cell reach the channel, on second-metal drops; its nets that run far (pins more than
-M3_SPAN apart) take third-metal tracks over the chain row's rails instead. Channel tracks are
-narrow second metal (0.14 um at a 0.46 um pitch) with pads at their vias.
+M3_SPAN apart) take third-metal tracks over the chain row's rails instead. Decoder gates take
+any sizes (contacts on the drawing grid, unequal fingers' each reaching its local first metal).
+Channel tracks are narrow second metal (0.14 um at a 0.46 um pitch) with pads at their vias.
 VSS: the substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps
 and third-metal edge spines. Rows back to back share their rail.
 """
@@ -1150,7 +1151,7 @@ def draw_cell_row(cv, row, halfw):
                 nlic = max(1, int((wc - 2 * DIFF_END - LIC) / 0.34 + 1e-9) + 1)
                 span = LIC + (nlic - 1) * 0.34
                 # licons centred in the finger; e0: the gap-side edge of the first
-                e0 = d0 + sgn * (wc - span) / 2
+                e0 = d0 + sgn * sn((wc - span) / 2)
                 for k in range(nlic):
                     a = e0 + sgn * k * 0.34
                     cv.box('licon', x - LIC / 2, Y(a), x + LIC / 2, Y(a + sgn * LIC))
@@ -1188,7 +1189,8 @@ def draw_cell_row(cv, row, halfw):
         yl = pts[0][1]
         cv.box('m1', min(xs) - 0.145, Y(yl - 0.115), max(xs) + 0.145, Y(yl + 0.115))
         for x, yv in pts:
-            cv.box('m1', x - 0.145, Y(yv - 0.115), x + 0.145, Y(yl))
+            # contacts of unequal fingers sit at unequal depths: each pad reaches the bar
+            cv.box('m1', x - 0.145, Y(min(yv, yl) - 0.115), x + 0.145, Y(max(yv, yl) + 0.115))
     return pads
 
 
