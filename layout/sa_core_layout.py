@@ -36,9 +36,12 @@ its own side; the latch's nets (ap, an, op, on) cross the axis on channel tracks
 between VSS shields, and each of their stubs runs to the farther of the net's and its image's
 tracks, so a net and its image have like wires. In the phase generator only the nets that
 leave a cell reach the channel, on second-metal drops; its nets that run far (pins more than
-M3_SPAN apart) take third-metal tracks over the chain row's rails instead. Decoder gates take
-any sizes (contacts on the drawing grid, unequal fingers' each reaching its local first metal).
-Channel tracks are narrow second metal (0.14 um at a 0.46 um pitch) with pads at their vias.
+M3_SPAN apart) take third-metal tracks over the chain row's rails instead. A chain stage of
+more inputs (a chain that resets in parallel) is linked on its input from the stage before where
+that input can lead from the rails, its other inputs are pins, and the chain row then has the
+decoder row's gap and strap line. Decoder gates take any sizes (contacts on the drawing grid,
+unequal fingers' each reaching its local first metal). Channel tracks are narrow second metal
+(0.14 um at a 0.46 um pitch) with pads at their vias.
 VSS: the substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps
 and third-metal edge spines. Rows back to back share their rail.
 """
@@ -361,9 +364,10 @@ def euler_seq(ds, rail, gorder):
     return None
 
 
-def gate_strips(devs, group, wmax=None):
+def gate_strips(devs, group, wmax=None, lead=None):
     """Aligned NMOS and PMOS strips of one CMOS gate: one gate order that both networks can
-    follow in one diffusion each, so each slot has one input on both rows."""
+    follow in one diffusion each, so each slot has one input on both rows. lead: an input
+    wanted first, right after both rails' contacts, where the gate allows."""
     ns = [devs[n] for n in group if kind_of(devs[n]) == 'n']
     ps = [devs[n] for n in group if kind_of(devs[n]) == 'p']
     if not ns or not ps:
@@ -382,7 +386,8 @@ def gate_strips(devs, group, wmax=None):
                 both = set(sN[0::2]) & set(sP[0::2])
                 clash = sum(a in both and b in both and a != b and a not in RAILS and b not in RAILS
                             for a, b in zip(sN[0::2], sP[0::2]))
-                score = (-clash, (sN[0] in RAILS) + (sN[-1] in RAILS) + (sP[0] in RAILS) +
+                score = (-clash, (sN[1], sN[0], sP[0]) == (lead, 'VSS', 'VDD'),
+                         (sN[0] in RAILS) + (sN[-1] in RAILS) + (sP[0] in RAILS) +
                          (sP[-1] in RAILS), sN[0] == 'VSS', sP[0] == 'VDD')
                 if best is None or score > best[0]:
                     best = (score, sN, sP)
@@ -990,6 +995,7 @@ GAP_CHAIN = 0.68    # the same in the chain row: poly contact to PMOS diffusion 
 PAD_A = 0.50        # channel pads past the rail: gates on odd pin places, contacts on even
 PAD_B = 0.96
 CELL_WMAX = 1.26    # widest finger in the chain row (the clock inverter is folded)
+PG_WMAX = 3.0       # widest finger of the phase generator's other inverters
 M3_SPAN = 10.0      # a phase-generator net whose pins span more runs in third metal
 
 
@@ -1095,6 +1101,13 @@ def draw_cell_row(cv, row, halfw):
     cv.box('npc', -halfw, Y(ypc - 0.185), halfw, Y(ypc + 0.185))
     pinset = set(row.pins) | set(row.rename) | set(row.rises)
     linked = dict((xg, xc) for xc, xg in row.links)
+
+    def link(xc, x):
+        """Local interconnect along the contact line from the contact at xc to the gate's at x,
+        from the strap line where that lies apart (a PMOS-only output's strap ends there)."""
+        cv.box('li', min(x, xc) - LIC / 2, Y(ypc - LIC / 2), max(x, xc) + LIC / 2, Y(ypc + LIC / 2))
+        if yst != ypc:
+            cv.box('li', xc - LIC / 2, Y(ypc), xc + LIC / 2, Y(yst))
     for xl, stN, stP in row.units:
         for st, lo, hi in ((stN, vn, None), (stP, None, vp)):
             for i, wf in enumerate(st.ws):
@@ -1122,16 +1135,14 @@ def draw_cell_row(cv, row, halfw):
                 cv.box('licon', xp - LIC / 2, Y(ypc - LIC / 2), xp + LIC / 2, Y(ypc + LIC / 2))
                 cv.box('li', xp - 0.165, Y(ypc - LIC / 2), xp + 0.165, Y(ypc + LIC / 2))
                 if x in linked:
-                    xc = linked[x]
-                    cv.box('li', min(xp, xc) - LIC / 2, Y(ypc - LIC / 2), max(xp, xc) + LIC / 2, Y(ypc + LIC / 2))
+                    link(linked[x], xp)
                 continue
             pw = max(0.27, lN, lP)
             cv.box('poly', x - pw / 2, Y(ypc - 0.165), x + pw / 2, Y(ypc + 0.165))
             cv.box('licon', x - LIC / 2, Y(ypc - LIC / 2), x + LIC / 2, Y(ypc + LIC / 2))
             cv.box('li', x - LIC / 2, Y(ypc - 0.165), x + LIC / 2, Y(ypc + 0.165))
             if x in linked:
-                xc = linked[x]
-                cv.box('li', min(x, xc) - LIC / 2, Y(ypc - LIC / 2), max(x, xc) + LIC / 2, Y(ypc + LIC / 2))
+                link(linked[x], x)
             if (x, stN.gates[gi]) in pinset:
                 cv.box('mcon', x - LIC / 2, Y(ypc - LIC / 2), x + LIC / 2, Y(ypc + LIC / 2))
                 cv.box('m1', x - 0.13, Y(ypc - 0.16), x + 0.13, Y(ypc + 0.16))
@@ -1412,7 +1423,7 @@ def draw(netlist, out, spread):
           and 'cap_mim' not in devs[n]['model']]
     pg_groups = group_gates(devs, pg)
     # the clock inverter is folded to the chain row's finger; the decoders keep one finger
-    gates = [gate_strips(devs, g, CELL_WMAX if gate_output(devs, g) == 'c' else 3.0)
+    gates = [gate_strips(devs, g, CELL_WMAX if gate_output(devs, g) == 'c' else PG_WMAX)
              for g in pg_groups]
     halfw = max(r.halfwidth() for r in analog_rows)
 
@@ -1498,6 +1509,10 @@ def draw(netlist, out, spread):
     # the chain row carries no gate pins beside its taps, so its taps' pads sit on the
     # poly-contact line and its gap is the narrowest the rules allow
     crow = CellRow(-1, 'pgchain', gap=GAP_CHAIN, st_off=GAP_PC)
+    if any(len(set(stN.gates)) > 1 for _, stN, _ in chain_g):
+        # a stage of more inputs has gate pins and joined outputs beside its gates: the
+        # decoder row's gap and strap line
+        crow.gap, crow.st_off = GAP, GAP_ST
     drow = CellRow(+1, 'pgdec')
     width = sum(unit_pitch(n) for _, n, _ in chain_g)
     x = -width / 2
@@ -1512,6 +1527,10 @@ def draw(netlist, out, spread):
     gidx = {id(g): gi_ for gi_, g in enumerate(pg_groups)}
     nextc = None
     for ci_, (g, stN, stP) in enumerate(chain_g):
+        if prev_out is not None and len(set(stN.gates)) > 1:
+            # a stage of more inputs (a chain that resets in parallel): its input from the stage
+            # before first, after the rails' contacts, where the gate allows, so it is linked
+            stN, stP = gate_strips(devs, g, PG_WMAX, lead=prev_out[0])
         ins_ = set(stN.gates)
         outn_ = gate_output(devs, g)
         nxt = chain_g[ci_ + 1][0] if ci_ + 1 < len(chain_g) else None
@@ -1537,10 +1556,15 @@ def draw(netlist, out, spread):
         crow.place_unit(x, stN, stP)
         ins = [n for n in stN.gates]
         outn = gate_output(devs, g)
-        xo = [sn(x + cx) for cx, c in zip(stN.cx, stN.contacts) if c == outn]
-        if prev_out is not None and all(n == prev_out[0] for n in ins) and len(ins) == 1:
+        cs = list(zip(stN.contacts, stP.contacts))
+        ko = max(k for k, c in enumerate(cs) if outn in c)
+        xo = [sn(x + stN.cx[k]) for k, c in enumerate(cs) if outn in c]
+        # linked: a stage's first input from the stage before, when the link along the contact
+        # line passes rail contacts only; any other input is a pin
+        if (prev_out is not None and prev_out[2] and ins[0] == prev_out[0] and
+                (len(ins) == 1 or cs[0] == ('VSS', 'VDD'))):
             crow.links.append((prev_out[1], sn(x + stN.gx[0])))
-        prev_out = (outn, max(xo))
+        prev_out = (outn, max(xo), all(c == ('VSS', 'VDD') for c in cs[ko + 1:]))
         tapx[outn] = max(xo)
         chain_out = outn
     # centred on the axis, by whole pairs of pin places
@@ -1688,7 +1712,11 @@ def draw(netlist, out, spread):
                     break
         xs = cx + [f for f, _ in feeds]
         lo, hi = min(xs), max(xs)
-        vt = next((v for v in vts if all(hi + 0.7 < a or lo - 0.7 > b for a, b in busy[v])), None)
+        # a rise to a track on the channel's side passes its neighbours' drops: a net with a
+        # chain pin beside another's (a stage of more inputs) takes the one over the far rail
+        near = any(abs(x - x2) < PITCH + 0.01 for x in cx for x2, n2 in crow.pins if n2 != n)
+        vt = next((v for v in (vts[-1:] if near else vts)
+                   if all(hi + 0.7 < a or lo - 0.7 > b for a, b in busy[v])), None)
         if vt is None or len(feeds) != len(groups):
             continue
         busy[vt].append((lo, hi))
