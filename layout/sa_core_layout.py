@@ -40,8 +40,9 @@ M3_SPAN apart) take third-metal tracks over the chain row's rails instead. A cha
 more inputs (a chain that resets in parallel) is linked on its input from the stage before where
 that input can lead from the rails, its other inputs are pins, and the chain row then has the
 decoder row's gap and strap line. Decoder gates take any sizes (contacts on the drawing grid,
-unequal fingers' each reaching its local first metal). Channel tracks are narrow second metal
-(0.14 um at a 0.46 um pitch) with pads at their vias.
+unequal fingers' each reaching its local first metal); a gate with no PG_TAP entry (a buffer
+after a decoder) sits beside the gate it feeds or that feeds it. Channel tracks are narrow
+second metal (0.14 um at a 0.46 um pitch) with pads at their vias.
 VSS: the substrate taps under every NMOS row and first-metal edge spines; VDD: the n-well taps
 and third-metal edge spines. Rows back to back share their rail.
 """
@@ -1265,8 +1266,10 @@ def cell_strips(devs, group, wmax=None):
 
 
 # the decoder gates by output net: (the chain tap each needs last, order beside it); the gates
-# that take no tap sit beside the one they feed or follow. Checked against the netlist: a gate
-# with a later tap than its entry stops the script.
+# that take no tap sit beside the one they feed or follow. A gate with no entry (a buffer's
+# stage, a decoder driving a buffer) sits right before the gate it feeds, or else right after
+# the gate that feeds it. Checked against the netlist: a gate with a later tap than its place
+# stops the script.
 PG_TAP = {'c': (1, 0), 'pe': (13, 0), 'cp': (13, 1), 'PCHB': (13, 2), 'dsb': (13, 3), 'ds': (13, 4),
           'ck': (16, 0), 'dpb': (16, 1), 'xR': (17, 0), 'phir': (17, 1),
           'phig': (18, 0), 'phil': (18, 1), 'phlb': (18, 2), 'phl2': (18, 3),
@@ -1499,12 +1502,20 @@ def draw(netlist, out, spread):
             chain_g.append((g, stN, stP))
         else:
             dec_g[outn] = (g, stN, stP)
-    missing = set(dec_g) - set(PG_TAP)
+    place = {n: PG_TAP[n] + (0,) for n in dec_g if n in PG_TAP}
+    for _ in dec_g:
+        for n in sorted(set(dec_g) - set(place)):
+            onto = [place[m] for m in place if n in dec_g[m][1].gates]
+            after = [place[m] for m in place if m in dec_g[n][1].gates]
+            if onto or after:
+                t, o, k = min(onto) if onto else max(after)
+                place[n] = (t, o, k - 1 if onto else k + 1)
+    missing = set(dec_g) - set(place)
     if missing:
         raise SystemExit('phase generator: no place for the gates of %s' % sorted(missing))
     for n, (g, stN, _) in dec_g.items():
         late = max([int(t[1:]) for t in stN.gates if re.fullmatch(r'd\d+', t)] or [0])
-        if late > PG_TAP[n][0]:
+        if late > place[n][0]:
             raise SystemExit('phase generator: %s takes d%d, later than its place' % (n, late))
     # the chain row carries no gate pins beside its taps, so its taps' pads sit on the
     # poly-contact line and its gap is the narrowest the rules allow
@@ -1576,8 +1587,8 @@ def draw(netlist, out, spread):
     tapx = {k: sn(v + shift) for k, v in tapx.items()}
     # decoders: wanted at their tap's place, packed left to right, then pushed back from the
     # end; places in pin pitches of each cell's first contact (even, as in the chain row)
-    order_d = sorted(dec_g, key=lambda n: (PG_TAP[n][0], PG_TAP[n][1]))
-    want = [tapx['c' if PG_TAP[n][0] == 0 else 'd%d' % PG_TAP[n][0]] for n in order_d]
+    order_d = sorted(dec_g, key=lambda n: place[n])
+    want = [tapx['c' if place[n][0] == 0 else 'd%d' % place[n][0]] for n in order_d]
     ws = [int(round(unit_pitch(dec_g[n][1]) / PITCH)) for n in order_d]
     ps = []
     for w0, wv in zip(want, ws):
