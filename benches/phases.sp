@@ -15,16 +15,17 @@ phases: sa_core's phase chain against the clock, sa_core alone at 250 MHz
 *   t_phil_ns    phil rising: the latch fires on Di (shown)
 *   t_q_ns       Q rising through 90 % of the supply after that: the decision settled (shown; not
 *                printed when Q does not get there before CLK rises, the bench's may_fail)
-*   t_st_rise_ns st rising after that: storage starts (d19) (shown)
-*   t_st_fall_ns st falling after that: storage ends (d24, or CLK rising as the guard) (shown)
+*   t_st_rise_ns st rising after that: storage starts (d14) (shown)
+*   t_st_fall_ns st falling after that: storage ends (d19, or CLK rising as the guard) (shown)
 *   t_clk_rise_ns the next CLK rise (shown)
-*   t_d13_ns, t_d19_ns, t_d24_ns  the chain's taps that end the evaluation and bound the storage
-*                window, for the record (shown; each its first forward crossing after CLK falls, so
-*                a tap still resetting from the cycle before shows early)
+*   t_d7_ns, t_d14_ns  the chain's taps that end the evaluation and start the storage, for the
+*                record (shown; each its first forward crossing after CLK falls). d19, which ends
+*                the window, is not timed: at ss_cold CLK rising resets the chain before d19 falls,
+*                and st falling (the guard) is the figure
 *   eval_ns        CLK fall to latch fire (t_phil_ns): the evaluation_time row's figure
 *   storage_ns     t_st_fall_ns - t_st_rise_ns: the storage_window row's figure
 *   cycle_spare_ns t_clk_rise_ns - t_st_fall_ns: the cycle_spare row's figure (negative when CLK
-*                  rising, not d24, ended the storage)
+*                  rising, not d19, ended the storage)
 * No figure is printed if a phase was not found in its place (each measure is preset to a sentinel
 * and checked): a phase that misses its cycle fails the rows.
 * Ideal elements here are the bench's stimulus only (sources, the read's gate); none is in the IP.
@@ -53,8 +54,8 @@ xsa inp inn vbp vbn clk pchb q qb vdd vss sa_core
 Cpch pchb 0 15f
 Cq q 0 10f
 Cqb qb 0 10f
-.save v(vdd) v(clk) v(q) v(pchb) v(inp) v(inn) v(xsa.phib) v(xsa.phil) v(xsa.st) v(xsa.d13)
-+ v(xsa.d19) v(xsa.d24)
+.save v(vdd) v(clk) v(q) v(pchb) v(inp) v(inn) v(xsa.phib) v(xsa.phil) v(xsa.st) v(xsa.d7)
++ v(xsa.d14)
 .control
 set num_threads=1
 tran 5p 13.5n
@@ -68,17 +69,15 @@ let tpl = -1
 let tq = -1
 let tsr = -1
 let tsf = -1
-let t13 = -1
-let t19 = -1
-let t24 = -1
+let t7 = -1
+let t14 = -1
 meas tran tf when v(clk)=$&hv fall=3
 if tf gt 0
   meas tran tr when v(clk)=$&hv rise=1 td=$&tf
   meas tran tpb when v(xsa.phib)=$&hv fall=1 td=$&tf
   meas tran tpl when v(xsa.phil)=$&hv rise=1 td=$&tf
-  meas tran t13 when v(xsa.d13)=$&hv fall=1 td=$&tf
-  meas tran t19 when v(xsa.d19)=$&hv fall=1 td=$&tf
-  meas tran t24 when v(xsa.d24)=$&hv rise=1 td=$&tf
+  meas tran t7 when v(xsa.d7)=$&hv fall=1 td=$&tf
+  meas tran t14 when v(xsa.d14)=$&hv rise=1 td=$&tf
 end
 if tpl gt 0
   meas tran tq when v(q)=$&q90 rise=1 td=$&tpl
@@ -95,13 +94,12 @@ if ok
   let t_st_fall_ns = (tsf - tf)*1e9
   let t_clk_rise_ns = (tr - tf)*1e9
   print t_phib_ns t_phil_ns t_st_rise_ns t_st_fall_ns t_clk_rise_ns
-  if (t13 gt tf) and (t19 gt tf) and (t24 gt tf)
-    let t_d13_ns = (t13 - tf)*1e9
-    let t_d19_ns = (t19 - tf)*1e9
-    let t_d24_ns = (t24 - tf)*1e9
-    print t_d13_ns t_d19_ns t_d24_ns
+  if (t7 gt tf) and (t14 gt tf)
+    let t_d7_ns = (t7 - tf)*1e9
+    let t_d14_ns = (t14 - tf)*1e9
+    print t_d7_ns t_d14_ns
   else
-    echo "phases: a tap of d13, d19, d24 was not found after CLK fell (shown only)"
+    echo "phases: a tap of d7, d14 was not found after CLK fell (shown only)"
   end
   if (tq gt tpl) and (tq lt tr)
     let t_q_ns = (tq - tf)*1e9

@@ -14,25 +14,28 @@
 *   Storage is frozen by opening the source switch, not a drain switch: the drain stays on Di at
 *   VDD, so no drain charge is dumped onto Di at the evaluation or onto the source at storage end.
 * Cycle (every phase from one delay chain started by CLK falling, so none depends on how long
-* the clock stays low). Times at tt from CLK falling through VDD/2, from a nominal run of this
-* cell alone at 250 MHz with vbmid = 0.09 V (ss_cold about 1.4 times later):
-*   0.07   phib falls: the plates leave their taps; dpb rises (0.22): Di precharge off
-*   0.20   dsb falls: the source switches close; 0.29 phig rises: each plate steps from Vb to
-*          ground, its source drops alpha*Vb and each device moves charge from Di onto it
-*   0.59   phil fires the NMOS-input latch on Di+/Di- (G1 about 3.2 there); two gate delays
-*          later phl2 grounds the latch's inner nodes so it completes a small decision even as Di
-*          falls; the SR latch takes Q
-*   0.62   dsb rises (d13): the evaluation ends; PCHB falls (0.69): the bitlines precharge
-*   0.74   phir resets both sources fully to VSS (source switches open, so no path from VDD and
+* the clock stays low; the chain's odd stages are reset by CLK rising, so it is idle two gate
+* delays later whatever its length). Times at tt from CLK falling through VDD/2, drawn core
+* (the extracted netlist of layout/sa_core_layout.py, cell alone at 250 MHz, vbmid = 0.09 V;
+* the schematic alone about 0.6 times these, ss_cold about 1.5 times):
+*   0.20   phib falls: the plates leave their taps; 0.31 dpb rises: Di precharge off
+*   0.32   ds rises, 0.40 dsb falls: the source switches close; 0.40 phig rises: each plate
+*          steps from Vb to ground, its source drops alpha*Vb and each device moves charge from
+*          Di onto it
+*   0.74   ds falls (d7): the evaluation ends with Di frozen; 0.76 phil fires the NMOS-input
+*          latch on Di+/Di-; two gate delays later phl2 grounds the latch's inner nodes so it
+*          completes a small decision; the SR latch takes Q; PCHB falls (0.78, d9): the
+*          bitlines precharge
+*   0.88   phir resets both sources fully to VSS (source switches open, so no path from VDD and
 *          Di is left alone; plates grounded); the same level every cycle, so no decision is kept
-*   0.94   phig opens; 1.05 phib closes: the plates go to their taps VBP/VBN; Di precharge is on
-*          again from d16, phil ends at d18
-*   1.06   st rises: storage; the source switches close and each source charges from VSS through
-*          its device from Di (held at VDD) until the device nearly turns off, storing its
-*          threshold with the plate at Vb
-*   2.05   st falls after the fixed window (four slow stages), or when CLK rises (the guard: a
-*          read is never stored; at ss_cold the guard ends it, 1.25 ns into storage at 250 MHz):
-*          the source switches open and the sources are frozen
+*   1.11   phir, phig and phil end (d13), Di precharge on again; 1.19 phib closes: the plates go
+*          to their taps VBP/VBN
+*   1.21   st rises (d14): storage; the source switches close and each source charges from VSS
+*          through its device from Di (held at VDD) until the device nearly turns off, storing
+*          its threshold with the plate at Vb
+*   2.50   st falls after the fixed window (four slow stages to d19), or when CLK rises (the
+*          guard: a read is never stored; at ss_cold the guard ends it): the source switches
+*          open and the sources are frozen
 *   CLK high: PCHB rises; the bitlines are read onto INP/INN; the frozen sources do not follow.
 * Leakage: every PMOS that is off while the clock is stopped in precharge is at l >= 0.18 (a
 * minimum-length PMOS leaks about 115 nA/um at ff_hot, one at l = 0.18 about 3.6 nA/um).
@@ -41,108 +44,125 @@
 * Sizes in um. ad/as/pd/ps: single finger, 0.29 um diffusion each side.
 .subckt sa_core INP INN VBP VBN CLK PCHB Q QB VDD VSS
 *
-* ---- clock input: CLK -> c (= CLK inverted, rises at CLK fall) -> ck (= CLK buffered) ----
-* 2:1 P/N; c drives the chain's first stage and four gate inputs (~10 fF)
+* ---- clock input: CLK -> c (= CLK inverted, rises at CLK fall); cr, cp (= CLK inverted) ----
+* 2:1 P/N; c drives the chain's first stage and two decoder inputs
 XMI1P c CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMI1N c CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * cp = CLK inverted again, for PCHB's NAND input alone (keeps c light and fast)
 XMI3P cp CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMI3N cp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* ck drives two NOR inputs (~4 fF)
-XMI2P ck c VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMI2N ck c VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
+* cr = CLK inverted, the chain's reset line: low while CLK is high, so every NAND stage's output
+* is forced high one gate after CLK rises and the chain is idle two gate delays later, whatever
+* its length (a ripple reset took longer than CLK high at ss_cold on the drawn chain). Drives
+* nine NAND stages (NMOS 1.26 + PMOS 0.84 each, ~19 fF) and the chain row's wire
+XMI4P cr CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMI4N cr CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 *
 * ---- delay chain from c: odd taps fall after CLK falls, even taps rise; d1..d19 about 40 ps a
-* stage at tt; d20..d23 are the slow stages of the storage window (about 0.22 ns each: slow edge
-* forward, fast edge for the reset after CLK rises) ----
+* stage at tt; odd stages d3..d19 are NAND2 with the reset cr; d20..d23 are the slow stages of the
+* storage window (about 0.22 ns each: slow edge forward, fast edge for the reset) ----
 XD1 c d1 VDD VSS sa_dly
-XD2 d1 d2 VDD VSS sa_dly
-XD3 d2 d3 VDD VSS sa_dly
+XD2 d1 d2 VDD VSS sa_dly2
+XD3 d2 cr d3 VDD VSS sa_dlyr
 XD4 d3 d4 VDD VSS sa_dly
-XD5 d4 d5 VDD VSS sa_dly
+XD5 d4 cr d5 VDD VSS sa_dlyr
 XD6 d5 d6 VDD VSS sa_dly
-XD7 d6 d7 VDD VSS sa_dly
-XD8 d7 d8 VDD VSS sa_dly
-XD9 d8 d9 VDD VSS sa_dly
-XD10 d9 d10 VDD VSS sa_dly
-XD11 d10 d11 VDD VSS sa_dly
+XD7 d6 cr d7 VDD VSS sa_dlyr2
+XD8 d7 d8 VDD VSS sa_dly2
+XD9 d8 cr d9 VDD VSS sa_dlyr2
+XD10 d9 d10 VDD VSS sa_dly2
+XD11 d10 cr d11 VDD VSS sa_dlyr
 XD12 d11 d12 VDD VSS sa_dly
-XD13 d12 d13 VDD VSS sa_dly
-XD14 d13 d14 VDD VSS sa_dly
-XD15 d14 d15 VDD VSS sa_dly
-XD16 d15 d16 VDD VSS sa_dly
-XD17 d16 d17 VDD VSS sa_dly
-XD18 d17 d18 VDD VSS sa_dly
-XD19 d18 d19 VDD VSS sa_dly
-XD20 d19 d20 VDD VSS sa_dlyp
-XD21 d20 d21 VDD VSS sa_dlyn
-XD22 d21 d22 VDD VSS sa_dlyp
-XD23 d22 d23 VDD VSS sa_dlyn
-XD24 d23 d24 VDD VSS sa_dly
+XD13 d12 cr d13 VDD VSS sa_dlyr2
+XD14 d13 d14 VDD VSS sa_dly2
+XD15 d14 d15 VDD VSS sa_dlyn
+XD16 d15 d16 VDD VSS sa_dlyp
+XD17 d16 d17 VDD VSS sa_dlyn
+XD18 d17 d18 VDD VSS sa_dlyp
+XD19 d18 cr d19 VDD VSS sa_dlyr
 *
-* ---- phase decoders. NOR2(odd tap a, even tap b) is high from tap a to tap b; NAND2(c, odd tap
-* b) is low from CLK fall to tap b; NAND2(c, even tap b) is low from tap b until CLK rises.
-* Series devices are twice the parallel ones; PMOS at l=0.18 (leakage). ----
-* dsb (source switches on while low) = NOT((d2 AND d13) OR st), one AOI21 gate: low from d2
-* (after the Di precharge has let go) to d13 (the end of the evaluation), and again while st is
-* high. Drives two PMOS w=4 and the ds inverter (~8 fF)
-XMDSP1 xDS d2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMDSP2 xDS d13 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMDSP3 dsb st xDS VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMDSN1 dsb d2 xDN VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMDSN2 xDN d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMDSN3 dsb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* st (storage window): NOR3(d19, d24, CLK): d19 .. d24 (about 1.0 ns at tt) and only while CLK
-* is low (the guard: a read is never stored; CLK itself, not ck, so that the guard ends storage
-* two gate delays after CLK rises, before the wordline); drives one AOI input; series PMOS 2.52 so
-* that storage starts within 10 ps of d19
-XMSP1 xS1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMSP2 xS2 d19 xS1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMSP3 st d24 xS2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMSN1 st CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSN2 st d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSN3 st d24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* dpb (Di precharge off while high): NOR(ck, d16): from CLK fall until the latch has resolved
-* (d16, after the source switches opened at d13); drives two PMOS w=3 (~6 fF)
-XMPP1 xP ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMPP2 dpb d16 xP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMPN1 dpb ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMPN2 dpb d16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* phig (plates to ground): NOR(d3, d18), so the plates stay grounded while phir resets the
-* sources (a floating plate would be dragged below ground); drives two NMOS w=3 (~8 fF)
-XMGP1 xG d3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMGP2 phig d18 xG VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMGN1 phig d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMGN2 phig d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* phil (fires the latch): NOR(d11, d18): about 0.3 ns into the transfer (G1 about 3.4 at tt),
-* held through the source reset so that a small input resolves fully before the latch resets;
-* drives the tail and four reset PMOS
-XMLP1 xL d11 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMLP2 phil d18 xL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMLN1 phil d11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLN2 phil d18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* ---- phase decoders and drivers. Each phase line (19 to 26 fF of drawn wire plus its gates)
+* has an inverter of its own (NMOS 1.68, PMOS 3.36, folded), fed by a small gate near its taps,
+* so the taps carry small inputs and the lines have sharp edges. NAND2(even tap a, odd tap b)
+* then the inverter is high from tap a to tap b; NOR2(x, even tap b) then the inverter is low
+* from x falling to tap b. PMOS at l=0.18 (leakage). ----
+* phib (plates to their taps) = NOT NOR(CLK, d18): low from CLK fall to d18 (the tap switches
+* open three gate delays before phig closes and close one stage after phig opens: break before
+* make both ways); drives two NMOS w=3
+XMBP1 xBs CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMBP2 xb d14 xBs VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMBN1 xb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMBN2 xb d14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMBIP phib xb VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMBIN phib xb VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* dpb (Di precharge off while high) = NOT NAND(c, d15): from CLK fall until the latch has
+* resolved (d15, after the source switches opened); drives two PMOS w=3
+XMPP1 xp c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPP2 xp d13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPN1 xp c xPn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPN2 xPn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPIP dpb xp VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMPIN dpb xp VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* source switches (on while ds is high and dsb low): xs = NOT((c AND d13) OR st), a small AOI21
+* low from CLK fall (one gate after the Di precharge's NAND) to d13 (the end of the evaluation),
+* and again while st is high; ds = NOT xs drives the switches' NMOS (2 x lvt 4/0.35, ~25 fF of
+* gate), and dsb = NOT ys, ys = NOT xs, their PMOS, so the two lines load xs apart. The AOI's
+* series PMOS 2.52 let xs rise within 60 ps of d13, before phir
+XMDSP1 xDS c VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMDSP2 xDS d7 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMDSP3 xs st xDS VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMDSN1 xs c xDN VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMDSN2 xDN d7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMDSN3 xs st VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMSIP ds xs VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMSIN ds xs VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMSYP ys xs VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMSYN ys xs VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSBP dsb ys VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMSBN dsb ys VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* st (storage window) = NOR2(y, CLK), y = NAND2(d16, d23): high from d16 to d23 (about 1.1 ns
+* at tt) and only while CLK is low (the guard: CLK itself pulls st down one gate after it rises,
+* so a read is never stored); drives the AOI's st input; series PMOS 3.36 on its 13 fF of wire
+XMSYP1 y d14 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSYP2 y d19 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSYN1 y d14 xSy VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSYN2 xSy d19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSP1 xS1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMSP2 st y xS1 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMSN1 st CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMSN2 st y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* phig (plates to ground) = NOT NAND(d2, d17): from d2 until after the source reset (a floating
+* plate would be dragged below ground); drives two NMOS w=3
+XMGP1 xg d2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMGP2 xg d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMGN1 xg d2 xGn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMGN2 xGn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMGIP phig xg VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMGIN phig xg VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* phil (fires the latch) = NOT NAND(d10, d17): about 0.3 ns into the transfer, held through the
+* source reset so that a small input resolves fully before the latch resets; drives the tail,
+* four reset PMOS and phlb
+XMLP1 xl d8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMLP2 xl d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMLN1 xl d8 xLn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMLN2 xLn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMLIP phil xl VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMLIN phil xl VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 * phir (source reset) = NOT NAND(d14, d17): high from d14 to d17 (about 0.15 ns at tt), after
-* the source switches open (d13): no path from VDD, and Di is left to the latch. The NAND is
-* small; the inverter drives two NMOS w=4 (~11 fF)
-XMRA1 xR d14 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMRA2 xR d17 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMRA3 xR d14 xRn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMRA4 xRn d17 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMRIP phir xR VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XMRIN phir xR VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* phib (plates to their taps): NAND(c, d19) is low from CLK fall to d19: the tap switches open
-* four gate delays before phig closes (d3) and close one stage after phig opens (d18, 77 ps at
-* ff_hot): break before make both ways; drives two NMOS w=3
-XMBP1 phib c VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMBP2 phib d19 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XMBN1 phib c xB VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMBN2 xB d19 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* the source switches open (d13): no path from VDD, and Di is left to the latch; drives two
+* NMOS w=4
+XMRA1 xR d10 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMRA2 xR d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMRA3 xR d10 xRn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMRA4 xRn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMRIP phir xR VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMRIN phir xR VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 * PCHB = NAND(cp, pe), pe = NOT d13: low (bitline precharge on) from the end of the evaluation
 * until CLK rises; two gate delays from CLK rising to PCHB rising, so the bitlines are released
 * before the wordline (CLK + 0.15 ns). pe buffers the chain from the NAND's wide input. Drives
 * the column's PCHB load (pch x2 and wdrv gates, ~15 fF) in about 60 ps with w=2
-XMCIP pe d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMCIN pe d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMCIP pe d9 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMCIN pe d9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMCP1 PCHB cp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCP2 PCHB pe VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN1 PCHB cp xC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -190,41 +210,44 @@ XMSSNP s1p ds sp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8
 XMSSNN s1n ds sn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSSPP s1p dsb sp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSSPN s1n dsb sn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ds = NOT dsb for the switches' NMOS
-XMSIP ds dsb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMSIN ds dsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Di precharge: w=3 holds Di at VDD while the storage current (up to ~0.5 mA) flows
 XMPDP dip dpb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPDN din dpb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *
 * ---- second stage: clocked NMOS-input latch on dip/din, fired by phil ----
-* tail: w=2 resolves within 0.15 ns at ss_cold
-XMT tl phil VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inputs: w=1 l=0.35 (0.35 um2, about 3 fF of gate on Di, so C_Di stays small); its pair
-* mismatch reaches the input divided by G1
-XMIP ap dip tl VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN an din tl VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cross-coupled pair: w=1 NMOS / w=1 PMOS, regeneration ~40 ps into the buffers
-XMXP op on ap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXN on op an VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMYP op on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMYN on op VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* reset: all four internal nodes to VDD while phil is low; w=0.5 restores them within 0.2 ns
-XMR1 op phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR2 on phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR3 ap phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR4 an phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* tail: w=3 pulls the drawn latch (ap/an 8 fF, op/on 15 fF of wire each) down within 0.1 ns
+XMT tl phil VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* inputs: w=2 l=0.35 (about 6 fF of gate on Di against Di's 7 fF of drawn wire): they pull
+* ap / an (8 fF of wire each) down under the input's control before phl2 takes over, which
+* halved the hysteresis of w=1 on the drawn loads (1.2 -> 0.5 mV at tt) for a G1 of 1.41
+* against 1.54; the pair's mismatch reaches the input divided by G1
+XMIP ap dip tl VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN an din tl VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled pair: NMOS w=6 / PMOS w=3: op and on carry about 15 fF of drawn wire each (and
+* 4 fF between them); w=2 / 1 sat near its trip point for 0.3 ns on that load (notes/352); w=6 / 3
+* resolves a 10 mV read about 0.35 ns after phil at tt and brought the hysteresis to 0.23 mV
+XMXP op on ap VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMXN on op an VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMYP op on VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMYN on op VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* reset: all four internal nodes to VDD while phil is low; w=1 restores them (drawn op/on
+* about 20 fF) within 0.2 ns
+XMR1 op phil VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 on phil VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 ap phil VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4 an phil VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* latch completion: two minimum inverters delay phil into phl2 (about 60 ps at tt), which
-* grounds ap and an (w=1, a matched pair), so the cross-coupled pair finishes the decision
-* whatever Di has fallen to; without it a small input left the latch half-resolved at ss_cold and
-* the SR latch kept the previous decision (notes/241)
-XMLDP1 phlb phil VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLDN1 phlb phil VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLDP2 phl2 phlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLDN2 phl2 phlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAP ap phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAN an phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch completion: two inverters delay phil into phl2 (about 60 ps at tt), which grounds ap
+* and an (w=2, a matched pair), so the cross-coupled pair finishes the decision whatever Di has
+* fallen to; without it a small input left the latch half-resolved at ss_cold and the SR latch
+* kept the previous decision (notes/241). phl2's inverter (1.68 / 3.36, folded) drives about
+* 21 fF of drawn wire; minimum inverters left it at 0.55 V within phil (notes/352)
+XMLDP1 phlb phil VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMLDN1 phlb phil VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLDP2 phl2 phlb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMLDN2 phl2 phlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMAP ap phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAN an phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- latch outputs buffered, then an SR latch of NOR2: Q = NOR(opb, QB), QB = NOR(onb, Q) ----
 * One minimum inverter on each latch output, so op and on carry equal loads whatever Q holds
 * (notes/007). on falls when INP > INN: onb rises, QB falls, Q rises.
@@ -250,6 +273,28 @@ XMS4N QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
 .ends sa_dly
+* sa_dly2: sa_dly twice as wide, for a tap that drives decoders and 7 to 12 fF of drawn wire
+.subckt sa_dly2 A Y VDD VSS
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends sa_dly2
+* sa_dlyr2: sa_dlyr twice as wide, for a tap that drives decoders and 7 to 12 fF of drawn wire
+.subckt sa_dlyr2 A R Y VDD VSS
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPR Y R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNA Y A xn VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMNR xn R VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+.ends sa_dlyr2
+* sa_dlyr: fast stage with a reset, NAND2(A, R): an inverter of A while R is high, forced high
+* while R (cr) is low. The forward edge (fall) runs through two series NMOS 1.26 (twice the plain
+* stage's); the PMOS only restore (0.42 each): R's pulls the tap high within about 70 ps of CLK
+* rising, A's holds it high before the forward edge arrives
+.subckt sa_dlyr A R Y VDD VSS
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPR Y R VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNA Y A xn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMNR xn R VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends sa_dlyr
 * sa_dlyp: slow rise (even taps rise after CLK falls) through a long PMOS, about 0.2 ns at tt;
 * the NMOS is fast, so the chain resets quickly after CLK rises
 .subckt sa_dlyp A Y VDD VSS

@@ -1270,10 +1270,11 @@ def cell_strips(devs, group, wmax=None):
 # stage, a decoder driving a buffer) sits right before the gate it feeds, or else right after
 # the gate that feeds it. Checked against the netlist: a gate with a later tap than its place
 # stops the script.
-PG_TAP = {'c': (1, 0), 'pe': (13, 0), 'cp': (13, 1), 'PCHB': (13, 2), 'dsb': (13, 3), 'ds': (13, 4),
-          'ck': (16, 0), 'dpb': (16, 1), 'xR': (17, 0), 'phir': (17, 1),
-          'phig': (18, 0), 'phil': (18, 1), 'phlb': (18, 2), 'phl2': (18, 3),
-          'phib': (19, 0), 'st': (24, 0)}
+PG_TAP = {'c': (1, 0), 'cr': (1, 1), 'xs': (7, 0), 'ds': (7, 1), 'ys': (7, 2), 'dsb': (7, 3),
+          'pe': (9, 0), 'cp': (9, 1), 'PCHB': (9, 2), 'xR': (13, 0), 'phir': (13, 1),
+          'xg': (13, 2), 'phig': (13, 3), 'xl': (13, 4), 'phil': (13, 5), 'phlb': (13, 6),
+          'phl2': (13, 7), 'xp': (13, 8), 'dpb': (13, 9), 'xb': (14, 0), 'phib': (14, 1),
+          'y': (19, 0), 'st': (19, 1)}
 
 
 def gate_output(devs, group):
