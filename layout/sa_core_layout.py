@@ -1362,14 +1362,17 @@ def draw(netlist, out, spread):
     # [an op on op an phl2 VSS phil tl] (side N)
     xN = dev_strip(devs['XMXN'], WMAX_ANALOG, 's', 2)
     xP = dev_strip(devs['XMXP'], WMAX_ANALOG, 's', 2)
+    # the tail in two halves right outside the input pair, in the places of its dummies, so
+    # that tl stays within the pair: [VSS phil tl] (side N)
+    lcenter = abba_shared(devs['XMIP'], devs['XMIN'], 'VSS')
+    t_out = dev_strip(devs['XMT'], WMAX_ANALOG, 's', 1, 0.5)
+    lcenter[0], lcenter[-1] = t_out.mirrored(), t_out
     if 'XMAP' in devs and 'XMAN' in devs:
         mirror_nets(devs['XMAP']['nets'], devs['XMAN']['nets'])
-        tN = t_half.joined(dev_strip(devs['XMAN'], WMAX_ANALOG, 's'))
-        tP = t_half.joined(dev_strip(devs['XMAP'], WMAX_ANALOG, 's'))
-        lpairs = [(xP.joined(tP.mirrored()).mirrored(), xN.joined(tN.mirrored()))]
-    else:
-        lpairs = [(xP.mirrored(), xN), (t_half.mirrored(), t_half)]
-    xn = place_mirrored(ln, abba_shared(devs['XMIP'], devs['XMIN'], 'VSS'), lpairs)
+        xN = xN.joined(dev_strip(devs['XMAN'], WMAX_ANALOG, 'd'))
+        xP = xP.joined(dev_strip(devs['XMAP'], WMAX_ANALOG, 'd'))
+    lpairs = [(xP.mirrored(), xN)]
+    xn = place_mirrored(ln, lcenter, lpairs)
     # the Di precharge: each finger's drain right over the latch input gate of its net, so that
     # Di crosses the latch channel on one straight stub a finger, no track; the fingers of both
     # devices on both sides of the axis like the latch input pair's gates, sources (VDD) outside:
@@ -1392,17 +1395,32 @@ def draw(netlist, out, spread):
         lp.place(xl, st)
         lp.place(sn(-xl - st.width), st.mirrored())
         xpd = max(xpd, -xl + STRIP_GAP)
-    # the resets of a side and its cross-coupled PMOS in one diffusion sharing the latch
-    # output, right over the cross-coupled NMOS: [an phil VDD phil on op VDD] (side N)
-    r31 = dev_strip(devs['XMR3'], WMAX_ANALOG).joined(dev_strip(devs['XMR1'], WMAX_ANALOG, 's'))
-    r42 = dev_strip(devs['XMR4'], WMAX_ANALOG).joined(dev_strip(devs['XMR2'], WMAX_ANALOG, 's'))
+    # the cross-coupled PMOS right over the cross-coupled NMOS, two fingers with the drain in the
+    # middle over the NMOS drain, so the two drains meet on one straight stub and each finger's
+    # gate is one poly with the NMOS finger's below it, straight across the latch channel; the
+    # resets at both ends in one diffusion: [on phil VDD op on op VDD phil an] (side N)
     mirror_nets(devs['XMR3']['nets'], devs['XMR4']['nets'])
     mirror_nets(devs['XMR1']['nets'], devs['XMR2']['nets'])
-    yN = r42.joined(dev_strip(devs['XMYN'], WMAX_ANALOG, 'd', 1))
-    yP = r31.joined(dev_strip(devs['XMYP'], WMAX_ANALOG, 'd', 1))
-    # then the source switches' PMOS, and the latch's PMOS over its NMOS
-    xp = place_mirrored(lp, [], pairs_of([('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN')]) +
-                        [(yP.mirrored(), yN)], start=xpd)
+
+    def cross_p(dy, dr_out, dr_in):
+        return (dev_strip(devs[dr_out], WMAX_ANALOG, 'd')
+                .joined(dev_strip(devs[dy], WMAX_ANALOG, 's', 2))
+                .joined(dev_strip(devs[dr_in], WMAX_ANALOG, 's')))
+    yN = cross_p('XMYN', 'XMR2', 'XMR4')
+    yP = cross_p('XMYP', 'XMR1', 'XMR3')
+    xl_n, st_n = [(xl, st) for xl, st in ln.items if st.tag.startswith('XMXN')][0]
+    x_drain = sn(xl_n + st_n.cx[1])
+    xl_y = sn(x_drain - yN.cx[2])
+    lp.place(xl_y, yN)
+    lp.place(sn(-xl_y - yN.width), yP.mirrored())
+    for row, st, xl in ((ln, st_n, xl_n), (lp, yN, xl_y)):
+        k0 = 0 if row is ln else 1
+        for gx, g in list(zip(st.gx, st.gates))[k0:k0 + 2]:
+            row.shared.add((sn(xl + gx), g))
+            row.shared.add((sn(-(xl + gx)), netmirror[g]))
+    # then the source switches' PMOS
+    xp = place_mirrored(lp, [], pairs_of([('XMDP', 'XMDN'), ('XMSSPP', 'XMSSPN')]),
+                        start=xl_y + yN.width + STRIP_GAP)
     outs = [n for n in order if re.match(r'XM[OS]\d', n)]
     ogroups = group_gates(devs, outs)
     # one side's output gates joined into one strip each where they meet on a rail
