@@ -31,10 +31,12 @@ wired locally (draw_di): the input pair's row and the latch's NMOS row are back 
 each Di finger pair goes from the input drain across the shared rail to the latch input gate
 in second metal, then straight across the latch channel to the Di precharge drain drawn right
 above it, with VSS walls beside the Di stubs; each Di net crosses the axis once in third
-metal over the rows. Outside its input pair the latch is drawn mirrored, each device whole on
-its own side; the latch's nets (ap, an, op, on) cross the axis on channel tracks that lie
-between VSS shields, and each of their stubs runs to the farther of the net's and its image's
-tracks, so a net and its image have like wires. In the phase generator only the nets that
+metal over the rows. Outside its input pair (whose dummies' places hold the tail's halves) the
+latch is drawn mirrored, each device whole on its own side; the cross-coupled PMOS stands over
+the cross-coupled NMOS, their drains on one straight stub and each finger pair's gates one poly
+straight across the latch channel. The latch's nets (ap, an, op, on) cross the axis on channel
+tracks (mirrored spans, no shields of their own), and each of their stubs runs to the farther
+of the net's and its image's tracks, so a net and its image have like wires. In the phase generator only the nets that
 leave a cell reach the channel, on second-metal drops; its nets that run far (pins more than
 M3_SPAN apart) take third-metal tracks over the chain row's rails instead. A chain stage of
 more inputs (a chain that resets in parallel) is linked on its input from the stage before where
@@ -1886,7 +1888,7 @@ def draw(netlist, out, spread):
             top = (devs['XMT']['nets'][0], pdP['nets'][1])
         assign_tracks(ch, {n: twins[n] for n, x in spine_x.items()
                            if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror,
-                      direct=DI, top=top, sep=LATCH)
+                      direct=DI, top=top, sep=())
 
     # ---- vertical stacking ----
     y = 0.0
