@@ -249,12 +249,15 @@ XMLDN2 phl2 phlb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 XMAP ap phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAN an phl2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- latch outputs buffered, then an SR latch of NOR2: Q = NOR(opb, QB), QB = NOR(onb, Q) ----
-* One minimum inverter on each latch output, so op and on carry equal loads whatever Q holds
-* (notes/007). on falls when INP > INN: onb rises, QB falls, Q rises.
-XMO1P opb op VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMO1N opb op VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMO2P onb on VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMO2N onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* One inverter on each latch output (1.68 / 0.84), so op and on carry equal loads whatever Q
+* holds (notes/007); it drives the SR latch's NOR (2.5 um of gate) and about 5 fF of drawn wire:
+* minimum inverters left a small decision's pulse too weak to flip the SR latch, which kept the
+* previous decision (trip-point hysteresis 0.86 against 0.39 mV at tt extracted, notes/354).
+* on falls when INP > INN: onb rises, QB falls, Q rises.
+XMO1P opb op VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMO1N opb op VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMO2P onb on VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMO2N onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * NOR2 SR: series PMOS 1.68, NMOS 0.84: drives the calibration logic and ~10 fF of bench load
 XMS1P xq1 opb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMS2P Q QB xq1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
