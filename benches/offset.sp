@@ -97,10 +97,14 @@ Cqb qb 0 5f
 .control
 set num_threads=1
 * at most 29 cycles; the run stops at the CLK rise after both searches have their ten decisions.
-* TSTEP 50 ps, the error control sets the step through the edges (checked against 20 ps: the trip
-* points within 0.01 mV; 100 ps trapezoidal or gear moves them by up to 0.4 mV)
+* TSTEP 25 ps, the error control sets the step through the edges. Checked on the schematic core of
+* 29c1fde at tt, vicm = vdd, against 12.5 ps: the trip points agree within 0.06 mV at 12.5, 25 and
+* 50 ps, but G1 reads 2.785 / 2.864 / 3.163, di_drop 217 / 234 / 305 mV and di_room 589 / 570 /
+* 495 mV (the latch fires 42 ps late at 50 ps), so 50 ps is too coarse for the Di figures; 25 ps
+* costs about 1.2 times 50 ps. A cap on the step above TSTEP (75 ps and more) moves the trip points
+* by mV (notes/304)
 stop when v(fin) > 0.5
-tran 50p 116.6n
+tran 25p 116.6n
 let hv = v(vdd)[0]/2
 let tenth = v(vdd)[0]/10
 let vsup = v(vdd)[0]
