@@ -18,7 +18,13 @@
 - Not fixed: Q-QB keep 4.2 fF between them and s1p / s1n 12 fF of wire (the switches' PMOS sit in
   the latch's PMOS row; a strip of their own beside the input pair needs an n-well island there).
 - The cold corners (ss_cold, fs_cold): the searches do not complete or show 4 to 9 mV of
-  hysteresis. Cause, from an ss_cold waveform (phases bench stimulus, 3 mV, extracted): storage
+  hysteresis. Two causes. (a) The latch: on the schematic of 9498eb8 (no wire, storage complete:
+  A 1.0, cycle_spare 0.40 ns at ss_cold) the offset bench still shows 5.2 / 6.8 mV of hysteresis at
+  ss_cold and 7.0 / 8.7 at fs_cold (1.3 V / vdd), against 0.3 / 0.4 at tt: at -40 C the cross
+  pair's trip point leaves its devices near threshold and a small decision outlasts phil; a copy
+  of the drawn netlist with the cross NMOS in nfet_01v8_lvt resolved faster at ss_cold (scratch),
+  which the layout script cannot draw yet in a strip shared with regular devices. (b) On the
+  drawn core, the storage, from an ss_cold waveform (phases bench stimulus, 3 mV, extracted): storage
   starts 1.85 ns after CLK falls and CLK rising ends it 0.95 ns later, with the sources still
   0.2 V below the level where their devices turn off (stored source 0.66 V, the device's own
   source node at 0.87); at the next evaluation each device is on before the plates step, Di
@@ -34,4 +40,5 @@
      and low at ff (each about 11 %), so its spread (about 1.5) is no better than the slow
      stages'; not drawn.
   The cycle (evaluation, reset, storage of at least 0.9 ns at ff_hot) does not fit in CLK low at
-  ss_cold on the drawn loads: rows cycle_spare and the cold-corner offset rows stay open.
+  ss_cold on the drawn loads, and the latch is slow at -40 C: rows cycle_spare and the cold-corner
+  offset rows stay open.
