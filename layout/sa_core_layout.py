@@ -36,9 +36,10 @@ latch is drawn mirrored, each device whole on its own side; the cross-coupled PM
 the cross-coupled NMOS, their drains on one straight stub and each finger pair's gates one poly
 straight across the latch channel. The latch's nets (ap, an, op, on) cross the axis on channel
 tracks (mirrored spans, no shields of their own), and each of their stubs runs to the farther
-of the net's and its image's tracks, so a net and its image have like wires. In the phase generator only the nets that
-leave a cell reach the channel, on second-metal drops; its nets that run far (pins more than
-M3_SPAN apart) take third-metal tracks over the chain row's rails instead. A chain stage of
+of the net's and its image's tracks, so a net and its image have like wires. In the phase
+generator only the nets that leave a cell reach the channel, on second-metal drops; its nets
+that run far (pins more than M3_SPAN apart) take third-metal tracks over the chain row's rails
+instead. A chain stage of
 more inputs (a chain that resets in parallel) is linked on its input from the stage before where
 that input can lead from the rails, its other inputs are pins, and the chain row then has the
 decoder row's gap and strap line. Decoder gates take any sizes (contacts on the drawing grid,
