@@ -196,18 +196,16 @@ ground and at the supply (row long_stop_recovery).
 ## CI
 
 `.ci/run` prints its own time on its last line. A whole run on a clean clone with an empty HOME on
-this machine (8 cores) took 53 min 06 s on 2026-12-25: set-up, build (the column top, the FSM, sa_core's
-layout), tests, the sign-off of signoff/sabreadpath.toml (about 370 ngspice runs; the offset
-bench's 200 mismatch runs and calres's 100 are the largest share) and of signoff/sa_core.toml.
-That is over the 30 minute aim (the first cut's CI took 27 min 36 s; since then the searches run
-from both sides, and the benches prevdata, calhalf, longstop and phases were added).
-Verdicts: signoff/sa_core.toml SIGNOFF PASS (DRC, LVS, extraction, idle row, planted fault; the lock
-check is N/A in a clone with nothing beside it), signoff/sabreadpath.toml SIGNOFF OPEN (every
-failing row on signoff/pending); `make test`: 33 tests and the logic benches passed. The run before
-it, in this checkout with the same circuits, took 47 min 38 s for the two sign-offs alone and gave
-the same figures (values.csv identical). A machine 2.3 times slower than this one would exceed CI's hard limit
-of 120 minutes. The run's ngspice time (file times of its run folders, one thread a run, about
-410 core-minutes): calres 179 (100 samples of a 205 ns calibration at `tran 50p`), offset 111
-(200 samples), rw250 and rw400 28, calcol 19, trim 19, longstop 17, prevdata 17, dacsettle 11,
-the rest 10. The cut comes first from calres's and offset's time step, each checked once against a
-finer run (notes/304 found 100 ps too coarse for the latch on the offset bench); listed as ci_time.
+this machine (8 cores), commit 8dcbaaf (the cells and benches of 9498eb8), took 49 min 30 s on
+2026-12-25: set-up, build (the column top, the FSM, sa_core's layout), tests, the sign-off of
+signoff/sabreadpath.toml (about 370 ngspice runs; the offset bench's 200 mismatch runs and calres's
+100 are the largest share) and of signoff/sa_core.toml. Verdicts: signoff/sa_core.toml SIGNOFF
+PASS (DRC, LVS, extraction, idle row, planted fault; the lock check is N/A in a clone with nothing
+beside it), signoff/sabreadpath.toml SIGNOFF OPEN (every failing row on signoff/pending), with
+figures identical to the sign-off of 9498eb8 in this checkout (values.csv the same, which took
+56 min 38 s with the machine otherwise idle); `make test`: 34 tests and the logic benches passed.
+That is over the 30 minute aim: the offset bench runs at TSTEP 25 ps since 9498eb8 (50 ps read G1
+and Di off a 12.5 ps run), and on the reworked core every search runs to its end. A machine 2.4
+times slower than this one would exceed CI's hard limit of 120 minutes. No cheaper time step keeps
+the offset figures (50, 75 and 100 ps and 1 ns caps and trtol were tried against a 12.5 ps run;
+notes/304 and the offset bench's comment); listed as ci_time.
