@@ -62,7 +62,7 @@ on the way are in ``notes/``.
      - the trim DAC can neither use a reservoir nor settle with narrow segments
      - serious
      - no reservoir; a string of 32 res_high_po segments of 1 mV; a predecoded path of two switches from each tap, the first level tapered (notes/321, 322, 326); the references sink the plates' charge and their currents are printed
-     - dacsettle at every corner, codes 0, 15, 16 and 31, several cycles, on sa_core's own plates: rows plate_settling, plate_tap_tau, plate_tap_distance (own). Reworked core, extracted: plate_settling 0.015..0.124 mV, 0.517 at ss_cold (storage cut short; listed), plate_tap_tau 0.096..0.171 (met), plate_tap_distance 9.2..46.1 mV (limit 10, unmet at four corners, notes/325; listed). Schematic (no wire, its storage shorter at the hot corners): plate_settling 0.09..2.9 mV, tau 0.11..0.14, distance 10.4..31.3. Crossings (old core): 0.21 mV at ff 1.62 V and 0.86 mV with the high passives (listed).
+     - dacsettle at every corner, codes 0, 15, 16 and 31, several cycles, on sa_core's own plates: rows plate_settling, plate_tap_tau, plate_tap_distance (own). Reworked core, extracted: plate_settling 0.015..0.124 mV, 0.517 at ss_cold (storage cut short; listed), plate_tap_tau 0.096..0.171 (met), plate_tap_distance 9.2..46.1 mV (limit 10, unmet at four corners, notes/325; listed). Schematic (no wire, its storage shorter at the hot corners): plate_settling 0.09..2.9 mV, tau 0.11..0.14, distance 10.4..31.3. Crossings (drawn core, b6f3857): plate_settling 0.66 mV at ss 1.62 V -40 C with the low passives and 0.33 at ff with the high passives (listed).
    * - DR8
      - the access budget left out the phase generator
      - major

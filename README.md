@@ -90,8 +90,9 @@ unchanged; the commits after it change documents only):
 them. The drawn core alone (`signoff run signoff/sa_core.toml`, in CI): SIGNOFF PASS, DRC clean in
 Magic and KLayout, LVS matched, idle 0.139 uA at ff_hot extracted, area 3973 um2 (61.1 x 65.1 um,
 docs/sa_core_layout.png), the planted layout fault caught by LVS. The crossings of the ranges
-(docs/crossings.md) were run on the schematic of 3405624, before the sense amplifier's rework, and
-not again; the design review's cases, each with its run, are in doc/design_review.rst.
+(docs/crossings.md, `make crossings`, outside CI) were run on the drawn core of b6f3857 (extracted,
+nominal): they miss where the five corners miss (pending rows crossings_*); the design review's
+cases, each with its run, are in doc/design_review.rst.
 
 | row | limit | schematic | extracted |
 |---|---|---|---|
