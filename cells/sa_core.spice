@@ -54,13 +54,16 @@ XMI3N cp CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * cr = CLK inverted, the chain's reset line: low while CLK is high, so every NAND stage's output
 * is forced high one gate after CLK rises and the chain is idle two gate delays later, whatever
 * its length (a ripple reset took longer than CLK high at ss_cold on the drawn chain). Drives
-* nine NAND stages (NMOS 1.26 + PMOS 0.84 each, ~19 fF) and the chain row's wire
+* seven NAND stages (NMOS 1.26 or 2.52 + PMOS 0.42 or 0.84 each, ~17 fF of gate) and 16 fF of the
+* chain row's wire
 XMI4P cr CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMI4N cr CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 *
-* ---- delay chain from c: odd taps fall after CLK falls, even taps rise; d1..d19 about 40 ps a
-* stage at tt; odd stages d3..d19 are NAND2 with the reset cr; d20..d23 are the slow stages of the
-* storage window (about 0.22 ns each: slow edge forward, fast edge for the reset) ----
+* ---- delay chain from c: odd taps fall after CLK falls, even taps rise; d1..d14 about 40 ps a
+* stage at tt on the schematic, 50 to 80 on the drawn core (the tapped stages, twice as wide,
+* drive decoders and 7 to 12 fF of wire); odd stages d3..d13 and d19 are NAND2 with the reset cr;
+* d15..d18 are the slow stages of the storage window (slow edge forward, fast edge for the
+* reset) ----
 XD1 c d1 VDD VSS sa_dly
 XD2 d1 d2 VDD VSS sa_dly2
 XD3 d2 cr d3 VDD VSS sa_dlyr
@@ -81,33 +84,34 @@ XD17 d16 d17 VDD VSS sa_dlyn
 XD18 d17 d18 VDD VSS sa_dlyp
 XD19 d18 cr d19 VDD VSS sa_dlyr
 *
-* ---- phase decoders and drivers. Each phase line (19 to 26 fF of drawn wire plus its gates)
-* has an inverter of its own (NMOS 1.68, PMOS 3.36, folded), fed by a small gate near its taps,
-* so the taps carry small inputs and the lines have sharp edges. NAND2(even tap a, odd tap b)
-* then the inverter is high from tap a to tap b; NOR2(x, even tap b) then the inverter is low
-* from x falling to tap b. PMOS at l=0.18 (leakage). ----
-* phib (plates to their taps) = NOT NOR(CLK, d18): low from CLK fall to d18 (the tap switches
+* ---- phase decoders and drivers. Each phase line (19 to 28 fF of drawn wire plus its gates)
+* has an inverter of its own (NMOS 1.68 or 2.52, PMOS 3.36 or 5.04, folded), fed by a small
+* gate near its taps, so the taps carry small inputs and the lines have sharp edges.
+* NAND2(even tap a, odd tap b) then the inverter is high from tap a to tap b; NOR2(x, even tap
+* b) then the inverter is low from x falling to tap b. PMOS at l=0.18 (leakage). ----
+* phib (plates to their taps) = NOT NOR(CLK, d14): low from CLK fall to d14 (the tap switches
 * open three gate delays before phig closes and close one stage after phig opens: break before
-* make both ways); drives two NMOS w=3
+* make both ways); drives two NMOS w=3 and 26 fF of drawn wire
 XMBP1 xBs CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMBP2 xb d14 xBs VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMBN1 xb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMBN2 xb d14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMBIP phib xb VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XMBIN phib xb VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-* dpb (Di precharge off while high) = NOT NAND(c, d15): from CLK fall until the latch has
-* resolved (d15, after the source switches opened); drives two PMOS w=3
+* dpb (Di precharge off while high) = NOT NAND(c, d13): from CLK fall until the latch has
+* resolved (d13, with phil's end; the source switches opened at d7); drives two PMOS w=3
 XMPP1 xp c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPP2 xp d13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPN1 xp c xPn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPN2 xPn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPIP dpb xp VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMPIN dpb xp VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* source switches (on while ds is high and dsb low): xs = NOT((c AND d13) OR st), a small AOI21
-* low from CLK fall (one gate after the Di precharge's NAND) to d13 (the end of the evaluation),
-* and again while st is high; ds = NOT xs drives the switches' NMOS (2 x lvt 4/0.35, ~25 fF of
-* gate), and dsb = NOT ys, ys = NOT xs, their PMOS, so the two lines load xs apart. The AOI's
-* series PMOS 2.52 let xs rise within 60 ps of d13, before phir
+* source switches (on while ds is high and dsb low): xs = NOT((c AND d7) OR st), a small AOI21
+* low from CLK fall (one gate after the Di precharge's NAND) to d7 (the end of the evaluation,
+* just before phil fires at d8, so Di is frozen for the latch), and again while st is high;
+* ds = NOT xs drives the switches' NMOS (2 x lvt 4/0.35, ~25 fF of gate), and dsb = NOT ys,
+* ys = NOT xs, their PMOS, so the two lines load xs apart. The AOI's series PMOS 4.2 let xs rise
+* soon enough after d7 that dsb is up before phir (36 ps at tt, drawn core)
 XMDSP1 xDS c VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMDSP2 xDS d7 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XMDSP3 xs st xDS VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -120,9 +124,10 @@ XMSYP ys xs VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3
 XMSYN ys xs VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSBP dsb ys VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XMSBN dsb ys VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-* st (storage window) = NOR2(y, CLK), y = NAND2(d16, d23): high from d16 to d23 (about 1.1 ns
-* at tt) and only while CLK is low (the guard: CLK itself pulls st down one gate after it rises,
-* so a read is never stored); drives the AOI's st input; series PMOS 3.36 on its 13 fF of wire
+* st (storage window) = NOR2(y, CLK), y = NAND2(d14, d19): high from d14 to d19 (about 1.4 ns
+* at tt, 1.06 at ff_hot, drawn core) and only while CLK is low (the guard: CLK itself pulls st
+* down one gate after it rises, so a read is never stored); drives the AOI's st input; series
+* PMOS 3.36 on its 13 fF of wire
 XMSYP1 y d14 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSYP2 y d19 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSYN1 y d14 xSy VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -131,15 +136,17 @@ XMSP1 xS1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd
 XMSP2 st y xS1 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMSN1 st CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSN2 st y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* phig (plates to ground) = NOT NAND(d2, d17): from d2 until after the source reset (a floating
-* plate would be dragged below ground); drives two NMOS w=3
+* phig (plates to ground) = NOT NAND(d2, d13): from d2 until after the source reset (a floating
+* plate would be dragged below ground); drives two NMOS w=3 and 26 fF of drawn wire
 XMGP1 xg d2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMGP2 xg d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMGN1 xg d2 xGn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMGN2 xGn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMGIP phig xg VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XMGIN phig xg VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-* phil (fires the latch) = NOT NAND(d10, d17): about 0.3 ns into the transfer, held through the
+* phil (fires the latch) = NOT NAND(d8, d13): about 0.39 ns into the transfer at tt (drawn core;
+* no later tap: at ss_cold the transfer runs further per stage, and with phil at d10 Di fell below
+* the latch inputs' threshold there, notes/353), held through the
 * source reset so that a small input resolves fully before the latch resets; drives the tail,
 * four reset PMOS and phlb
 XMLP1 xl d8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -148,16 +155,16 @@ XMLN1 xl d8 xLn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3
 XMLN2 xLn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMLIP phil xl VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XMLIN phil xl VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-* phir (source reset) = NOT NAND(d14, d17): high from d14 to d17 (about 0.15 ns at tt), after
-* the source switches open (d13): no path from VDD, and Di is left to the latch; drives two
-* NMOS w=4
+* phir (source reset) = NOT NAND(d10, d13): high from d10 to d13 (about 0.23 ns at tt, drawn
+* core), after the source switches open (d7): no path from VDD, and Di is left to the latch;
+* drives two NMOS w=4 and 20 fF of drawn wire
 XMRA1 xR d10 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRA2 xR d13 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRA3 xR d10 xRn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRA4 xRn d13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMRIP phir xR VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 ad=1.462 as=1.462 pd=10.66 ps=10.66
 XMRIN phir xR VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-* PCHB = NAND(cp, pe), pe = NOT d13: low (bitline precharge on) from the end of the evaluation
+* PCHB = NAND(cp, pe), pe = NOT d9: low (bitline precharge on) from the end of the evaluation
 * until CLK rises; two gate delays from CLK rising to PCHB rising, so the bitlines are released
 * before the wordline (CLK + 0.15 ns). pe buffers the chain from the NAND's wide input. Drives
 * the column's PCHB load (pch x2 and wdrv gates, ~15 fF) in about 60 ps with w=2
