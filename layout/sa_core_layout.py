@@ -765,14 +765,12 @@ class Cycle(Exception):
         self.ch = ch
 
 
-def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
+def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=()):
     """Tracks of one channel: each net's span on second metal, nets packed left to right on
     shared tracks; a pin from below must land lower than a pin from above at the same x.
     direct: nets whose pins face each other in pairs, each pair joined by a straight stub across
     the channel (no track); top: nets moved to the highest tracks in this order, each where no
-    pin from above at its x must lie higher; sep: nets whose tracks lie between VSS shields, never
-    beside another track (the latch's nets: no coupling to their own images, none to anything
-    that the image does not see alike)."""
+    pin from above at its x must lie higher."""
     below, above = ch['below'], ch['above']
     nets = {}
     for x, n in below + above:
@@ -831,7 +829,6 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
     t = 0
     left = set(need)
     mir = netmirror or {}
-    only_above = set(n for n in need if not any(m == n for _, m in below) and n not in edge)
     while left:
         done = set(track)
         occ = []
@@ -844,11 +841,6 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
         # side with like neighbours
         first = set(mir.get(n) for n, tt in track.items() if tt == t - 1)
         ready = [n for n in left if preds[n] <= done]
-        if sep:
-            # in the latch's channel a net with no pin from below waits for the others, so the
-            # nets of the row below (the latch's) take the low tracks and short stubs
-            low = [n for n in ready if n not in only_above]
-            ready = low or ready
         for n in sorted(ready, key=lambda n: (n not in first, need[n][0], n)):
             if n in placed or not fits(n):
                 continue
@@ -888,7 +880,7 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
             continue
         x0, x1, x2 = (v[0] for v in lst)
         for sym, a, b in ((x0, x1, x2), (x2, x0, x1)):
-            if mir.get(a) == b and a != b and sym not in mir and a not in sep:
+            if mir.get(a) == b and a != b and sym not in mir:
                 trial = dict(track)
                 trial[a], trial[sym], trial[b] = k, k + 1, k + 2
                 if all(trial[p] < trial[n] for n in trial for p in preds[n]):
@@ -913,20 +905,19 @@ def assign_tracks(ch, spine_x, edge, netmirror=None, direct=(), top=(), sep=()):
             for n in up:
                 track[n] = k - 1
             track = {n: (v - 1 if v > k else v) for n, v in track.items()}
-    track, t, shields = shield_tracks(need, track, mir, edge, sep)
+    track, t, shields = shield_tracks(need, track, mir, edge)
     ch['need'], ch['track'], ch['ntracks'], ch['straight'] = need, track, t, straight
     ch['shields'] = shields
     return t
 
 
-def shield_tracks(need, track, mir, edge, sep=()):
+def shield_tracks(need, track, mir, edge):
     """VSS shield tracks between the channel's tracks where the two sides would otherwise see
     unlike neighbours. A track is its own mirror image (nets of the axis, or a net and its image
     on one track) or has an image track; between two shields the tracks must read the same when
     mirrored: all their own images, or a run T .. T' whose k-th track from one end is the image
-    of the k-th from the other (a a' or a s a' or a b b' a'). A track of a net in sep has a
-    shield on both sides. Returns the new track numbers, the count of tracks and the shields'
-    track numbers."""
+    of the k-th from the other (a a' or a s a' or a b b' a'). Returns the new track numbers, the
+    count of tracks and the shields' track numbers."""
     if not any(mir.get(n, n) != n for n in track) or 'VSS' in track:
         return track, (max(track.values()) + 1 if track else 0), []
     bytrack = {}
@@ -959,23 +950,6 @@ def shield_tracks(need, track, mir, edge, sep=()):
         if i == L and not selfimg:
             shields.append(len(out))
             out.append(None)
-    if sep:
-        out2, after = [], False
-        for k in out:
-            own_sep = k is not None and any(n in sep for n in seq[k])
-            if k is None:
-                if out2 and out2[-1] is None:
-                    continue
-            elif (own_sep or after) and out2 and out2[-1] is not None:
-                out2.append(None)
-            elif own_sep and not out2:
-                out2.append(None)
-            out2.append(k)
-            after = own_sep
-        if after:
-            out2.append(None)
-        out = out2
-        shields = [pos for pos, k in enumerate(out) if k is None]
     new = {}
     for pos, k in enumerate(out):
         if k is not None and pos not in shields:
@@ -1333,7 +1307,8 @@ def draw(netlist, out, spread):
         return [pair(a, b) for a, b in names if a in devs and b in devs]
     # ---- first stage: two NMOS rows facing channel C1 ----
     DI = (devs['XM1P']['nets'][0], devs['XM1N']['nets'][0])     # Di+, Di-: the input drains
-    # the latch's own nets (its input pair's drains and outputs): each track between shields
+    # the latch's own nets (its input pair's drains and outputs): their stubs run to the farther
+    # of a net's and its image's tracks (below)
     LATCH = set(devs['XMIP']['nets'][:1] + devs['XMIN']['nets'][:1] +
                 devs['XMXP']['nets'][:1] + devs['XMXN']['nets'][:1])
     # the lower row, beside the MIM block: source resets, plate switches to ground, then to the
@@ -1356,7 +1331,6 @@ def draw(netlist, out, spread):
     # every wire of one side has its image on the other with the image's neighbours ----
     ln, lp = Row('n', +1, 'ln', spread), Row('p', -1, 'lp', spread)
     mirror_nets(devs['XMIP']['nets'], devs['XMIN']['nets'])
-    t_half = dev_strip(devs['XMT'], WMAX_ANALOG, 'd', 1, 0.5)   # the tail in two halves
     mirror_nets(devs['XMXP']['nets'], devs['XMXN']['nets'])
     mirror_nets(devs['XMYP']['nets'], devs['XMYN']['nets'])
     # the cross-coupled NMOS right beside the input pair's dummies (the shortest cross-over
@@ -1889,7 +1863,7 @@ def draw(netlist, out, spread):
             top = (devs['XMT']['nets'][0], pdP['nets'][1])
         assign_tracks(ch, {n: twins[n] for n, x in spine_x.items()
                            if n in set(nn for _, nn in ch['below'] + ch['above'])}, edge, netmirror,
-                      direct=DI, top=top, sep=())
+                      direct=DI, top=top)
 
     # ---- vertical stacking ----
     y = 0.0
