@@ -1,6 +1,6 @@
 calhalf: the trim's half step, a calibration whose trip point lies just under a code boundary
 * sa_core with trimdac and calfsm (rtl/calfsm.sv in ngspice through d_cosim, benches/calfsm_cosim.inc;
-* run `make build/calfsm.vvp` first), as in benches/calres.sp, in one transient of two parts.
+* run `make build/calfsm.vvp` first), in one transient of two parts.
 * CALEQ = NOR(CAL_DONE, HOLD) from kit transistors: HOLD high in part 1 keeps CALEQ low (no half
 * step: the search ends at the largest code whose decision is 0, so the residual trip point r0
 * lies between 0 and one input-referred step s above it); HOLD low in part 2 makes CALEQ = NOT

@@ -1,5 +1,5 @@
-* search2.inc: the bench's two interleaved trip-point searches (benches/offset.sp, calres.sp,
-* calhalf.sp, prevdata.sp). Bench stimulus only: ideal sources and integrators, none in the IP.
+* search2.inc: the bench's two interleaved trip-point searches (benches/offset.sp, calhalf.sp).
+* Bench stimulus only: ideal sources and integrators, none in the IP.
 * Every read is a decision of one of two successive-approximation searches, chosen by the decision
 * before it: search A takes the reads that follow a decision of 1 (the previous input lay above
 * the trip point: A approaches from above), search B those that follow a 0 (from below). Each has

@@ -1,8 +1,8 @@
-"""Tests of benches/search2.inc, the two interleaved trip-point searches of the offset, calres,
-calhalf and prevdata benches, around a behavioural comparator with known trip points after a 1
-(T1) and after a 0 (T0): each search must find its own one (not the other's, not twice or half
-of it), in both orders of T1 and T0, and a comparator that never decides must leave the searches
-at their range (where the benches print no figure). Needs ngspice."""
+"""Tests of benches/search2.inc, the two interleaved trip-point searches of the offset and calhalf
+benches, around a behavioural comparator with known trip points after a 1 (T1) and after a 0
+(T0): each search must find its own one (not the other's, not twice or half of it), in both
+orders of T1 and T0, and a comparator that never decides must leave the searches at their range
+(where the benches print no figure). Needs ngspice."""
 
 import os
 import re
