@@ -9,8 +9,9 @@ calcol: residual offset after start-up calibration, inside the column, every cel
 * cycle k rises at k*T, its fall (CLK fall number k + 1) is at k*T + 1.235 ns.
 *   k = 0..23  calibration, as in benches/rw250.sp: RST_N released in CLK low of k = 1, CAL high;
 *              calfsm decides at the falls of k = 2..23 and raises CAL_DONE after the fall of
-*              k = 23; CALEQ = NOT CAL_DONE through a kit inverter keeps the bitline precharge and
-*              equalizer on through every calibration evaluation.
+*              k = 23; CALEQ = NOT CAL_DONE through a kit inverter holds each pch's calibration
+*              equalizer on through the calibration, while its precharge and switched equalizer
+*              release the lines at every CLK rise as in a read.
 *   from k = 24, CAL_DONE high, CALEQ low: reads with every wordline low; the bitlines float from
 *              PCHB rising to PCHB falling, as in a read. The bench's input is a current out of
 *              one of column A's own bitlines (bitlines only fall): 70 uS * vx out of BLBA for
@@ -46,9 +47,10 @@ calcol: residual offset after start-up calibration, inside the column, every cel
 *   hyst_mv          vtrip_after0_mv - vtrip_after1_mv: the decision's memory, mV (shown)
 *   n_preset_wrong   preset reads that decided against their input (0 expected; shown)
 *   cal_code         trim code 0..31 from T4..T0 at trimdac's pins at the end (held since CAL_DONE)
-*   dv_cal_max_mv    the largest |v(BLM) - v(BLMB)| at latch fire over the evaluations of the
-*                    calibration (CLK falls of k = 2..23, CAL_DONE low, CALEQ high): the false input
-*                    calfsm would trim out as offset
+*   dv_cal_max_mv    the largest |v(BLM) - v(BLMB)| at latch fire over the calibration's
+*                    evaluations whose decisions calfsm reads (CLK falls of k = 2..22, CAL_DONE low,
+*                    CALEQ high; CALEQ falls inside the evaluation of k = 23, whose decision calfsm
+*                    never reads): the false input calfsm would trim out as offset
 *   dv_leak_mv       v(BLM) - v(BLMB) at latch fire in the read at k = 24 (vx = 0, CALEQ low): the
 *                    held rows' leakage (with sa_core's own kick on the floating lines), what the
 *                    calibration would have taken for offset had the bitlines floated (shown)
@@ -101,7 +103,8 @@ Rdin vss din 1k
 * ---- the column, the FSM on its trim pins, CALEQ from CAL_DONE ----
 Xcol wl0a wl1a wl0b wl1b sel we din clk t4 t3 t2 t1 t0 vrefl vrefh caleq q qb vdd vss column
 Xfsm clk rst_n cal q t4 t3 t2 t1 t0 done vdd vss calfsm_x
-* CALEQ inverter: drives the column's two CALEQ gates (w=4 PMOS, w=1 NMOS, ~8 fF); 2:1, w=1
+* CALEQ inverter: drives the column's CALEQ gates (trimdac's and the CEQB inverter's) and a few fF
+* of wire; 2:1, w=1
 XMQP caleq done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQN caleq done vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Q and QB: the FSM's input bridge and a few fF of wire
@@ -159,11 +162,11 @@ end
 let cal_code = 16*(v(t4)[nend] gt hv) + 8*(v(t3)[nend] gt hv) + 4*(v(t2)[nend] gt hv) + 2*(v(t1)[nend] gt hv) + (v(t0)[nend] gt hv)
 * ---- differential at latch fire after each CLK fall nf (cycle k = nf - 1); a failed measure
 * keeps the sentinel -9 V ----
-* calibration evaluations: cycles k = 2..23 (falls 3..24)
+* calibration evaluations whose decisions calfsm reads: cycles k = 2..22 (falls 3..23)
 let nfail = 0
 let dv_cal_max_mv = 0
 let nf = 3
-while nf le 24
+while nf le 23
   let tf = -1
   let tph = -1
   let dvf = -9

@@ -41,7 +41,8 @@ calres: residual offset after start-up calibration, in reads as the column prese
 *     cal_code, vbpn_mv  the held code 0..31 at trimdac's pins and VBP - VBN at the end
 *     t_cal_done_ns      RST_N rising to CAL_DONE rising (half supply)
 *     cm_cal_mv          the inputs' common mode against VDD over the transfer of the last
-*                        calibration evaluation (the fall of k = 23), mV (shown)
+*                        calibration evaluation whose decision calfsm reads (the fall of k = 22;
+*                        CALEQ falls inside the next one), mV (shown)
 *     cm_read_mv         the same over the transfer of the last test read (the fall of k = 51)
 *     cm_step_mv         cm_read_mv - cm_cal_mv: what the reads' inputs carry that the calibration
 *                        never saw (shown)
@@ -56,7 +57,13 @@ calres: residual offset after start-up calibration, in reads as the column prese
 .include $ROOT/build/column.spice
 .include $ROOT/benches/calfsm_cosim.inc
 .param tper=4n tch=1.2n tedge=70p
-.options method=gear
+* trapezoidal integration at reltol 5e-4: against a run at 5 ps steps, 0.1 ns cap, gear and reltol
+* 1e-4 (tt, nominal and two samples) every test read's input within 0.025 mV and the trip points
+* within 0.023 mV, where gear at the default reltol 1e-3 was 0.2 mV off and moved decisions; the
+* step itself is set by the error control (TSTEP and TMAX from 20p / 0.5n to 100p / 2n gave the same
+* points). KLU, which this deck does not get by default, solves the matrix in about 0.4 of the time
+.options method=trap
+.options reltol=5e-4 klu
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * ---- clock: 250 MHz, 70 ps edges, through 200 ohm ----
@@ -199,13 +206,13 @@ while k le 51
   end
   let k = k + 1
 end
-* ---- the inputs' common mode: the last calibration evaluation (fall 24) against the last test
-* read (fall 52) ----
+* ---- the inputs' common mode: the last calibration evaluation that calfsm reads (CLK fall 23,
+* k = 22) against the last test read (CLK fall 52) ----
 let tfc = -1
 let tds1 = -1
 let tds2 = -1
 let cm_cal = -9
-meas tran tfc when v(clk)=$&hv fall=24
+meas tran tfc when v(clk)=$&hv fall=23
 if tfc gt 0
   meas tran tds1 when v(xcol.xsa.ds)=$&hv rise=1 td=$&tfc
 end

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,
-sense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ AND NOT (WE AND NOT CLK): during calibration
-the precharge and equalizer stay on through evaluation; in a write cycle they start at CLK fall;
-a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}
+sense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer
+release the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK
+fall. CEQB = NOT CALEQ holds the calibration equalizer of each pch on through calibration; a
+third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}
 C {bitcol.sym} 0 0 0 0 {name=xbca}
 C {lab_pin.sym} -80 0 0 0 {name=l_xbca_0 lab=BLA}
 C {lab_pin.sym} -80 20 0 0 {name=l_xbca_1 lab=BLBA}
@@ -26,17 +27,20 @@ C {pch.sym} 800 0 0 0 {name=xpcha}
 C {lab_pin.sym} 720 0 0 0 {name=l_xpcha_0 lab=BLA}
 C {lab_pin.sym} 720 20 0 0 {name=l_xpcha_1 lab=BLBA}
 C {lab_pin.sym} 720 40 0 0 {name=l_xpcha_2 lab=PCHG}
-C {lab_pin.sym} 720 60 0 0 {name=l_xpcha_3 lab=VDD}
+C {lab_pin.sym} 720 60 0 0 {name=l_xpcha_3 lab=CEQB}
+C {lab_pin.sym} 720 80 0 0 {name=l_xpcha_4 lab=VDD}
 C {pch.sym} 1200 0 0 0 {name=xpchb}
 C {lab_pin.sym} 1120 0 0 0 {name=l_xpchb_0 lab=BLB}
 C {lab_pin.sym} 1120 20 0 0 {name=l_xpchb_1 lab=BLBB}
 C {lab_pin.sym} 1120 40 0 0 {name=l_xpchb_2 lab=PCHG}
-C {lab_pin.sym} 1120 60 0 0 {name=l_xpchb_3 lab=VDD}
+C {lab_pin.sym} 1120 60 0 0 {name=l_xpchb_3 lab=CEQB}
+C {lab_pin.sym} 1120 80 0 0 {name=l_xpchb_4 lab=VDD}
 C {pch.sym} 0 400 0 0 {name=xpchm}
 C {lab_pin.sym} -80 400 0 0 {name=l_xpchm_0 lab=BLM}
 C {lab_pin.sym} -80 420 0 0 {name=l_xpchm_1 lab=BLMB}
 C {lab_pin.sym} -80 440 0 0 {name=l_xpchm_2 lab=PCHG}
-C {lab_pin.sym} -80 460 0 0 {name=l_xpchm_3 lab=VDD}
+C {lab_pin.sym} -80 460 0 0 {name=l_xpchm_3 lab=CEQB}
+C {lab_pin.sym} -80 480 0 0 {name=l_xpchm_4 lab=VDD}
 C {cmux.sym} 400 400 0 0 {name=xmux}
 C {lab_pin.sym} 320 400 0 0 {name=l_xmux_0 lab=BLA}
 C {lab_pin.sym} 320 420 0 0 {name=l_xmux_1 lab=BLBA}
@@ -117,7 +121,7 @@ C {lab_pin.sym} 20 1030 0 0 {name=l_XMIP_d lab=PCHBN}
 C {lab_pin.sym} -20 1000 0 0 {name=l_XMIP_g lab=PCHB}
 C {lab_pin.sym} 20 970 0 0 {name=l_XMIP_s lab=VDD}
 C {lab_pin.sym} 20 1000 0 0 {name=l_XMIP_b lab=VDD}
-T {PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR3 input (~12 fF)} 0 1060 0 0 0.15 0.15 {}
+T {PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR2 input (~10 fF)} 0 1060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MIN
 W=1.26
 L=0.15
@@ -191,7 +195,7 @@ C {lab_pin.sym} 820 1030 0 0 {name=l_XMKP1_d lab=kn1}
 C {lab_pin.sym} 780 1000 0 0 {name=l_XMKP1_g lab=WEB}
 C {lab_pin.sym} 820 970 0 0 {name=l_XMKP1_s lab=VDD}
 C {lab_pin.sym} 820 1000 0 0 {name=l_XMKP1_b lab=VDD}
-T {WCK = NOR(WEB, CLK): series PMOS 3.36, parallel NMOS 0.84, into one NOR3 input (~12 fF)} 800 1060 0 0 0.15 0.15 {}
+T {WCK = NOR(WEB, CLK): series PMOS 3.36, parallel NMOS 0.84, into one NOR2 input (~10 fF)} 800 1060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MKP2
 W=3.36
 L=0.15
@@ -246,62 +250,44 @@ C {lab_pin.sym} 20 1170 0 0 {name=l_XMKN2_d lab=WCK}
 C {lab_pin.sym} -20 1200 0 0 {name=l_XMKN2_g lab=CLK}
 C {lab_pin.sym} 20 1230 0 0 {name=l_XMKN2_s lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l_XMKN2_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP1
-W=8
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP2
+W=5.36
 L=0.15
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+ad=1.554
+pd=11.3
+as=1.554
+ps=11.3
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 1230 0 0 {name=l_XMP1_d lab=pn1}
-C {lab_pin.sym} 180 1200 0 0 {name=l_XMP1_g lab=CALEQ}
-C {lab_pin.sym} 220 1170 0 0 {name=l_XMP1_s lab=VDD}
-C {lab_pin.sym} 220 1200 0 0 {name=l_XMP1_b lab=VDD}
-T {NOR3 series PMOS: w=8 each, PCHG rises into ~60 fF (3 pch + wdrv tail) in ~80 ps} 200 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP2
-W=8
+C {lab_pin.sym} 220 1230 0 0 {name=l_XMP2_d lab=pn2}
+C {lab_pin.sym} 180 1200 0 0 {name=l_XMP2_g lab=WCK}
+C {lab_pin.sym} 220 1170 0 0 {name=l_XMP2_s lab=VDD}
+C {lab_pin.sym} 220 1200 0 0 {name=l_XMP2_b lab=VDD}
+T {NOR2 series PMOS: w=5.36 each, the pull-up of three in series at w=8, PCHG rises into ~60 fF (3 pch + wdrv tail) in ~80 ps} 200 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP3
+W=5.36
 L=0.15
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+ad=1.554
+pd=11.3
+as=1.554
+ps=11.3
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1230 0 0 {name=l_XMP2_d lab=pn2}
-C {lab_pin.sym} 380 1200 0 0 {name=l_XMP2_g lab=WCK}
-C {lab_pin.sym} 420 1170 0 0 {name=l_XMP2_s lab=pn1}
-C {lab_pin.sym} 420 1200 0 0 {name=l_XMP2_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP3
-W=8
-L=0.15
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 1230 0 0 {name=l_XMP3_d lab=PCHG}
-C {lab_pin.sym} 580 1200 0 0 {name=l_XMP3_g lab=PCHBN}
-C {lab_pin.sym} 620 1170 0 0 {name=l_XMP3_s lab=pn2}
-C {lab_pin.sym} 620 1200 0 0 {name=l_XMP3_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN1
+C {lab_pin.sym} 420 1230 0 0 {name=l_XMP3_d lab=PCHG}
+C {lab_pin.sym} 380 1200 0 0 {name=l_XMP3_g lab=PCHBN}
+C {lab_pin.sym} 420 1170 0 0 {name=l_XMP3_s lab=pn2}
+C {lab_pin.sym} 420 1200 0 0 {name=l_XMP3_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MN1
 W=2
 L=0.15
 nf=1
@@ -315,12 +301,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 1170 0 0 {name=l_XMN1_d lab=PCHG}
-C {lab_pin.sym} 780 1200 0 0 {name=l_XMN1_g lab=PCHBN}
-C {lab_pin.sym} 820 1230 0 0 {name=l_XMN1_s lab=VSS}
-C {lab_pin.sym} 820 1200 0 0 {name=l_XMN1_b lab=VSS}
-T {NOR3 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps} 800 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN2
+C {lab_pin.sym} 620 1170 0 0 {name=l_XMN1_d lab=PCHG}
+C {lab_pin.sym} 580 1200 0 0 {name=l_XMN1_g lab=PCHBN}
+C {lab_pin.sym} 620 1230 0 0 {name=l_XMN1_s lab=VSS}
+C {lab_pin.sym} 620 1200 0 0 {name=l_XMN1_b lab=VSS}
+T {NOR2 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps} 600 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN3
 W=2
 L=0.15
 nf=1
@@ -334,28 +320,47 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 1170 0 0 {name=l_XMN2_d lab=PCHG}
-C {lab_pin.sym} 980 1200 0 0 {name=l_XMN2_g lab=CALEQ}
-C {lab_pin.sym} 1020 1230 0 0 {name=l_XMN2_s lab=VSS}
-C {lab_pin.sym} 1020 1200 0 0 {name=l_XMN2_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MN3
-W=2
+C {lab_pin.sym} 820 1170 0 0 {name=l_XMN3_d lab=PCHG}
+C {lab_pin.sym} 780 1200 0 0 {name=l_XMN3_g lab=WCK}
+C {lab_pin.sym} 820 1230 0 0 {name=l_XMN3_s lab=VSS}
+C {lab_pin.sym} 820 1200 0 0 {name=l_XMN3_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MEP
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.244
+pd=2.26
+as=0.244
+ps=2.26
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1230 0 0 {name=l_XMEP_d lab=CEQB}
+C {lab_pin.sym} 980 1200 0 0 {name=l_XMEP_g lab=CALEQ}
+C {lab_pin.sym} 1020 1170 0 0 {name=l_XMEP_s lab=VDD}
+C {lab_pin.sym} 1020 1200 0 0 {name=l_XMEP_b lab=VDD}
+T {CEQB inverter: minimum 2:1; CEQB is static through calibration and through reads (three gates of w=2, ~10 fF, and 8 fF of wire)} 1000 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MEN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1170 0 0 {name=l_XMN3_d lab=PCHG}
-C {lab_pin.sym} 1180 1200 0 0 {name=l_XMN3_g lab=WCK}
-C {lab_pin.sym} 1220 1230 0 0 {name=l_XMN3_s lab=VSS}
-C {lab_pin.sym} 1220 1200 0 0 {name=l_XMN3_b lab=VSS}
+C {lab_pin.sym} 1220 1170 0 0 {name=l_XMEN_d lab=CEQB}
+C {lab_pin.sym} 1180 1200 0 0 {name=l_XMEN_g lab=CALEQ}
+C {lab_pin.sym} 1220 1230 0 0 {name=l_XMEN_s lab=VSS}
+C {lab_pin.sym} 1220 1200 0 0 {name=l_XMEN_b lab=VSS}
 C {capa.sym} 0 1600 0 0 {name=CW1 value=2.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 1570 0 0 {name=l_cw1_p lab=BLA}
 C {lab_pin.sym} 0 1630 0 0 {name=l_cw1_m lab=VSS}
@@ -403,25 +408,29 @@ T {CLK: 30 um, column clock pin to sa_core} 1200 1650 0 0 0.12 0.12 {}
 C {capa.sym} 1320 1600 0 0 {name=CW12 value=6.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1320 1570 0 0 {name=l_cw12_p lab=CALEQ}
 C {lab_pin.sym} 1320 1630 0 0 {name=l_cw12_m lab=VSS}
-T {CALEQ: 30 um, pin to trimdac and the PCHG gate} 1320 1670 0 0 0.12 0.12 {}
-C {capa.sym} 1440 1600 0 0 {name=CW13 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1440 1570 0 0 {name=l_cw13_p lab=SEL}
+T {CALEQ: 30 um, pin to trimdac and the CEQB inverter} 1320 1670 0 0 0.12 0.12 {}
+C {capa.sym} 1440 1600 0 0 {name=CW13 value=8.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1440 1570 0 0 {name=l_cw13_p lab=CEQB}
 C {lab_pin.sym} 1440 1630 0 0 {name=l_cw13_m lab=VSS}
-T {SEL: 20 um, pin to the mux} 1440 1650 0 0 0.12 0.12 {}
+T {CEQB: 40 um, CEQB inverter to the three pch} 1440 1650 0 0 0.12 0.12 {}
 C {capa.sym} 1560 1600 0 0 {name=CW14 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1560 1570 0 0 {name=l_cw14_p lab=WE}
+C {lab_pin.sym} 1560 1570 0 0 {name=l_cw14_p lab=SEL}
 C {lab_pin.sym} 1560 1630 0 0 {name=l_cw14_m lab=VSS}
-T {WE: 20 um, pin to the write driver} 1560 1670 0 0 0.12 0.12 {}
+T {SEL: 20 um, pin to the mux} 1560 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1680 1600 0 0 {name=CW15 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1680 1570 0 0 {name=l_cw15_p lab=DIN}
+C {lab_pin.sym} 1680 1570 0 0 {name=l_cw15_p lab=WE}
 C {lab_pin.sym} 1680 1630 0 0 {name=l_cw15_m lab=VSS}
-T {DIN: 20 um, pin to the write driver} 1680 1650 0 0 0.12 0.12 {}
+T {WE: 20 um, pin to the write driver} 1680 1650 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1600 0 0 {name=CW16 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1570 0 0 {name=l_cw16_p lab=Q}
+C {lab_pin.sym} 1800 1570 0 0 {name=l_cw16_p lab=DIN}
 C {lab_pin.sym} 1800 1630 0 0 {name=l_cw16_m lab=VSS}
-T {Q: 20 um, sa_core to the pin} 1800 1670 0 0 0.12 0.12 {}
+T {DIN: 20 um, pin to the write driver} 1800 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1920 1600 0 0 {name=CW17 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1920 1570 0 0 {name=l_cw17_p lab=QB}
+C {lab_pin.sym} 1920 1570 0 0 {name=l_cw17_p lab=Q}
 C {lab_pin.sym} 1920 1630 0 0 {name=l_cw17_m lab=VSS}
-T {QB: 20 um, sa_core to the pin} 1920 1650 0 0 0.12 0.12 {}
+T {Q: 20 um, sa_core to the pin} 1920 1650 0 0 0.12 0.12 {}
+C {capa.sym} 2040 1600 0 0 {name=CW18 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2040 1570 0 0 {name=l_cw18_p lab=QB}
+C {lab_pin.sym} 2040 1630 0 0 {name=l_cw18_m lab=VSS}
+T {QB: 20 um, sa_core to the pin} 2040 1670 0 0 0.12 0.12 {}
 T {estimated wire loads: 0.2 fF a micron of planned metal-2, one capacitor a net} 0 1530 0 0 0.2 0.2 {}

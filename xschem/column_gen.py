@@ -6,14 +6,14 @@ import os
 D=os.path.dirname(os.path.abspath(__file__))
 cells={
  'bitcol':['BL','BLB','WL0','WL1','VDD','VSS'],
- 'pch':['BL','BLB','PCHB','VDD'],
+ 'pch':['BL','BLB','PCHB','CEQB','VDD'],
  'cmux':['BL0','BLB0','BL1','BLB1','BLM','BLMB','SEL','VDD','VSS'],
  'wdrv':['BLM','BLMB','WE','DIN','PCHB','VDD','VSS'],
  'sa_core':['INP','INN','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS'],
  'trimdac':['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS'],
 }
 desc={'bitcol':'bit column: 2 accessed kit cells, 62 held rows, estimated bitline load',
- 'pch':'bitline precharge and equalizer, PCHB low = on',
+ 'pch':'bitline precharge and equalizers, PCHB low = on, CEQB low = calibration equalizer on',
  'cmux':'2:1 transmission-gate column mux, SEL=0 picks column A',
  'wdrv':'NMOS write driver, pulls while WE and PCHB are high',
  'sa_core':'double-tail sense amplifier with dynamic offset cancellation',
@@ -47,16 +47,16 @@ open(f'{D}/column.sym','w').write(s)
 inst=[
  ('xbca','bitcol',['BLA','BLBA','WL0A','WL1A','VDD','VSS']),
  ('xbcb','bitcol',['BLB','BLBB','WL0B','WL1B','VDD','VSS']),
- ('xpcha','pch',['BLA','BLBA','PCHG','VDD']),
- ('xpchb','pch',['BLB','BLBB','PCHG','VDD']),
- ('xpchm','pch',['BLM','BLMB','PCHG','VDD']),
+ ('xpcha','pch',['BLA','BLBA','PCHG','CEQB','VDD']),
+ ('xpchb','pch',['BLB','BLBB','PCHG','CEQB','VDD']),
+ ('xpchm','pch',['BLM','BLMB','PCHG','CEQB','VDD']),
  ('xmux','cmux',['BLA','BLBA','BLB','BLBB','BLM','BLMB','SEL','VDD','VSS']),
  ('xwd','wdrv',['BLM','BLMB','WE','DIN','PCHG','VDD','VSS']),
  ('xsa','sa_core',['BLM','BLMB','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS']),
  ('xdac','trimdac',['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS']),
 ]
 out=HDR+'G {}\nK {}\nV {}\nS {}\nE {}\n'
-out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT CALEQ AND NOT (WE AND NOT CLK): during calibration\nthe precharge and equalizer stay on through evaluation; in a write cycle they start at CLK fall;\na third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}\n'
+out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer\nrelease the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK\nfall. CEQB = NOT CALEQ holds the calibration equalizer of each pch on through calibration; a\nthird pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}\n'
 x0=0
 for k,(n,c,nets) in enumerate(inst):
     x=(k%4)*400; y=(k//4)*400
@@ -66,26 +66,29 @@ for k,(n,c,nets) in enumerate(inst):
 # ports, in order
 for i,p in enumerate(ports):
     out+=f'C {{iopin.sym}} -600 {20*i} 0 0 {{name=p{i+1} lab={p}}}\n'
-# PCHG gate from kit transistors: PCHG = NOR(PCHBN, CALEQ, WCK) with PCHBN = NOT PCHB and
-# WCK = WE AND NOT CLK = NOR(WEB, CLK): the precharge is on while PCHB is low, through the
-# calibration (CALEQ), and in a write cycle from CLK falling (the write is done by then and its
-# full-swing bitline gets the whole of CLK low to recover before the next storage)
+# PCHG gate from kit transistors: PCHG = NOR(PCHBN, WCK) with PCHBN = NOT PCHB and
+# WCK = WE AND NOT CLK = NOR(WEB, CLK): the precharge is on while PCHB is low, and in a write cycle
+# from CLK falling (the write is done by then and its full-swing bitline gets the whole of CLK low
+# to recover before the next storage). Calibration cycles release the lines as reads do (so the
+# code that calibration finds cancels the offset that reads see, release step included); CEQB =
+# NOT CALEQ holds the pch's calibration equalizers on meanwhile, so the held cells' leakage is not
+# trimmed out as offset
 fets=[
  # name, sym, D, G, S, B, W, comment
- ('XMIP','pfet_01v8','PCHBN','PCHB','VDD','VDD',2.52,'PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR3 input (~12 fF)'),
+ ('XMIP','pfet_01v8','PCHBN','PCHB','VDD','VDD',2.52,'PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR2 input (~10 fF)'),
  ('XMIN','nfet_01v8','PCHBN','PCHB','VSS','VSS',1.26,''),
  ('XMWP','pfet_01v8','WEB','WE','VDD','VDD',0.84,'WEB inverter: minimum 2:1 into one NOR2 input (~3 fF)'),
  ('XMWN','nfet_01v8','WEB','WE','VSS','VSS',0.42,''),
- ('XMKP1','pfet_01v8','kn1','WEB','VDD','VDD',3.36,'WCK = NOR(WEB, CLK): series PMOS 3.36, parallel NMOS 0.84, into one NOR3 input (~12 fF)'),
+ ('XMKP1','pfet_01v8','kn1','WEB','VDD','VDD',3.36,'WCK = NOR(WEB, CLK): series PMOS 3.36, parallel NMOS 0.84, into one NOR2 input (~10 fF)'),
  ('XMKP2','pfet_01v8','WCK','CLK','kn1','VDD',3.36,''),
  ('XMKN1','nfet_01v8','WCK','WEB','VSS','VSS',0.84,''),
  ('XMKN2','nfet_01v8','WCK','CLK','VSS','VSS',0.84,''),
- ('XMP1','pfet_01v8','pn1','CALEQ','VDD','VDD',8,'NOR3 series PMOS: w=8 each, PCHG rises into ~60 fF (3 pch + wdrv tail) in ~80 ps'),
- ('XMP2','pfet_01v8','pn2','WCK','pn1','VDD',8,''),
- ('XMP3','pfet_01v8','PCHG','PCHBN','pn2','VDD',8,''),
- ('XMN1','nfet_01v8','PCHG','PCHBN','VSS','VSS',2,'NOR3 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps'),
- ('XMN2','nfet_01v8','PCHG','CALEQ','VSS','VSS',2,''),
+ ('XMP2','pfet_01v8','pn2','WCK','VDD','VDD',5.36,'NOR2 series PMOS: w=5.36 each, the pull-up of three in series at w=8, PCHG rises into ~60 fF (3 pch + wdrv tail) in ~80 ps'),
+ ('XMP3','pfet_01v8','PCHG','PCHBN','pn2','VDD',5.36,''),
+ ('XMN1','nfet_01v8','PCHG','PCHBN','VSS','VSS',2,'NOR2 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps'),
  ('XMN3','nfet_01v8','PCHG','WCK','VSS','VSS',2,''),
+ ('XMEP','pfet_01v8','CEQB','CALEQ','VDD','VDD',0.84,'CEQB inverter: minimum 2:1; CEQB is static through calibration and through reads (three gates of w=2, ~10 fF, and 8 fF of wire)'),
+ ('XMEN','nfet_01v8','CEQB','CALEQ','VSS','VSS',0.42,''),
 ]
 for k,(n,m,d,g,s_,b,w,cm) in enumerate(fets):
     x=(k%7)*200; y=1000+(k//7)*200
@@ -109,7 +112,8 @@ wires = [
  ('PCHB', 15, 'sa_core to the PCHG gate'),
  ('PCHG', 40, 'PCHG gate to both pch and the write driver'),
  ('VBP', 30, 'trimdac to the plate switches'), ('VBN', 30, 'trimdac to the plate switches'),
- ('CLK', 30, 'column clock pin to sa_core'), ('CALEQ', 30, 'pin to trimdac and the PCHG gate'),
+ ('CLK', 30, 'column clock pin to sa_core'), ('CALEQ', 30, 'pin to trimdac and the CEQB inverter'),
+ ('CEQB', 40, 'CEQB inverter to the three pch'),
  ('SEL', 20, 'pin to the mux'), ('WE', 20, 'pin to the write driver'), ('DIN', 20, 'pin to the write driver'),
  ('Q', 20, 'sa_core to the pin'), ('QB', 20, 'sa_core to the pin'),
 ]

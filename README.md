@@ -28,7 +28,7 @@ plan. Every open row stands in signoff/pending with its figures.
  +--v----v--+          +--v----v--+
  | bitcol A |          | bitcol B |   2 accessed kit-cell rows + 62 held rows, estimated bitline load
  +--+----+--+          +--+----+--+
- |  pch A   |<-PCHG->  |  pch B   |   PMOS precharge + equalizer; PCHG from PCHB, CALEQ, WE, CLK
+ |  pch A   |<-PCHG->  |  pch B   |   PMOS precharge + equalizer (PCHG: PCHB, WE, CLK), calibration equalizer (CEQB)
     BLA BLBA              BLB BLBB
        \_____   ______/
           | cmux  |<- SEL              transmission-gate 2:1 (SEL=0: column A)
@@ -44,7 +44,7 @@ plan. Every open row stands in signoff/pending with its figures.
              VBP         VBN
           +---+-----------+---+
           |     trimdac       |<-- VREFL, VREFH (references; they also sink the plates' charge)
-          +---------^---------+<-- CALEQ (half step during calibration)
+          +---------^---------+<-- CALEQ (half step; CEQB = not CALEQ to the three pch)
                     | T[4:0]
           calfsm (SystemVerilog; acts on CLK's falling edge) <-- CLK, RST_N, CAL, Q ; --> CAL_DONE
 ```
@@ -179,10 +179,13 @@ CALEQ Q QB VDD VSS. CLK high (1.2 ns at 250 MHz) is the access; the phase genera
 every phase from CLK's falling edge. Wordlines rise 150 ps after CLK rises and fall at CLK fall.
 **SEL, WE and DIN change only while PCHB is low, and hold from before CLK rises until PCHB next
 falls** (changing them at CLK fall would let the write driver or the other column reach the
-bitlines while the amplifier decides). CALEQ is high during calibration (CALEQ = not CAL_DONE): the
-bitline precharge and equalizer then stay on through the evaluations, so the held cells' leakage
-is not trimmed out as offset, and trimdac puts VBP one 1 mV segment lower (the half step), so the
-code calibration holds is the nearest one. The trim references sit at vbmid -+ 16 mV, vbmid = 0.09 V.
+bitlines while the amplifier decides). CALEQ is high during calibration (CALEQ = not CAL_DONE):
+each pch's calibration equalizer (CEQB = not CALEQ) then stays on, so the held cells' leakage
+cannot split the lines and is not trimmed out as offset, while the precharge releases the lines at
+CLK rise and restores them in CLK low exactly as in a read, so the code calibration finds cancels
+the offset that reads see; and trimdac puts VBP one 1 mV segment lower (the half step), so the code
+calibration holds is the nearest one. CALEQ must be low in reads: the calibration equalizer would
+short the read's split. The trim references sit at vbmid -+ 16 mV, vbmid = 0.09 V.
 
 **Clock stops.** The clock may stop low (precharge) for any length, but in a stop each input
 device's source floats and leakage moves it, so the first evaluation after a long stop may be
