@@ -3,7 +3,7 @@ Design review
 
 The result of the design review of sabreadpath's plan: findings DR1 to DR9 on its first version,
 DR10 to DR14 on its revision 2, the four cases met while the first cut was built (C1 to C4), and
-the findings of a reading of each bench against its row on the first cut (B1 to B8). Each row
+the findings of a reading of each bench against its row on the first cut (B1 to B8) and a later one (B9). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it, with what that run printed.
 
@@ -11,10 +11,10 @@ Severity: *serious* (a row of the specification fails, or a figure is not what i
 *major* (a row fails at some corners or a margin is gone), *minor* (a figure or bench detail).
 
 Runs are named as follows. "Extracted" is the sign-off (``signoff run signoff/sabreadpath.toml``,
-the command CI runs) on the cells and benches named in the README's Results section (commit
-9498eb8); its figures are on sa_core's extracted netlist (the other cells schematics with estimated
-wire loads). "schematic" figures come from one run of every bench on sa_core's schematic, nominal, every corner a row names (``signoff sim signoff/sabreadpath.toml BENCH... --schematic --samples 0``, the command in the README's Results section). "sim BENCH CORNER" is
-``signoff sim signoff/sabreadpath.toml BENCH --corner CORNER --samples 0`` on the same commit,
+the command CI runs) in CI's run on a clean clone of commit 537a489, named in the README's Results
+section; its figures are on sa_core's extracted netlist (the other cells schematics with estimated
+wire loads). "schematic" figures come from one run of every bench on sa_core's schematic, nominal, every corner a row names (``signoff sim signoff/sabreadpath.toml BENCH... --schematic --samples 0``, the command in the README's Results section; the benches that hold pch on 537a489, the others on 9498eb8). "sim BENCH CORNER" is
+``signoff sim signoff/sabreadpath.toml BENCH --corner CORNER --samples 0`` on 9498eb8 unless the row names another commit,
 nominal devices. "scratch" is a deck of sa_core alone outside the project, run once, named in the
 note it comes from. Open items stand in ``signoff/pending``, which CI prints; design failures met
 on the way are in ``notes/``.
@@ -52,7 +52,7 @@ on the way are in ``notes/``.
      - the write driver fights the precharge
      - serious
      - wdrv pulls only while WE and PCHG are high, its WE device on top so no inner node touches a line with WE low (notes/302); PCHG also low from CLK falling in a write cycle (notes/301)
-     - rw250: read after write and read-write-read across both columns; power bench prints the write cycle's peak current. Reworked core: rw250 0 errors at all five corners, schematic and extracted; the write cycle's peak 2.69 mA (schematic) and 2.61 mA (extracted) at tt; write_time 0.18..0.35 ns (met).
+     - rw250: read after write and read-write-read across both columns; power bench prints the write cycle's peak current. Reworked core: rw250 0 errors at all five corners, schematic and extracted; the write cycle's peak 2.50 mA (schematic) and 2.42 mA (extracted) at tt; write_time 0.18..0.35 ns (met).
    * - DR6
      - sf and fs were swapped
      - major
@@ -87,12 +87,12 @@ on the way are in ``notes/``.
      - the plates cannot settle with the tap path as built, and a partial reset stores the previous read (the trip point follows the search)
      - serious
      - sources reset fully to VSS every cycle (phir), so no split survives; the tap path of two predecoded switches (tau/window 0.10 to 0.13); the offset and residual searches run from both sides and print their difference as hysteresis. Plates still 11 to 29 mV above their taps at storage end: the sources still pump when storage ends (notes/325)
-     - offset and calres hysteresis rows (own, at most 0.25 mV, every corner); dacsettle at every corner and the end codes; prevdata. Reworked core: schematic offset hysteresis 0.31 / 0.39 mV tt, 5.2 / 6.8 ss_cold, 7.0 / 8.7 fs_cold, at most 0.16 at the hot corners; calres 0.52 tt, 7.3 ss_cold, 9.9 fs_cold. Extracted: offset 1.0 / 0.95 tt, 0.46 / 0.22 ff_hot, 0.07 / 0.15 sf_hot, 5.8 / 8.2 fs_cold, no figure at ss_cold; calres 1.02 tt, 0.21 sf_hot, 8.7 fs_cold. Small reads leave the SR latch on its previous decision where the latch is slow (its wire; -40 C), notes/354; listed. Plates: see DR7.
+     - offset and calres hysteresis rows (own, at most 0.25 mV, every corner); dacsettle at every corner and the end codes; prevdata. Reworked core: schematic offset hysteresis 0.31 / 0.39 mV tt, 5.2 / 6.8 ss_cold, 7.0 / 8.7 fs_cold, at most 0.16 at the hot corners; calres (in the column) 1.55 tt, 11.3 ss_cold, 13.0 fs_cold, 0.17 sf_hot. Extracted: offset 1.0 / 0.95 tt, 0.46 / 0.22 ff_hot, 0.07 / 0.15 sf_hot, 5.8 / 8.2 fs_cold, no figure at ss_cold; calres 1.41 tt, 0.60 ff_hot, 0.45 sf_hot, 8.46 fs_cold. Small reads leave the SR latch on its previous decision where the latch is slow (its wire; -40 C), notes/354; listed. Plates: see DR7.
    * - DR13
      - the bitline budget measured the end of storage; what counts is the split at its start and the shift of the next read
      - serious
      - pch precharge w=4, equalizer w=3, a third pch on BLM/BLMB, PCHG low from CLK falling in a write cycle (notes/301); wdrv's WE device on top (notes/302)
-     - prevdata at every corner: own rows prev_data_shift (at most 0.5 mV) and bitline_split_storage (at most 3 mV). Reworked core, extracted: bitline split at storage start 0.82..2.68 mV (met); prev_data_shift 0.57 mV tt, 0.09 ff_hot and sf_hot, 3.09 fs_cold, no figure at ss_cold (the latch's hysteresis; listed). Schematic (its storage starts 0.7 ns after CLK falls, before the bitlines have equalized: the taps are set for the drawn core): split 1.99..18.9 mV, prev_data_shift 0.13..4.0 mV.
+     - prevdata at every corner: own rows prev_data_shift (at most 0.5 mV) and bitline_split_storage (at most 3 mV). Reworked core, extracted: bitline split at storage start 0.82..2.68 mV (met); prev_data_shift 0.37 mV tt, 0.24 ff_hot, 0.17 sf_hot, no figure at ss_cold and fs_cold (a small read's Q still moving in its window; listed). Schematic (its storage starts 0.7 ns after CLK falls, before the bitlines have equalized: the taps are set for the drawn core): split 1.76..12.6 mV, prev_data_shift 0.17..4.1 mV.
    * - DR14
      - frozen sources and long stops (accepted in part)
      - major
@@ -111,8 +111,8 @@ on the way are in ``notes/``.
    * - C3
      - calibration trims the held cells' leakage out as offset
      - serious
-     - CALEQ keeps the bitline precharge and equalizer on through calibration (PCHG = PCHB and not CALEQ, and not in a write at CLK low)
-     - calcol: the column calibrates with every held cell alike, then the trip point at the amplifier's inputs; rows calibration_false_input and column_residual (tt, ff_hot, sf_hot). Reworked core: schematic false input 0.076 mV tt, 0.022 ff_hot, 0.016 sf_hot, residual 1.80 / 1.90 / 1.76 mV (met); extracted false input 0.49 mV tt, 0.12 ff_hot, 0.25 sf_hot (unmet at tt and sf_hot: the calibration's last decisions sit within the latch's hysteresis; listed), residual 0.70 / 0.40 / 1.55 mV (met).
+     - CALEQ holds each pch's calibration equalizer (PMOS w=2, gate CEQB = not CALEQ) on through calibration, while the precharge releases the lines as in a read (PCHG = PCHB and not (WE and not CLK)); notes/356
+     - calcol: the column calibrates with every held cell alike, then the trip point at the amplifier's inputs; rows calibration_false_input and column_residual (tt, ff_hot, sf_hot). Schematic false input 0.234 mV tt, 0.202 ff_hot, 0.198 sf_hot, residual 1.80 / 1.88 / 1.80 mV (met); extracted false input 0.200 mV tt, 0.184 ff_hot, 0.198 sf_hot, residual 0.71 / 1.60 / 0.53 mV (met).
    * - C4
      - the allowed trim gain gave a range of only 2.9 sigma
      - major
@@ -147,14 +147,19 @@ on the way are in ``notes/``.
      - calres searched from one side only, so it inherited the previous decision's error
      - major
      - calres runs two interleaved searches (after a 1, after a 0) and prints their mean and their difference (own row calres_hysteresis)
-     - calres at every corner, 20 samples. Reworked core: hysteresis as DR12; extracted residual worst of 20 samples 1.14 mV tt and 0.67 sf_hot (met), 3.21 ff_hot, 5.61 fs_cold, no figure at ss_cold (listed).
+     - calres at every corner, 20 samples, in the column since B9. Extracted residual worst of 20 samples 1.77 mV tt, 1.23 ff_hot, 1.30 sf_hot (met), 4.60 fs_cold, no figure at ss_cold; hysteresis 1.41 mV tt, 0.45 sf_hot, 8.46 fs_cold (listed).
    * - B7
      - power printed a figure even when its reads were wrong
      - major
      - power prints p_col_uw only when all seven reads are right
-     - power at tt. Reworked core: 716 uW (schematic) and 1215 uW (extracted) at tt with 0 wrong reads (limit 400, unmet, listed): the drawn core's wire and the phase lines' drivers.
+     - power at tt. Reworked core: 713 uW (schematic) and 1209 uW (extracted) at tt with 0 wrong reads (limit 400, unmet, listed): the drawn core's wire and the phase lines' drivers.
    * - B8
      - no schematic outside bitcol carried estimated wire loads
      - major
      - pch, cmux, wdrv, trimdac and the column top carry estimated wire loads, each with its fF a micron and planned length in a comment; sa_core is drawn and every row simulates its extraction
      - every column bench; signoff run signoff/sa_core.toml. The column benches at every corner; signoff run signoff/sa_core.toml (DRC, LVS, extraction).
+   * - B9
+     - calres fed sa_core from supply sources; calibration held the precharge on, so reads' 70 mV release went untrimmed
+     - serious
+     - calibration releases the lines as reads; a CEQB equalizer holds them; calres runs in the column (notes/356)
+     - calres: residual_offset, read_residual

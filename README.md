@@ -9,9 +9,12 @@ buffers of an inference accelerator; later work is a 16-column macro.
 
 **State.** The sense amplifier's core is drawn (layout/, DRC clean, LVS matched) and every row of
 the sign-off simulates its extracted netlist. Since its phase generator and latch were reworked for
-their drawn wire (notes/353, 354), the column reads back with no error at every corner and, at tt,
-calibrates to a residual offset of at most 1.14 mV over 20 mismatch samples (0.67 at sf_hot).
-It still misses, on the drawn core: the offset before trim (sigma 8.4 mV at tt against 8), with a
+their drawn wire (notes/353, 354), the column reads back with no error at every corner. Its
+calibration releases the bitlines as a read does, with each column's calibration equalizer holding
+them together (notes/356), so the residual offset measured in reads, each after a real read of a 1
+or a 0, is at most 1.77 mV at tt over 20 mismatch samples (1.23 at ff_hot, 1.30 at sf_hot).
+It still misses, on the drawn core: the residual at the cold corners (4.60 mV at fs_cold, no figure
+at ss_cold); the offset before trim (sigma 8.4 mV at tt against 8), with a
 first-stage gain of 1.0 to 2.9 against 4; the cold corners' small reads (at -40 C the latch
 regenerates slowly, and at ss_cold the storage is cut short by CLK, so reads near the trip point
 follow the previous decision: no figure at ss_cold); the trim gain (0.58 to 0.74 against 0.92 to
@@ -70,21 +73,22 @@ doc/design_review.rst (the design review's table), docs/ (crossings results, lay
 
 ## Results
 
-Two runs give every figure, both on the cells and benches of commit 9498eb8 (CI runs them
-unchanged; the commits after it change documents only):
+Two runs give every figure:
 
-- **extracted**: `signoff run signoff/sabreadpath.toml` (the sign-off that CI runs), with sa_core's
-  extracted netlist (its layout key) in every row and the other five cells as schematics with
-  estimated wire loads; the offset and residual rows over 20 mismatch samples at each corner, the
-  others nominal. Every failing row stands in signoff/pending, and CI's run on a clean clone (CI
-  section) ended with the same verdict.
+- **extracted**: `signoff run signoff/sabreadpath.toml` (the sign-off that CI runs) in CI's run on a
+  clean clone of commit 537a489 (CI section; the commits after it change documents and comments
+  only), with sa_core's extracted netlist (its layout key) in every row and the other five cells as
+  schematics with estimated wire loads; the offset and residual rows over 20 mismatch samples at
+  each corner, the others nominal. Every failing row stands in signoff/pending.
 - **schematic**: one run of every bench on sa_core's schematic, nominal devices, every corner a row
   names: `signoff sim signoff/sabreadpath.toml offset leak62 bitline dacsettle fsmcosim fsmreset
   trim idle calres access rw250 rw400 power calcol prevdata calhalf longstop phases --schematic
   --samples 0` (it leaves out the mismatch samples, so no sigma or sampled residual is given on the
-  schematic). The schematic has no wire: it shows what the circuit does without the drawn core's
-  500 fF, and the taps are set for the drawn core, so it misses rows the drawn core meets
-  (storage_window at ff_hot, bitline_split_storage) as well.
+  schematic): the benches that hold pch (bitline and those of the whole column: calres, access,
+  rw250, rw400, power, calcol, prevdata, longstop) on commit 537a489, the others on 9498eb8, whose
+  sa_core and trimdac are the same. The schematic has no wire: it shows what the circuit does
+  without the drawn core's 500 fF, and the taps are set for the drawn core, so it misses rows the
+  drawn core meets (storage_window at ff_hot, bitline_split_storage) as well.
 
 "worst" is the worst value over the corners and common modes the row names; "n of m met" counts
 them. The drawn core alone (`signoff run signoff/sa_core.toml`, in CI): SIGNOFF PASS, DRC clean in
@@ -98,7 +102,7 @@ cases, each with its run, are in doc/design_review.rst.
 |---|---|---|---|
 | offset_pretrim | <= 8 mV | sigma not run (nominal only): vos -0.74 mV tt (1.3 V), -0.86 (vdd), -0.70 to -1.14 over the corners | sigma (sample standard deviation of the 20 samples' vos, read from the run's logs: the sign-off prints no sigma while a corner has none) 8.4 / 9.0 mV tt (1.3 V / vdd), 10.6 / 8.8 ff_hot, 9.2 / 8.4 sf_hot, 9.0 / 13.1 fs_cold (7 samples no figure); ss_cold no sample prints vos (0 of 10 met) |
 | offset_pretrim_stretch | <= 4 mV | as offset_pretrim | as offset_pretrim (0 of 10 met) |
-| residual_offset | <= 2.5 mV | samples not run; nominal 0.25 mV tt, 0.43 sf_hot, 0.81 ff_hot, 1.11 ss_cold, 1.18 fs_cold (calres) | worst of 20 samples 1.14 tt, 0.67 sf_hot, 3.21 ff_hot, 5.61 fs_cold (3 samples no figure); ss_cold no figure (2 of 5 met) |
+| residual_offset | <= 2.5 mV | samples not run; nominal 1.05 mV tt, 1.16 ss_cold, 1.24 ff_hot, 1.30 fs_cold, 1.49 sf_hot (calres) | worst of 20 samples 1.77 tt, 1.23 ff_hot, 1.30 sf_hot, 4.60 fs_cold (3 samples no figure); ss_cold no figure (3 of 5 met) |
 | trim_quantization | <= 1.0 mV | 0.931 tt, 1.15 ss_cold, 0.837 ff_hot, 1.03 sf_hot; fs_cold no figure (2 of 5 met) | 0.754 tt, 0.582 ff_hot, 0.656 sf_hot; ss_cold and fs_cold no figure (3 of 5 met) |
 | trim_range | reported | 27.9 tt, 34.8 ss_cold, 24.0 ff_hot, 27.0 sf_hot; fs_cold no figure | 22.9 tt, 18.0 ff_hot, 20.1 sf_hot; ss_cold and fs_cold no figure |
 | access_time | <= 2.5 ns | tt 1.89; worst 2.29 ss_cold (5 of 5 met) | tt 2.58; worst 3.45 ss_cold (2 of 5 met) |
@@ -106,7 +110,7 @@ cases, each with its run, are in doc/design_review.rst.
 | readback_250mhz | <= 0 bits | tt 0; worst 0 tt (5 of 5 met) | tt 0; worst 0 tt (5 of 5 met) |
 | read_400mhz | <= 0 bits | worst 0 tt (1 of 1 met) | worst 0 tt (1 of 1 met) |
 | idle_current | <= 1 uA | worst 0.102 ff_hot (1 of 1 met) | worst 0.139 ff_hot (1 of 1 met) |
-| column_power | <= 400 uW | worst 716 tt (0 of 1 met) | worst 1215 tt (0 of 1 met) |
+| column_power | <= 400 uW | worst 713 tt (0 of 1 met) | worst 1209 tt (0 of 1 met) |
 | core_area | reported (goal 600 um2) | - | 3973 um2 |
 | model_delay | <= 15 % | not built | not built |
 | cal_bench | <= 0 cases | not built | not built |
@@ -119,7 +123,7 @@ cases, each with its run, are in doc/design_review.rst.
 | small_input_gain | >= 0.9 | tt 1; worst 1 tt vicm=1.3 (10 of 10 met) | tt 0.994; worst 0.897 ss_cold vicm=1.3 (9 of 10 met) |
 | first_stage_gain | >= 4 | tt 2.21; worst 1.71 fs_cold vicm=vdd (0 of 10 met) | tt 1.46; worst 1.04 ff_hot vicm=1.3 (0 of 10 met) |
 | offset_hysteresis | <= 0.25 mV | tt 0.312; worst 8.74 fs_cold vicm=vdd (4 of 10 met) | 1.0 / 0.95 tt, 0.46 / 0.22 ff_hot, 0.07 / 0.15 sf_hot, 5.8 / 8.2 fs_cold; ss_cold no figure (3 of 10 met) |
-| calres_hysteresis | <= 0.25 mV | tt 0.523; worst 9.89 fs_cold (0 of 5 met) | 1.02 tt, 0.39 ff_hot, 0.21 sf_hot, 8.7 fs_cold; ss_cold no figure (1 of 5 met) |
+| calres_hysteresis | <= 0.25 mV | 1.55 tt, 11.3 ss_cold, 1.15 ff_hot, 13.0 fs_cold, 0.169 sf_hot (1 of 5 met) | 1.41 tt, 0.60 ff_hot, 0.45 sf_hot, 8.46 fs_cold; ss_cold no figure (0 of 5 met) |
 | di_room | >= 100 mV | tt 1192; worst 604 sf_hot vicm=vdd (10 of 10 met) | tt 1219; worst 497 ss_cold vicm=vdd (10 of 10 met) |
 | di_common_drop | <= 450 mV | tt 1.2; worst 165 sf_hot vicm=vdd (10 of 10 met) | tt 5.29; worst 400 ss_cold vicm=vdd (10 of 10 met) |
 | plate_settling | <= 0.2 mV | tt 0.405; worst 2.91 ff_hot (2 of 5 met) | tt 0.0603; worst 0.517 ss_cold (4 of 5 met) |
@@ -128,15 +132,16 @@ cases, each with its run, are in doc/design_review.rst.
 | trim_half_step | 0.4 .. 0.6 | 0.508 tt, 0.514 ss_cold, 0.500 ff_hot, 0.485 sf_hot; fs_cold no figure (4 of 5 met) | 0.505 tt, 0.500 ff_hot, 0.500 sf_hot; ss_cold and fs_cold no figure (3 of 5 met) |
 | fsm_half_step_nearest | <= 0 | worst 0 tt (1 of 1 met) | worst 0 tt (1 of 1 met) |
 | held_cells_leak_62x | 61.4 .. 62.6 | worst 62 tt (1 of 1 met) | worst 62 tt (1 of 1 met) |
-| bitline_read_swing | >= 150 mV | tt 539; worst 278 fs_cold (5 of 5 met) | tt 539; worst 278 fs_cold (5 of 5 met) |
+| bitline_read_swing | >= 150 mV | tt 532; worst 274 fs_cold (5 of 5 met) | tt 532; worst 274 fs_cold (5 of 5 met) |
 | held_leak_fraction | <= 0.1 | tt 3.89e-06; worst 0.000967 ff_hot (5 of 5 met) | tt 3.89e-06; worst 0.000967 ff_hot (5 of 5 met) |
-| write_time | <= 1.2 ns | tt 0.233; worst 0.346 fs_cold (5 of 5 met) | tt 0.233; worst 0.346 fs_cold (5 of 5 met) |
+| write_time | <= 1.2 ns | tt 0.236; worst 0.350 fs_cold (5 of 5 met) | tt 0.236; worst 0.350 fs_cold (5 of 5 met) |
 | fsm_code_top | >= 31 | worst 31 tt (1 of 1 met) | worst 31 tt (1 of 1 met) |
 | fsm_code_bottom | <= 0 | worst 0 tt (1 of 1 met) | worst 0 tt (1 of 1 met) |
-| column_residual | <= 2.5 mV | tt 1.8; worst 1.9 ff_hot (3 of 3 met) | tt 0.704; worst 1.55 sf_hot (3 of 3 met) |
-| calibration_false_input | <= 0.25 mV | tt 0.0761; worst 0.0761 tt (3 of 3 met) | tt 0.488; worst 0.488 tt (1 of 3 met) |
-| prev_data_shift | <= 0.5 mV | tt 0.515; worst 4 fs_cold (2 of 5 met) | 0.569 tt, 0.092 ff_hot, 0.092 sf_hot, 3.09 fs_cold; ss_cold no figure (2 of 5 met) |
-| bitline_split_storage | <= 3 mV | tt 6.4; worst 18.9 ff_hot (2 of 5 met) | tt 1.32; worst 2.68 ss_cold (5 of 5 met) |
+| column_residual | <= 2.5 mV | tt 1.80; worst 1.88 ff_hot (3 of 3 met) | tt 0.707; worst 1.60 ff_hot (3 of 3 met) |
+| read_residual | <= 2.5 mV | samples not run (calres nominal: as residual_offset) | worst of 8 samples 1.77 tt, 0.76 sf_hot (2 of 2 met) |
+| calibration_false_input | <= 0.25 mV | tt 0.234; worst 0.234 tt (3 of 3 met) | tt 0.200; worst 0.200 tt (3 of 3 met) |
+| prev_data_shift | <= 0.5 mV | 0.589 tt, 3.69 ss_cold, 0.168 ff_hot, 4.11 fs_cold, 0.284 sf_hot (2 of 5 met) | 0.368 tt, 0.244 ff_hot, 0.169 sf_hot; ss_cold and fs_cold no figure (3 of 5 met) |
+| bitline_split_storage | <= 3 mV | tt 3.26; worst 12.6 sf_hot (2 of 5 met) | tt 1.32; worst 2.68 ss_cold (5 of 5 met) |
 | half_step_residual | <= 1.0 mV | worst 0.147 tt (1 of 1 met) | worst 0.213 tt (1 of 1 met) |
 | long_stop_recovery | <= 0 | tt 0; worst 0 tt (5 of 5 met) | tt 0; worst 0 tt (5 of 5 met) |
 | long_stop_time | >= 1 us | worst 20 ff_hot (2 of 2 met) | worst 20 ff_hot (2 of 2 met) |
@@ -147,7 +152,7 @@ cases, each with its run, are in doc/design_review.rst.
 Own rows (not in the specification's list) are the project's budgets from the design review:
 trim_range_floor, trim_gain_window, small_input_gain (A), first_stage_gain (G1),
 offset_hysteresis, calres_hysteresis, di_room, di_common_drop, the plate rows, trim_half_step,
-the FSM and bitline rows, column_residual, calibration_false_input, prev_data_shift,
+the FSM and bitline rows, column_residual, read_residual, calibration_false_input, prev_data_shift,
 bitline_split_storage, half_step_residual, the long-stop rows and the cycle rows (cycle_spare,
 storage_window, evaluation_time).
 ## Use
@@ -200,16 +205,15 @@ ground and at the supply (row long_stop_recovery).
 ## CI
 
 `.ci/run` prints its own time on its last line. A whole run on a clean clone with an empty HOME on
-this machine (8 cores), commit 8dcbaaf (the cells and benches of 9498eb8), took 49 min 30 s on
-2026-12-25: set-up, build (the column top, the FSM, sa_core's layout), tests, the sign-off of
-signoff/sabreadpath.toml (about 370 ngspice runs; the offset bench's 200 mismatch runs and calres's
-100 are the largest share) and of signoff/sa_core.toml. Verdicts: signoff/sa_core.toml SIGNOFF
+this machine (8 cores), commit 537a489, took 62 min 06 s on 2026-12-26: set-up, build (the column
+top, the FSM, sa_core's layout), tests, the sign-off of signoff/sabreadpath.toml (about 375 ngspice
+runs; calres's 100 runs of the whole column, about 2.5 min each, and the offset bench's 200
+mismatch runs are most of it) and of signoff/sa_core.toml. Verdicts: signoff/sa_core.toml SIGNOFF
 PASS (DRC, LVS, extraction, idle row, planted fault; the lock check is N/A in a clone with nothing
-beside it), signoff/sabreadpath.toml SIGNOFF OPEN (every failing row on signoff/pending), with
-figures identical to the sign-off of 9498eb8 in this checkout (values.csv the same, which took
-56 min 38 s with the machine otherwise idle); `make test`: 34 tests and the logic benches passed.
-That is over the 30 minute aim: the offset bench runs at TSTEP 25 ps since 9498eb8 (50 ps read G1
-and Di off a 12.5 ps run), and on the reworked core every search runs to its end. A machine 2.4
-times slower than this one would exceed CI's hard limit of 120 minutes. No cheaper time step keeps
-the offset figures (50, 75 and 100 ps and 1 ns caps and trtol were tried against a 12.5 ps run;
-notes/304 and the offset bench's comment); listed as ci_time.
+beside it), signoff/sabreadpath.toml SIGNOFF OPEN (every failing row on signoff/pending); `make
+test`: 52 tests and the logic benches passed. That is over the 30 minute aim, and a machine 1.9
+times slower than this one would exceed CI's hard limit of 120 minutes. calres simulates the whole
+column because the release of its bitlines is part of the residual (notes/356), and it runs its
+cheapest setting that keeps its trip points (trapezoidal steps at reltol 5e-4 with KLU, its
+header); the offset bench runs at TSTEP 25 ps (50, 75 and 100 ps and 1 ns caps and trtol read G1
+and Di off a 12.5 ps run: notes/304, 355). Listed as ci_time.
