@@ -182,6 +182,10 @@ alone, with its own time printed).
 Column `column` (build/column.spice): WL0A WL1A WL0B WL1B SEL WE DIN CLK T4 T3 T2 T1 T0 VREFL VREFH
 CALEQ Q QB VDD VSS. CLK high (1.2 ns at 250 MHz) is the access; the phase generator in sa_core makes
 every phase from CLK's falling edge. Wordlines rise 150 ps after CLK rises and fall at CLK fall.
+**At 400 MHz** (typical corner only, row read_400mhz) CLK is high 1.0 ns and low 1.5 ns, the shape
+benches/rw400.sp runs and the only one run at 400 MHz: with the 1.2 ns access of 250 MHz, CLK low
+would be 1.3 ns, and storage, which starts 1.21 ns after CLK falls at tt on the drawn core (sa_core's
+header), would get under 0.1 ns before CLK rising ends it (about 0.3 ns at 1.0 / 1.5 ns).
 **SEL, WE and DIN change only while PCHB is low, and hold from before CLK rises until PCHB next
 falls** (changing them at CLK fall would let the write driver or the other column reach the
 bitlines while the amplifier decides). CALEQ is high during calibration (CALEQ = not CAL_DONE):
@@ -190,7 +194,15 @@ cannot split the lines and is not trimmed out as offset, while the precharge rel
 CLK rise and restores them in CLK low exactly as in a read, so the code calibration finds cancels
 the offset that reads see; and trimdac puts VBP one 1 mV segment lower (the half step), so the code
 calibration holds is the nearest one. CALEQ must be low in reads: the calibration equalizer would
-short the read's split. The trim references sit at vbmid -+ 16 mV, vbmid = 0.09 V.
+short the read's split. **With CAL low at RST_N's release**, calfsm stays idle with the code at
+10000 (16) and CAL_DONE low, so CALEQ = not CAL_DONE would stay high: hold CALEQ low then, for the
+column to read (untrimmed, code 16). The trim references sit at vbmid -+ 16 mV, vbmid = 0.09 V.
+
+**Calibration holds where it ran.** calfsm finds the code once, at start-up, and the residual limit
+holds at the temperature and supply at which calibration ran: the offset and the trim's gain move
+with both, and the held code does not follow them. After such a change (from 27 C and 1.8 V to
+105 C and 1.98 V, say) run calfsm again: RST_N pulsed low, CAL high. The sign-off calibrates and
+reads at each corner; no run here holds a code across a change.
 
 **Clock stops.** The clock may stop low (precharge) for any length, but in a stop each input
 device's source floats and leakage moves it, so the first evaluation after a long stop may be
