@@ -19,7 +19,7 @@ calres: residual offset after start-up calibration, in reads as the column prese
 *              A test read has every wordline low; the bench draws a read-like current 70 uS * |vx|
 *              out of BLBA (vx > 0: INN falls) or BLA (vx < 0) in the window a wordline would be up
 *              and only while PCHB is high. So every line is released by the column's own
-*              precharge and equalizer at CLK rise and stored by them in CLK low, exactly as in a
+*              precharge and equalizer at CLK rise and restored by them in CLK low, exactly as in a
 *              read, and each test read follows a real read of its datum.
 * Searches (bench integrators, 1 pF): the test read of group j moves its search's vx against Q by
 * 8 mV / 2^j (Q = 1: the trip point lies lower), in a window 0.25..0.08 ns before the CLK rise
@@ -45,7 +45,8 @@ calres: residual offset after start-up calibration, in reads as the column prese
 *                        CALEQ falls inside the next one), mV (shown)
 *     cm_read_mv         the same over the transfer of the last test read (the fall of k = 51)
 *     cm_step_mv         cm_read_mv - cm_cal_mv: what the reads' inputs carry that the calibration
-*                        never saw (shown)
+*                        never saw (shown); the three are good to about 1 mV (runs at finer steps
+*                        that agree on every trip point spread that much)
 *     t_code_ns, t_phib_ns, code_before_phib  CLK falling at f6 (the fall of k = 7, the first at
 *                        which T[4:0] must change: bit 3 set) to the first T bit crossing half
 *                        supply, and to sa_core's phib rising; 1 if the code lands first (DR4)

@@ -3,7 +3,7 @@
 * the worst case is a full 1.8 V restore; the window is about 1 ns of CLK low at 400 MHz
 * (PCHB falls ~0.54 ns after CLK falls) and the split must close to within 5 mV.
 * Drives nothing; its gates load PCHB with about 16 fF.
-* CEQB low (calibration: CEQB = NOT CALEQ) holds a second, small equalizer on for good, so the
+* CEQB low (calibration: CEQB = NOT CALEQ) holds a second, small equalizer on throughout, so the
 * lines float and step exactly as in a read while the held cells' leakage cannot split them.
 .subckt pch BL BLB PCHB CEQB VDD
 * precharge: w=4 restores a read's ~0.5 V swing on ~70 fF to within a few mV in the ~0.45 ns
@@ -19,9 +19,9 @@ XMEQ BL PCHB BLB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * (about 1.5 kohm at tt): the held rows' leakage, which splits floating lines by about 0.8 mV in a
 * read's 1.3 ns at ff_hot, leaves them a few uV apart, and the evaluation's own kick through the
 * input devices is down to 0.2 mV at latch fire (0.35 mV with w=1); its channel (about 2 fF)
-* moves the lines' release by under 2 mV of common mode (w=3, twice that, moved a sample's code
-* at sf_hot). l=0.18: off in reads, it leaks between the lines a thirtieth of what a
-* minimum-length device would
+* moves the lines' release by a few mV of common mode at most (calres's cm_step_mv, -3.2 to
+* 1.2 mV over the corners; w=3 moved a sample's code at sf_hot). l=0.18: off in reads, it leaks
+* between the lines a thirtieth of what a minimum-length device would
 XMCE BL CEQB BLB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated wire loads (not drawn yet): metal-1 at 0.2 fF a micron of planned wire, the cell about
 * 4 um tall across the column; plain capacitors (estimates, not kit devices), to VDD since the cell
