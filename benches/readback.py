@@ -22,8 +22,9 @@ Run: python3 benches/readback.py [reads.txt]
 """
 
 import math
-import os
 import sys
+
+import postfile
 
 
 class ReadsError(Exception):
@@ -118,22 +119,10 @@ def judge(vdd, cells, reads):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: readback.py [reads.txt]", file=sys.stderr)
+    given = postfile.read(argv, "reads.txt", "readback")
+    if given is None:
         return 2
-    if len(argv) == 2:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "reads.txt")
-    else:
-        print("readback: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        with open(path, encoding="utf-8") as f:
-            text = f.read()
-    except OSError as e:
-        print(f"readback: cannot read {path}: {e.strerror}", file=sys.stderr)
-        return 2
+    path, text = given
     try:
         vdd, cells, reads = parse(text)
     except ReadsError as e:

@@ -32,8 +32,9 @@ Run: python3 benches/tripfind.py [trips.txt]   (default $SIGNOFF_DIR/trips.txt)
 """
 
 import math
-import os
 import sys
+
+import postfile
 
 
 class TripsError(Exception):
@@ -141,22 +142,10 @@ def judge(vdd, caldone, reals, tests):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: tripfind.py [trips.txt]", file=sys.stderr)
+    given = postfile.read(argv, "trips.txt", "tripfind")
+    if given is None:
         return 2
-    if len(argv) == 2:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "trips.txt")
-    else:
-        print("tripfind: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        with open(path, encoding="utf-8") as f:
-            text = f.read()
-    except OSError as e:
-        print(f"tripfind: cannot read {path}: {e.strerror}", file=sys.stderr)
-        return 2
+    path, text = given
     try:
         parsed = parse(text)
     except TripsError as e:

@@ -7,24 +7,18 @@ exit status and its figures reads, errors and unread.
 
 import os
 import re
-import subprocess
-import sys
 import tempfile
 import unittest
 
+from post_run import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "readback.py")
 CASES = os.path.join(ROOT, "tests", "cases", "readback")
 
 
 def run(args, env_dir=None):
     """Run readback.py; return (status, figures as a dict, stdout, stderr)."""
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = env_dir
-    proc = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True,
-                          env=env, cwd=ROOT, check=False)
+    proc = run_post("readback.py", args, env_dir)
     figures = {m.group(1): int(m.group(2))
                for m in re.finditer(r"^(\w+) = (-?\d+)$", proc.stdout, re.MULTILINE)}
     return proc.returncode, figures, proc.stdout, proc.stderr

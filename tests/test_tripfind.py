@@ -8,25 +8,19 @@ printing no trip point, and files that do not parse.
 
 import os
 import re
-import subprocess
-import sys
 import tempfile
 import unittest
 
+from post_run import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "tripfind.py")
 CASES = os.path.join(ROOT, "tests", "cases", "tripfind")
 TRIPS = ("tripa_mv", "tripb_mv", "vres_mv", "vres_signed_mv", "hyst_mv")
 
 
 def run(args, env_dir=None):
     """Run tripfind.py; return (status, figures as a dict of floats, stdout)."""
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = env_dir
-    proc = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True,
-                          env=env, cwd=ROOT, check=False)
+    proc = run_post("tripfind.py", args, env_dir)
     figures = {m.group(1): float(m.group(2))
                for m in re.finditer(r"^(\w+) = (\S+)$", proc.stdout, re.MULTILINE)}
     return proc.returncode, figures, proc.stdout
