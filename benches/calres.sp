@@ -26,10 +26,14 @@ calres: residual offset after start-up calibration, in reads as the column prese
 * after it (its decision has settled there: the bench checks Q there equals Q at that rise);
 * seven decisions each, range about +-16 mV (bench units; about 10 mV at the inputs at tt), last
 * step 0.125 mV.
-* The input of a test read is v(BLM) - v(BLMB) at sa_core's own pins, averaged over its transfer
-* (sa_core's ds high after the CLK fall: the source switches join each device to its capacitors);
-* it holds the bench's current, the held rows' leakage and whatever the release left between the
-* lines, so it does not depend on the lines' capacitance.
+* The input of a test read is v(BLM) - v(BLMB) at sa_core's own pins as sa_core's first phase
+* starts: phib leaving the supply (falling through 0.9 VDD) after the CLK fall, before any of
+* sa_core's switches moves and after the bench's current has ended (its window closes 25 to 75 ps
+* after the CLK fall; the bench checks that it has closed). It is the split that a cell leaves for
+* the amplifier: the bench's current, the held rows' leakage and whatever the release left between
+* the lines, and none of sa_core's own kick on the floating lines (its plates leaving their taps,
+* the source switches closing, the plates stepping to ground), which every read carries with no
+* regard to its data and which the calibration must therefore cancel as offset.
 * Each read goes as one line into trips.txt, which benches/tripfind.py judges (post):
 *   vdd V / caldone yes|no / real BIT QV / test A|B DIFF_V QWIN_V QRISE_V  ("nan": not measured)
 * Figures (all from this simulation):
@@ -40,7 +44,7 @@ calres: residual offset after start-up calibration, in reads as the column prese
 *   from the deck:
 *     cal_code, vbpn_mv  the held code 0..31 at trimdac's pins and VBP - VBN at the end
 *     t_cal_done_ns      RST_N rising to CAL_DONE rising (half supply)
-*     cm_cal_mv          the inputs' common mode against VDD over the transfer of the last
+*     cm_cal_mv          the inputs' common mode against VDD over the transfer (ds high) of the last
 *                        calibration evaluation whose decision calfsm reads (the fall of k = 22;
 *                        CALEQ falls inside the next one), mV (shown)
 *     cm_read_mv         the same over the transfer of the last test read (the fall of k = 51)
@@ -104,6 +108,7 @@ Cqb qb 0 5f
 * would be up, gated by PCHB high and by CAL_DONE ----
 Vma ma 0 pulse(0 1 100.125n 50p 50p 1.035n 16n)
 Vmb mb 0 pulse(0 1 108.125n 50p 50p 1.035n 16n)
+Bmw mw 0 V = v(ma) + v(mb)
 Bgate gate 0 V = min(max(v(xcol.pchb)/{vdd}, 0), 1) * (v(done) > {vdd/2} ? 1 : 0)
 Bibl xcol.bla 0 I = 70e-6 * (max(-v(vxa), 0)*v(ma) + max(-v(vxb), 0)*v(mb)) * v(gate)
 Biblb xcol.blba 0 I = 70e-6 * (max(v(vxa), 0)*v(ma) + max(v(vxb), 0)*v(mb)) * v(gate)
@@ -123,13 +128,14 @@ Rib vxb 0 1e15
 .ic v(xcol.xbca.xc0.q)={vdd} v(xcol.xbca.xc0.q_bar)=0 v(xcol.xbca.xc1.q)=0 v(xcol.xbca.xc1.q_bar)={vdd}
 .ic v(xcol.xbcb.xc0.q)={vdd} v(xcol.xbcb.xc0.q_bar)=0 v(xcol.xbcb.xc1.q)=0 v(xcol.xbcb.xc1.q_bar)={vdd}
 .save v(vdd) v(clk) v(q) v(done) v(rst_n) v(t4) v(t3) v(t2) v(t1) v(t0) v(xcol.vbp) v(xcol.vbn) v(vxa) v(vxb)
-+ v(xcol.blm) v(xcol.blmb) v(xcol.xsa.ds) v(xcol.xsa.phib)
++ v(xcol.blm) v(xcol.blmb) v(xcol.xsa.ds) v(xcol.xsa.phib) v(mw)
 .control
 set num_threads=1
 * 52 cycles: the last test read (k = 51) and the CLK rise after it, where its Q is read
 tran 20p 208.1n 0 0.5n
 let vsup = v(vdd)[0]
 let hv = vsup/2
+let v09 = 0.9*vsup
 let nend = length(v(vxa)) - 1
 let dvd = v(xcol.blm) - v(xcol.blmb)
 let cmd = (v(xcol.blm) + v(xcol.blmb))/2 - v(vdd)
@@ -177,9 +183,22 @@ while k le 51
       echo "real $&bit $&qr" >> trips.txt
     end
   else
+    * the input where phib starts to fall, if the bench's current window has closed by then
+    let tin = -1
+    let twe = -1
+    let din = -9
+    if tf gt 0
+      let tw0 = tf - 0.3e-9
+      meas tran tin when v(xcol.xsa.phib)=$&v09 fall=1 td=$&tf
+      meas tran twe when v(mw)=0.001 fall=1 td=$&tw0
+    end
+    if (tin gt tf) and (twe gt 0) and (tin gt twe) and (tr gt tin)
+      meas tran din find dvd at=$&tin
+    else
+      echo "calres: test read k = $&k: no input (phib's start or the window's end not found, or the window still open at phib's start)"
+    end
     let tds1 = -1
     let tds2 = -1
-    let dav = -9
     let cav = -9
     if tf gt 0
       meas tran tds1 when v(xcol.xsa.ds)=$&hv rise=1 td=$&tf
@@ -188,7 +207,6 @@ while k le 51
       meas tran tds2 when v(xcol.xsa.ds)=$&hv fall=1 td=$&tds1
     end
     if (tds2 gt tds1) and (tds1 gt tf) and (tr gt tds2)
-      meas tran dav avg dvd from=$&tds1 to=$&tds2
       meas tran cav avg cmd from=$&tds1 to=$&tds2
     end
     if g eq 1
@@ -196,10 +214,10 @@ while k le 51
     else
       set sname = B
     end
-    if (dav lt -5) or (qr lt -5)
+    if (din lt -5) or (qr lt -5)
       echo "test $sname nan nan nan" >> trips.txt
     else
-      echo "test $sname $&dav $&qw $&qr" >> trips.txt
+      echo "test $sname $&din $&qw $&qr" >> trips.txt
     end
     if k eq 51
       let cm_read = cav
