@@ -42,10 +42,12 @@ Rsel sels sel 100
 * ---- the column's passive read path ----
 xba bla blba wl0a wl1a vdd 0 bitcol
 xbb blb blbb 0 0 vdd 0 bitcol
-* CEQB high: the calibration equalizers off, as in every read and write (CALEQ low)
+* CEQB high, CEQ low: the calibration equalizers off and their charge dummies on, as in every
+* read and write (CALEQ low)
 Rceqb vdd ceqb 1k
-xpa bla blba pchb ceqb vdd pch
-xpb blb blbb pchb ceqb vdd pch
+Rceq 0 ceq 1k
+xpa bla blba pchb ceqb ceq vdd pch
+xpb blb blbb pchb ceqb ceq vdd pch
 xmux bla blba blb blbb blm blmb sel vdd 0 cmux
 xwd blm blmb we din pchb vdd 0 wdrv
 * sense-amplifier input load, an estimate (two w=4 l=0.5 gates with their overlap)

@@ -9,9 +9,10 @@ calcol: residual offset after start-up calibration, inside the column, every cel
 * cycle k rises at k*T, its fall (CLK fall number k + 1) is at k*T + 1.235 ns.
 *   k = 0..23  calibration, as in benches/rw250.sp: RST_N released in CLK low of k = 1, CAL high;
 *              calfsm decides at the falls of k = 2..23 and raises CAL_DONE after the fall of
-*              k = 23; CALEQ = NOT CAL_DONE through a kit inverter holds each pch's calibration
-*              equalizer on through the calibration, while its precharge and switched equalizer
-*              release the lines at every CLK rise as in a read.
+*              k = 23; CALEQ = NOT CAL_DONE through a kit inverter turns each pch's calibration
+*              equalizer on while CLK is high in the calibration; the precharge and switched
+*              equalizer release the lines at every CLK rise as in a read, and from CLK fall the
+*              lines float through sa_core's evaluation as in a read.
 *   from k = 24, CAL_DONE high, CALEQ low: reads with every wordline low; the bitlines float from
 *              PCHB rising to PCHB falling, as in a read. The bench's input is a current out of
 *              one of column A's own bitlines (bitlines only fall): 70 uS * vx out of BLBA for
@@ -32,43 +33,51 @@ calcol: residual offset after start-up calibration, inside the column, every cel
 * Two searches because sa_core's decision depends on its previous one (calres's n_alt_wrong
 * judges that memory on sa_core alone): a single search meets the trip point from whichever side
 * its path comes and can end pinned at its first decision.
-* Latch fire: sa_core's phil crossing half supply (rising) after each CLK fall. The differential
-* input there is v(BLM) - v(BLMB), at sa_core's own input pins (INP, INN): it holds the bench's
-* input and whatever the held rows (and any other leak on the floating lines) added until that
-* moment, so the trip point in these terms does not depend on the bitline's capacitance.
+* The input of a read: v(BLM) - v(BLMB) at sa_core's own input pins (INP, INN) as sa_core's first
+* phase starts (phib falling through 0.9 VDD after the CLK fall), before any of sa_core's switches
+* moves and after the bench's window has closed (it closes 25 ps after the CLK fall; the bench
+* checks it): the bench's input and whatever the held rows (and any other leak on the floating
+* lines) added until then, without sa_core's own kick on the lines, which every read carries and
+* the calibration cancels as offset; in these terms the trip point does not depend on the
+* bitline's capacitance.
 * Figures (all from this simulation; schematic netlists, transistors; --samples 0 shows no
 * mismatch, so they mostly show the leakage's share):
-*   vres_mv          the larger |trip point| of the two searches: |v(BLM) - v(BLMB)| at latch fire
-*                    in the final read of each (k = 42, k = 60), mV; the column_residual row's
-*                    figure. Not printed if a measure fails, CAL_DONE never rises or any preset
-*                    read decides the wrong way (the history would not be the one claimed).
+*   vres_mv          the larger |trip point| of the two searches: the input of the final read of
+*                    each (k = 42, k = 60), mV; the column_residual row's figure. Not printed if a
+*                    measure fails, CAL_DONE never rises or any preset read decides the wrong way
+*                    (the history would not be the one claimed).
 *   vres_signed_mv   that trip point with its sign (INP - INN), mV
 *   vtrip_after0_mv, vtrip_after1_mv  the two trip points with their signs, mV (shown)
 *   hyst_mv          vtrip_after0_mv - vtrip_after1_mv: the decision's memory, mV (shown)
 *   n_preset_wrong   preset reads that decided against their input (0 expected; shown)
 *   cal_code         trim code 0..31 from T4..T0 at trimdac's pins at the end (held since CAL_DONE)
-*   dv_cal_max_mv    the largest |v(BLM) - v(BLMB)| at latch fire over the calibration's
+*   dv_cal_max_mv    the largest |v(BLM) - v(BLMB)| at phib's start over the calibration's
 *                    evaluations whose decisions calfsm reads (CLK falls of k = 2..22, CAL_DONE low,
 *                    CALEQ high; CALEQ falls inside the evaluation of k = 23, whose decision calfsm
-*                    never reads): the false input calfsm would trim out as offset
-*   dv_leak_mv       v(BLM) - v(BLMB) at latch fire in the read at k = 24 (vx = 0, CALEQ low): the
-*                    held rows' leakage (with sa_core's own kick on the floating lines), what the
-*                    calibration would have taken for offset had the bitlines floated (shown)
+*                    never reads): the split that the calibration takes for input and reads do not
+*                    carry (what the calibration equalizer left when it opened at CLK fall, and the
+*                    held rows' leakage since), which calfsm would trim out as offset
+*   dv_cal_fire_max_mv  the same at latch fire (sa_core's phil rising through half supply): with
+*                    sa_core's kick and the held rows' leakage through the evaluation, both of which
+*                    reads carry as well (shown)
+*   dv_leak_mv       the input of the read at k = 24 (vx = 0, CALEQ low): the held rows' leakage
+*                    over a read, what the calibration would have taken for offset had the lines
+*                    floated through CLK high (shown)
 *   vd0_end_mv, vd1_end_mv  the integrators at their final reads (bench units); a magnitude above
 *                    15.9 means that trip point lies beyond the search's range (shown)
 *   t_cal_done_ns    CAL_DONE rising (half supply), ns from the start
 * What it does not show: mismatch (the row runs without samples here), column B (SEL stays 0;
 * column B's rows hold the same data and leak the same through the same mux path), the trip
 * point after a full read (a preset here is an 8 mV read, not a bitline split of 150 mV or more),
-* or the input's slope during the transfer: the leakage keeps pulling BLB between the CLK fall and
-* the latch fire, so the differential the first stage integrates is slightly smaller than the one
-* printed at fire.
+* or the input's slope during the transfer: the leakage keeps pulling BLB after phib's start, in
+* reads and in calibration alike (the calibration trims out the part of it that these data give,
+* all held rows holding 1; dv_cal_fire_max_mv bounds it with the kick).
 * Resolution: the searches' last step is 0.0625 mV (bench units), but the leak share at the inputs
-* is not quite steady through the first search (ff_hot: the zero-input differential at fire falls
-* from 1.37 mV right after CAL_DONE to 0.86 mV twenty cycles later, while the write driver's
-* floating stack node on the DIN = 0 side settles), and a decision within about 0.2 mV of the trip
-* point can change with small numerical differences (the same deck with more nodes saved moved a
-* trip point by 0.23 mV): the trip points are good to about 0.3 mV.
+* is not quite steady through the first search (ff_hot, measured at latch fire: the zero-input
+* differential fell from 1.37 mV right after CAL_DONE to 0.86 mV twenty cycles later, while the
+* write driver's floating stack node on the DIN = 0 side settles), and a decision within about
+* 0.2 mV of the trip point can change with small numerical differences (the same deck with more
+* nodes saved moved a trip point by 0.23 mV): the trip points are good to about 0.3 mV.
 * A figure whose measure fails is not printed (its row then has no figure and fails): every
 * measure is preset to a sentinel and checked.
 * Ideal elements are the bench's stimulus only (sources, the integrators, the input windows);
@@ -103,7 +112,7 @@ Rdin vss din 1k
 * ---- the column, the FSM on its trim pins, CALEQ from CAL_DONE ----
 Xcol wl0a wl1a wl0b wl1b sel we din clk t4 t3 t2 t1 t0 vrefl vrefh caleq q qb vdd vss column
 Xfsm clk rst_n cal q t4 t3 t2 t1 t0 done vdd vss calfsm_x
-* CALEQ inverter: drives the column's CALEQ gates (trimdac's and the CEQB inverter's) and a few fF
+* CALEQ inverter: drives the column's CALEQ gates (trimdac's and the CEQB gate's) and a few fF
 * of wire; 2:1, w=1
 XMQP caleq done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQN caleq done vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -142,11 +151,13 @@ Rint1 vd1 0 1e15
 .ic v(xcol.xbcb.xc0.q)={vdd} v(xcol.xbcb.xc0.q_bar)=0 v(xcol.xbcb.xc1.q)={vdd} v(xcol.xbcb.xc1.q_bar)=0
 .save v(vdd) v(clk) v(q) v(done) v(caleq) v(rst_n) v(t4) v(t3) v(t2) v(t1) v(t0) v(vd0) v(vd1)
 + v(vx) v(xcol.blm) v(xcol.blmb) v(xcol.bla) v(xcol.blba) v(xcol.pchb) v(xcol.pchg) v(xcol.xsa.phil)
++ v(xcol.xsa.phib) v(mask)
 .control
 set num_threads=1
 * 61 cycles and the CLK rise after the last decision read (where its Q is read)
 tran 20p 244.1n 0 0.5n
 let hv = v(vdd)[0]/2
+let v09 = 0.9*v(vdd)[0]
 let nend = length(v(vd0)) - 1
 let dvd = v(xcol.blm) - v(xcol.blmb)
 * ---- calibration result ----
@@ -160,37 +171,46 @@ else
   echo "calcol: CAL_DONE never rose: no figure"
 end
 let cal_code = 16*(v(t4)[nend] gt hv) + 8*(v(t3)[nend] gt hv) + 4*(v(t2)[nend] gt hv) + 2*(v(t1)[nend] gt hv) + (v(t0)[nend] gt hv)
-* ---- differential at latch fire after each CLK fall nf (cycle k = nf - 1); a failed measure
-* keeps the sentinel -9 V ----
+* ---- differentials after each CLK fall nf (cycle k = nf - 1); a failed measure keeps the
+* sentinel -9 V ----
 * calibration evaluations whose decisions calfsm reads: cycles k = 2..22 (falls 3..23)
+* (at phib's start, the split the evaluation takes as input; at latch fire, with sa_core's kick)
 let nfail = 0
 let dv_cal_max_mv = 0
+let dv_cal_fire_max_mv = 0
 let nf = 3
 while nf le 23
   let tf = -1
   let tph = -1
+  let tpb = -1
   let dvf = -9
+  let dvb = -9
   meas tran tf when v(clk)=$&hv fall=$&nf
   if tf gt 0
     meas tran tph when v(xcol.xsa.phil)=$&hv rise=1 td=$&tf
+    meas tran tpb when v(xcol.xsa.phib)=$&v09 fall=1 td=$&tf
   end
-  if tph gt tf
+  if (tph gt tf) and (tpb gt tf)
     meas tran dvf find dvd at=$&tph
+    meas tran dvb find dvd at=$&tpb
   end
-  if dvf lt -5
+  if (dvf lt -5) or (dvb lt -5)
     let nfail = nfail + 1
-    echo "calcol: no latch fire measured after CLK fall $&nf"
+    echo "calcol: no latch fire or phib start measured after CLK fall $&nf"
   else
-    let adv = abs(dvf)*1e3
+    let adv = abs(dvb)*1e3
     let dv_cal_max_mv = adv*(adv gt dv_cal_max_mv) + dv_cal_max_mv*(adv le dv_cal_max_mv)
+    let adv = abs(dvf)*1e3
+    let dv_cal_fire_max_mv = adv*(adv gt dv_cal_fire_max_mv) + dv_cal_fire_max_mv*(adv le dv_cal_fire_max_mv)
   end
   let nf = nf + 1
 end
 if nfail eq 0
-  print dv_cal_max_mv
+  print dv_cal_max_mv dv_cal_fire_max_mv
 end
-* reads after CAL_DONE: cycles k = 24..60 (falls 25..61); each read's input, differential at
-* fire and decision (Q at the next CLK rise, rise nf + 1); presets checked against their sign
+* reads after CAL_DONE: cycles k = 24..60 (falls 25..61); each read's input (at phib's start,
+* once the bench's window has closed) and decision (Q at the next CLK rise, rise nf + 1); presets
+* checked against their sign
 let nf = 25
 let nrfail = 0
 let n_preset_wrong = 0
@@ -204,9 +224,12 @@ while nf le 61
   let dvf = -9
   let vxk = -9
   let qk = -9
+  let twe = -1
   meas tran tf when v(clk)=$&hv fall=$&nf
   if tf gt 0
-    meas tran tph when v(xcol.xsa.phil)=$&hv rise=1 td=$&tf
+    meas tran tph when v(xcol.xsa.phib)=$&v09 fall=1 td=$&tf
+    let tw0 = tf - 0.3e-9
+    meas tran twe when v(mask)=0.001 fall=1 td=$&tw0
     let tmid = tf - 0.6e-9
     meas tran vxk find v(vx) at=$&tmid
     let nq = nf + 1
@@ -216,7 +239,7 @@ while nf le 61
       meas tran qk find v(q) at=$&tq
     end
   end
-  if tph gt tf
+  if (tph gt tf) and (twe gt 0) and (tph gt twe)
     meas tran dvf find dvd at=$&tph
   end
   if (dvf lt -5) or (qk lt -5)
@@ -226,7 +249,7 @@ while nf le 61
     let dvf_mv = dvf*1e3
     let vxk_mv = vxk*1e3
     let qb1 = qk gt hv
-    echo "calcol: read k = $&k: vx = $&vxk_mv mV, BLM - BLMB at fire = $&dvf_mv mV, Q = $&qb1"
+    echo "calcol: read k = $&k: vx = $&vxk_mv mV, BLM - BLMB at phib's start = $&dvf_mv mV, Q = $&qb1"
     if (k ge 25) and (k le 41) and ((k % 2) eq 1) and qb1
       let n_preset_wrong = n_preset_wrong + 1
     end

@@ -28,8 +28,8 @@ calres: residual offset after start-up calibration, in reads as the column prese
 * step 0.125 mV.
 * The input of a test read is v(BLM) - v(BLMB) at sa_core's own pins as sa_core's first phase
 * starts: phib leaving the supply (falling through 0.9 VDD) after the CLK fall, before any of
-* sa_core's switches moves and after the bench's current has ended (its window closes 25 to 75 ps
-* after the CLK fall; the bench checks that it has closed). It is the split that a cell leaves for
+* sa_core's switches moves and after the bench's current has ended (its window closes 25 ps after
+* the CLK fall; the bench checks that it has closed). It is the split that a cell leaves for
 * the amplifier: the bench's current, the held rows' leakage and whatever the release left between
 * the lines, and none of sa_core's own kick on the floating lines (its plates leaving their taps,
 * the source switches closing, the plates stepping to ground), which every read carries with no

@@ -6,8 +6,10 @@ rw400: start-up calibration, checkerboard write, 1 us clock stop in precharge, r
 * Cycle k rises at k*T (CLK falls through half supply at k*T + tch + 35 ps).
 *   k = 0..23  calibration: RST_N released in CLK low of k = 1, CAL high; the FSM decides at the
 *              falls of k = 2..23 (22 falls) and raises CAL_DONE; CALEQ = NOT CAL_DONE through a
-*              kit inverter holds each pch's calibration equalizer on through the calibration
-*              (the precharge releases the lines at CLK rise as in a read), every wordline low.
+*              kit inverter turns each pch's calibration equalizer on while CLK is high in the
+*              calibration (the precharge releases the lines at CLK rise as in a read; the
+*              equalizer holds them together until CLK falls, then they float through sa_core's
+*              evaluation as in a read), every wordline low.
 *   k = 24..27 writes (WE = 1): A0 <- 1, A1 <- 0 (SEL = 0), B0 <- 0, B1 <- 1 (SEL = 1); each cell
 *              starts (.ic) holding the opposite bit, so a read-back proves the write.
 *   then the clock stops low (precharge) for tgap = 1 us; the sources stored after the k = 27

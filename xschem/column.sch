@@ -7,8 +7,9 @@ E {}
 T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,
 sense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer
 release the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK
-fall. CEQB = NOT CALEQ holds the calibration equalizer of each pch on through calibration; a
-third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}
+fall. CEQB = NAND(CALEQ, CLK) holds the calibration equalizer of each pch on while CLK is high in
+calibration and lets the lines float from CLK fall, as in a read; CEQ = NOT CEQB drives its charge
+dummies; a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}
 C {bitcol.sym} 0 0 0 0 {name=xbca}
 C {lab_pin.sym} -80 0 0 0 {name=l_xbca_0 lab=BLA}
 C {lab_pin.sym} -80 20 0 0 {name=l_xbca_1 lab=BLBA}
@@ -28,19 +29,22 @@ C {lab_pin.sym} 720 0 0 0 {name=l_xpcha_0 lab=BLA}
 C {lab_pin.sym} 720 20 0 0 {name=l_xpcha_1 lab=BLBA}
 C {lab_pin.sym} 720 40 0 0 {name=l_xpcha_2 lab=PCHG}
 C {lab_pin.sym} 720 60 0 0 {name=l_xpcha_3 lab=CEQB}
-C {lab_pin.sym} 720 80 0 0 {name=l_xpcha_4 lab=VDD}
+C {lab_pin.sym} 720 80 0 0 {name=l_xpcha_4 lab=CEQ}
+C {lab_pin.sym} 720 100 0 0 {name=l_xpcha_5 lab=VDD}
 C {pch.sym} 1200 0 0 0 {name=xpchb}
 C {lab_pin.sym} 1120 0 0 0 {name=l_xpchb_0 lab=BLB}
 C {lab_pin.sym} 1120 20 0 0 {name=l_xpchb_1 lab=BLBB}
 C {lab_pin.sym} 1120 40 0 0 {name=l_xpchb_2 lab=PCHG}
 C {lab_pin.sym} 1120 60 0 0 {name=l_xpchb_3 lab=CEQB}
-C {lab_pin.sym} 1120 80 0 0 {name=l_xpchb_4 lab=VDD}
+C {lab_pin.sym} 1120 80 0 0 {name=l_xpchb_4 lab=CEQ}
+C {lab_pin.sym} 1120 100 0 0 {name=l_xpchb_5 lab=VDD}
 C {pch.sym} 0 400 0 0 {name=xpchm}
 C {lab_pin.sym} -80 400 0 0 {name=l_xpchm_0 lab=BLM}
 C {lab_pin.sym} -80 420 0 0 {name=l_xpchm_1 lab=BLMB}
 C {lab_pin.sym} -80 440 0 0 {name=l_xpchm_2 lab=PCHG}
 C {lab_pin.sym} -80 460 0 0 {name=l_xpchm_3 lab=CEQB}
-C {lab_pin.sym} -80 480 0 0 {name=l_xpchm_4 lab=VDD}
+C {lab_pin.sym} -80 480 0 0 {name=l_xpchm_4 lab=CEQ}
+C {lab_pin.sym} -80 500 0 0 {name=l_xpchm_5 lab=VDD}
 C {cmux.sym} 400 400 0 0 {name=xmux}
 C {lab_pin.sym} 320 400 0 0 {name=l_xmux_0 lab=BLA}
 C {lab_pin.sym} 320 420 0 0 {name=l_xmux_1 lab=BLBA}
@@ -324,7 +328,100 @@ C {lab_pin.sym} 820 1170 0 0 {name=l_XMN3_d lab=PCHG}
 C {lab_pin.sym} 780 1200 0 0 {name=l_XMN3_g lab=WCK}
 C {lab_pin.sym} 820 1230 0 0 {name=l_XMN3_s lab=VSS}
 C {lab_pin.sym} 820 1200 0 0 {name=l_XMN3_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MEP
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MEP1
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad=0.487
+pd=3.94
+as=0.487
+ps=3.94
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1230 0 0 {name=l_XMEP1_d lab=CEQB}
+C {lab_pin.sym} 980 1200 0 0 {name=l_XMEP1_g lab=CALEQ}
+C {lab_pin.sym} 1020 1170 0 0 {name=l_XMEP1_s lab=VDD}
+C {lab_pin.sym} 1020 1200 0 0 {name=l_XMEP1_b lab=VDD}
+T {CEQB = NAND(CALEQ, CLK): parallel PMOS 1.68 each, CEQB rises (the calibration equalizers off) into ~20 fF (three gates of w=2, 8 fF of wire) in ~30 ps after CLK falls, well before phib (0.2 ns)} 1000 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MEP2
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad=0.487
+pd=3.94
+as=0.487
+ps=3.94
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1230 0 0 {name=l_XMEP2_d lab=CEQB}
+C {lab_pin.sym} 1180 1200 0 0 {name=l_XMEP2_g lab=CLK}
+C {lab_pin.sym} 1220 1170 0 0 {name=l_XMEP2_s lab=VDD}
+C {lab_pin.sym} 1220 1200 0 0 {name=l_XMEP2_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MEN1
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad=0.487
+pd=3.94
+as=0.487
+ps=3.94
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1370 0 0 {name=l_XMEN1_d lab=CEQB}
+C {lab_pin.sym} -20 1400 0 0 {name=l_XMEN1_g lab=CALEQ}
+C {lab_pin.sym} 20 1430 0 0 {name=l_XMEN1_s lab=ce1}
+C {lab_pin.sym} 20 1400 0 0 {name=l_XMEN1_b lab=VSS}
+T {series NMOS 1.68 each: CEQB falls at CLK rise about as fast} 0 1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MEN2
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad=0.487
+pd=3.94
+as=0.487
+ps=3.94
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1370 0 0 {name=l_XMEN2_d lab=ce1}
+C {lab_pin.sym} 180 1400 0 0 {name=l_XMEN2_g lab=CLK}
+C {lab_pin.sym} 220 1430 0 0 {name=l_XMEN2_s lab=VSS}
+C {lab_pin.sym} 220 1400 0 0 {name=l_XMEN2_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MCP
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad=0.487
+pd=3.94
+as=0.487
+ps=3.94
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1430 0 0 {name=l_XMCP_d lab=CEQ}
+C {lab_pin.sym} 380 1400 0 0 {name=l_XMCP_g lab=CEQB}
+C {lab_pin.sym} 420 1370 0 0 {name=l_XMCP_s lab=VDD}
+C {lab_pin.sym} 420 1400 0 0 {name=l_XMCP_b lab=VDD}
+T {CEQ = NOT CEQB: 1.68/0.84 into six dummy gates and 8 fF of wire (~20 fF), so the dummies turn on within ~30 ps of the equalizers turning off} 400 1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MCN
 W=0.84
 L=0.15
 nf=1
@@ -335,32 +432,13 @@ as=0.244
 ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 1230 0 0 {name=l_XMEP_d lab=CEQB}
-C {lab_pin.sym} 980 1200 0 0 {name=l_XMEP_g lab=CALEQ}
-C {lab_pin.sym} 1020 1170 0 0 {name=l_XMEP_s lab=VDD}
-C {lab_pin.sym} 1020 1200 0 0 {name=l_XMEP_b lab=VDD}
-T {CEQB inverter: minimum 2:1; CEQB is static through calibration and through reads (three gates of w=2, ~10 fF, and 8 fF of wire)} 1000 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MEN
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.122
-pd=1.42
-as=0.122
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1170 0 0 {name=l_XMEN_d lab=CEQB}
-C {lab_pin.sym} 1180 1200 0 0 {name=l_XMEN_g lab=CALEQ}
-C {lab_pin.sym} 1220 1230 0 0 {name=l_XMEN_s lab=VSS}
-C {lab_pin.sym} 1220 1200 0 0 {name=l_XMEN_b lab=VSS}
+C {lab_pin.sym} 620 1370 0 0 {name=l_XMCN_d lab=CEQ}
+C {lab_pin.sym} 580 1400 0 0 {name=l_XMCN_g lab=CEQB}
+C {lab_pin.sym} 620 1430 0 0 {name=l_XMCN_s lab=VSS}
+C {lab_pin.sym} 620 1400 0 0 {name=l_XMCN_b lab=VSS}
 C {capa.sym} 0 1600 0 0 {name=CW1 value=2.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 1570 0 0 {name=l_cw1_p lab=BLA}
 C {lab_pin.sym} 0 1630 0 0 {name=l_cw1_m lab=VSS}
@@ -404,33 +482,37 @@ T {VBN: 30 um, trimdac to the plate switches} 1080 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1200 1600 0 0 {name=CW11 value=6.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 1570 0 0 {name=l_cw11_p lab=CLK}
 C {lab_pin.sym} 1200 1630 0 0 {name=l_cw11_m lab=VSS}
-T {CLK: 30 um, column clock pin to sa_core} 1200 1650 0 0 0.12 0.12 {}
+T {CLK: 30 um, column clock pin to sa_core and the CEQB gate} 1200 1650 0 0 0.12 0.12 {}
 C {capa.sym} 1320 1600 0 0 {name=CW12 value=6.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1320 1570 0 0 {name=l_cw12_p lab=CALEQ}
 C {lab_pin.sym} 1320 1630 0 0 {name=l_cw12_m lab=VSS}
-T {CALEQ: 30 um, pin to trimdac and the CEQB inverter} 1320 1670 0 0 0.12 0.12 {}
+T {CALEQ: 30 um, pin to trimdac and the CEQB gate} 1320 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1440 1600 0 0 {name=CW13 value=8.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1440 1570 0 0 {name=l_cw13_p lab=CEQB}
 C {lab_pin.sym} 1440 1630 0 0 {name=l_cw13_m lab=VSS}
-T {CEQB: 40 um, CEQB inverter to the three pch} 1440 1650 0 0 0.12 0.12 {}
-C {capa.sym} 1560 1600 0 0 {name=CW14 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1560 1570 0 0 {name=l_cw14_p lab=SEL}
+T {CEQB: 40 um, CEQB gate to the three pch} 1440 1650 0 0 0.12 0.12 {}
+C {capa.sym} 1560 1600 0 0 {name=CW14 value=8.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1560 1570 0 0 {name=l_cw14_p lab=CEQ}
 C {lab_pin.sym} 1560 1630 0 0 {name=l_cw14_m lab=VSS}
-T {SEL: 20 um, pin to the mux} 1560 1670 0 0 0.12 0.12 {}
+T {CEQ: 40 um, CEQ inverter to the three pch} 1560 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1680 1600 0 0 {name=CW15 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1680 1570 0 0 {name=l_cw15_p lab=WE}
+C {lab_pin.sym} 1680 1570 0 0 {name=l_cw15_p lab=SEL}
 C {lab_pin.sym} 1680 1630 0 0 {name=l_cw15_m lab=VSS}
-T {WE: 20 um, pin to the write driver} 1680 1650 0 0 0.12 0.12 {}
+T {SEL: 20 um, pin to the mux} 1680 1650 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1600 0 0 {name=CW16 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1800 1570 0 0 {name=l_cw16_p lab=DIN}
+C {lab_pin.sym} 1800 1570 0 0 {name=l_cw16_p lab=WE}
 C {lab_pin.sym} 1800 1630 0 0 {name=l_cw16_m lab=VSS}
-T {DIN: 20 um, pin to the write driver} 1800 1670 0 0 0.12 0.12 {}
+T {WE: 20 um, pin to the write driver} 1800 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1920 1600 0 0 {name=CW17 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1920 1570 0 0 {name=l_cw17_p lab=Q}
+C {lab_pin.sym} 1920 1570 0 0 {name=l_cw17_p lab=DIN}
 C {lab_pin.sym} 1920 1630 0 0 {name=l_cw17_m lab=VSS}
-T {Q: 20 um, sa_core to the pin} 1920 1650 0 0 0.12 0.12 {}
+T {DIN: 20 um, pin to the write driver} 1920 1650 0 0 0.12 0.12 {}
 C {capa.sym} 2040 1600 0 0 {name=CW18 value=4.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2040 1570 0 0 {name=l_cw18_p lab=QB}
+C {lab_pin.sym} 2040 1570 0 0 {name=l_cw18_p lab=Q}
 C {lab_pin.sym} 2040 1630 0 0 {name=l_cw18_m lab=VSS}
-T {QB: 20 um, sa_core to the pin} 2040 1670 0 0 0.12 0.12 {}
+T {Q: 20 um, sa_core to the pin} 2040 1670 0 0 0.12 0.12 {}
+C {capa.sym} 2160 1600 0 0 {name=CW19 value=4.0f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2160 1570 0 0 {name=l_cw19_p lab=QB}
+C {lab_pin.sym} 2160 1630 0 0 {name=l_cw19_m lab=VSS}
+T {QB: 20 um, sa_core to the pin} 2160 1650 0 0 0.12 0.12 {}
 T {estimated wire loads: 0.2 fF a micron of planned metal-2, one capacitor a net} 0 1530 0 0 0.2 0.2 {}

@@ -6,14 +6,14 @@ import os
 D=os.path.dirname(os.path.abspath(__file__))
 cells={
  'bitcol':['BL','BLB','WL0','WL1','VDD','VSS'],
- 'pch':['BL','BLB','PCHB','CEQB','VDD'],
+ 'pch':['BL','BLB','PCHB','CEQB','CEQ','VDD'],
  'cmux':['BL0','BLB0','BL1','BLB1','BLM','BLMB','SEL','VDD','VSS'],
  'wdrv':['BLM','BLMB','WE','DIN','PCHB','VDD','VSS'],
  'sa_core':['INP','INN','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS'],
  'trimdac':['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS'],
 }
 desc={'bitcol':'bit column: 2 accessed kit cells, 62 held rows, estimated bitline load',
- 'pch':'bitline precharge and equalizers, PCHB low = on, CEQB low = calibration equalizer on',
+ 'pch':'bitline precharge and equalizers, PCHB low = on, CEQB low = calibration equalizer on, CEQ its charge dummies',
  'cmux':'2:1 transmission-gate column mux, SEL=0 picks column A',
  'wdrv':'NMOS write driver, pulls while WE and PCHB are high',
  'sa_core':'double-tail sense amplifier with dynamic offset cancellation',
@@ -47,16 +47,16 @@ open(f'{D}/column.sym','w').write(s)
 inst=[
  ('xbca','bitcol',['BLA','BLBA','WL0A','WL1A','VDD','VSS']),
  ('xbcb','bitcol',['BLB','BLBB','WL0B','WL1B','VDD','VSS']),
- ('xpcha','pch',['BLA','BLBA','PCHG','CEQB','VDD']),
- ('xpchb','pch',['BLB','BLBB','PCHG','CEQB','VDD']),
- ('xpchm','pch',['BLM','BLMB','PCHG','CEQB','VDD']),
+ ('xpcha','pch',['BLA','BLBA','PCHG','CEQB','CEQ','VDD']),
+ ('xpchb','pch',['BLB','BLBB','PCHG','CEQB','CEQ','VDD']),
+ ('xpchm','pch',['BLM','BLMB','PCHG','CEQB','CEQ','VDD']),
  ('xmux','cmux',['BLA','BLBA','BLB','BLBB','BLM','BLMB','SEL','VDD','VSS']),
  ('xwd','wdrv',['BLM','BLMB','WE','DIN','PCHG','VDD','VSS']),
  ('xsa','sa_core',['BLM','BLMB','VBP','VBN','CLK','PCHB','Q','QB','VDD','VSS']),
  ('xdac','trimdac',['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS']),
 ]
 out=HDR+'G {}\nK {}\nV {}\nS {}\nE {}\n'
-out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer\nrelease the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK\nfall. CEQB = NOT CALEQ holds the calibration equalizer of each pch on through calibration; a\nthird pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}\n'
+out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer\nrelease the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK\nfall. CEQB = NAND(CALEQ, CLK) holds the calibration equalizer of each pch on while CLK is high in\ncalibration and lets the lines float from CLK fall, as in a read; CEQ = NOT CEQB drives its charge\ndummies; a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}\n'
 x0=0
 for k,(n,c,nets) in enumerate(inst):
     x=(k%4)*400; y=(k//4)*400
@@ -70,9 +70,12 @@ for i,p in enumerate(ports):
 # WCK = WE AND NOT CLK = NOR(WEB, CLK): the precharge is on while PCHB is low, and in a write cycle
 # from CLK falling (the write is done by then and its full-swing bitline gets the whole of CLK low
 # to recover before the next storage). Calibration cycles release the lines as reads do (so the
-# code that calibration finds cancels the offset that reads see, release step included); CEQB =
-# NOT CALEQ holds the pch's calibration equalizers on meanwhile, so the held cells' leakage is not
-# trimmed out as offset
+# code that calibration finds cancels the offset that reads see, release step included). CEQB =
+# NAND(CALEQ, CLK) holds the pch's calibration equalizers on while the lines float in
+# calibration's CLK high, so the held cells' leakage is not trimmed out as offset, and opens them
+# at CLK fall, before sa_core's first phase, so the lines take sa_core's own kick in calibration as
+# in every read and the code cancels it too; CEQ = NOT CEQB turns the charge dummies on as the
+# equalizers turn off
 fets=[
  # name, sym, D, G, S, B, W, comment
  ('XMIP','pfet_01v8','PCHBN','PCHB','VDD','VDD',2.52,'PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR2 input (~10 fF)'),
@@ -87,8 +90,12 @@ fets=[
  ('XMP3','pfet_01v8','PCHG','PCHBN','pn2','VDD',5.36,''),
  ('XMN1','nfet_01v8','PCHG','PCHBN','VSS','VSS',2,'NOR2 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps'),
  ('XMN3','nfet_01v8','PCHG','WCK','VSS','VSS',2,''),
- ('XMEP','pfet_01v8','CEQB','CALEQ','VDD','VDD',0.84,'CEQB inverter: minimum 2:1; CEQB is static through calibration and through reads (three gates of w=2, ~10 fF, and 8 fF of wire)'),
- ('XMEN','nfet_01v8','CEQB','CALEQ','VSS','VSS',0.42,''),
+ ('XMEP1','pfet_01v8','CEQB','CALEQ','VDD','VDD',1.68,'CEQB = NAND(CALEQ, CLK): parallel PMOS 1.68 each, CEQB rises (the calibration equalizers off) into ~20 fF (three gates of w=2, 8 fF of wire) in ~30 ps after CLK falls, well before phib (0.2 ns)'),
+ ('XMEP2','pfet_01v8','CEQB','CLK','VDD','VDD',1.68,''),
+ ('XMEN1','nfet_01v8','CEQB','CALEQ','ce1','VSS',1.68,'series NMOS 1.68 each: CEQB falls at CLK rise about as fast'),
+ ('XMEN2','nfet_01v8','ce1','CLK','VSS','VSS',1.68,''),
+ ('XMCP','pfet_01v8','CEQ','CEQB','VDD','VDD',1.68,'CEQ = NOT CEQB: 1.68/0.84 into six dummy gates and 8 fF of wire (~20 fF), so the dummies turn on within ~30 ps of the equalizers turning off'),
+ ('XMCN','nfet_01v8','CEQ','CEQB','VSS','VSS',0.84,''),
 ]
 for k,(n,m,d,g,s_,b,w,cm) in enumerate(fets):
     x=(k%7)*200; y=1000+(k//7)*200
@@ -112,8 +119,9 @@ wires = [
  ('PCHB', 15, 'sa_core to the PCHG gate'),
  ('PCHG', 40, 'PCHG gate to both pch and the write driver'),
  ('VBP', 30, 'trimdac to the plate switches'), ('VBN', 30, 'trimdac to the plate switches'),
- ('CLK', 30, 'column clock pin to sa_core'), ('CALEQ', 30, 'pin to trimdac and the CEQB inverter'),
- ('CEQB', 40, 'CEQB inverter to the three pch'),
+ ('CLK', 30, 'column clock pin to sa_core and the CEQB gate'), ('CALEQ', 30, 'pin to trimdac and the CEQB gate'),
+ ('CEQB', 40, 'CEQB gate to the three pch'),
+ ('CEQ', 40, 'CEQ inverter to the three pch'),
  ('SEL', 20, 'pin to the mux'), ('WE', 20, 'pin to the write driver'), ('DIN', 20, 'pin to the write driver'),
  ('Q', 20, 'sa_core to the pin'), ('QB', 20, 'sa_core to the pin'),
 ]
