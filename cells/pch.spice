@@ -6,7 +6,8 @@
 * CEQB low (calibration, CLK high: CEQB = NOT (CALEQ AND CLK)) turns a second, small equalizer on
 * while the lines float in CLK high, so the held cells' leakage cannot split them; it is off from
 * CLK falling, so through sa_core's evaluation the lines float exactly as in a read and take
-* sa_core's own kick. CEQ = NOT CEQB drives its charge dummies.
+* sa_core's own kick. CEQ (high while the equalizer is on, low otherwise) drives its charge
+* dummies.
 .subckt pch BL BLB PCHB CEQB CEQ VDD
 * precharge: w=4 restores a read's ~0.5 V swing on ~70 fF to within a few mV in the ~0.45 ns
 * from PCHB falling to storage start (Ron ~0.7 kohm near the end, tau ~50 ps)
@@ -22,11 +23,10 @@ XMEQ BL PCHB BLB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * lines a thirtieth of what a minimum-length device would
 XMCE BL CEQB BLB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * charge dummies: half of XMCE on each line (w=1, the same l), drain and source on the line, gate
-* CEQ = NOT CEQB. As XMCE turns off at CLK fall its channel and overlap charge land on the lines;
-* the dummies' channels form at the same time and take it back (XMCE's charge alone would lift the
+* CEQ. As XMCE turns off at CLK fall its channel and overlap charge land on the lines; the
+* dummies' channels form as CEQ falls with CLK and take it back (XMCE's charge alone would lift the
 * lines' common mode in the evaluation about 36 mV above a read's at tt, an offset through each
-* sample's mismatch; with the dummies it is within about 2 mV). In reads they are on and static,
-* about 1.5 fF of gate on each line
+* sample's mismatch). In reads they are on and static, about 1.5 fF of gate on each line
 XMDL BL CEQ BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDR BLB CEQ BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads (not drawn yet): metal-1 at 0.2 fF a micron of planned wire, the cell about

@@ -8,8 +8,8 @@ T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux
 sense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer
 release the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK
 fall. CEQB = NAND(CALEQ, CLK) holds the calibration equalizer of each pch on while CLK is high in
-calibration and lets the lines float from CLK fall, as in a read; CEQ = NOT CEQB drives its charge
-dummies; a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}
+calibration and lets the lines float from CLK fall, as in a read; CEQ = CLK AND CALEQ drives its
+charge dummies; a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}
 C {bitcol.sym} 0 0 0 0 {name=xbca}
 C {lab_pin.sym} -80 0 0 0 {name=l_xbca_0 lab=BLA}
 C {lab_pin.sym} -80 20 0 0 {name=l_xbca_1 lab=BLBA}
@@ -346,16 +346,16 @@ C {lab_pin.sym} 1020 1230 0 0 {name=l_XMEP1_d lab=CEQB}
 C {lab_pin.sym} 980 1200 0 0 {name=l_XMEP1_g lab=CALEQ}
 C {lab_pin.sym} 1020 1170 0 0 {name=l_XMEP1_s lab=VDD}
 C {lab_pin.sym} 1020 1200 0 0 {name=l_XMEP1_b lab=VDD}
-T {CEQB = NAND(CALEQ, CLK): parallel PMOS 1.68 each, CEQB rises (the calibration equalizers off) into ~20 fF (three gates of w=2, 8 fF of wire) in ~30 ps after CLK falls, well before phib (0.2 ns)} 1000 1260 0 0 0.15 0.15 {}
+T {CEQB = NAND(CALEQ, CLK) into ~25 fF (three XMCE gates, 10 fF of wire). PMOS on CALEQ 1.68: it only holds CEQB high in reads} 1000 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MEP2
-W=1.68
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.487
-pd=3.94
-as=0.487
-ps=3.94
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -365,6 +365,7 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l_XMEP2_d lab=CEQB}
 C {lab_pin.sym} 1180 1200 0 0 {name=l_XMEP2_g lab=CLK}
 C {lab_pin.sym} 1220 1170 0 0 {name=l_XMEP2_s lab=VDD}
 C {lab_pin.sym} 1220 1200 0 0 {name=l_XMEP2_b lab=VDD}
+T {PMOS on CLK w=4: CEQB is up (90 %) about 0.1 ns after CLK falls, before phib starts} 1200 1280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MEN1
 W=1.68
 L=0.15
@@ -383,7 +384,7 @@ C {lab_pin.sym} 20 1370 0 0 {name=l_XMEN1_d lab=CEQB}
 C {lab_pin.sym} -20 1400 0 0 {name=l_XMEN1_g lab=CALEQ}
 C {lab_pin.sym} 20 1430 0 0 {name=l_XMEN1_s lab=ce1}
 C {lab_pin.sym} 20 1400 0 0 {name=l_XMEN1_b lab=VSS}
-T {series NMOS 1.68 each: CEQB falls at CLK rise about as fast} 0 1460 0 0 0.15 0.15 {}
+T {series NMOS 1.68 each: CEQB falls at CLK rise, where nothing waits on it} 0 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MEN2
 W=1.68
 L=0.15
@@ -402,26 +403,7 @@ C {lab_pin.sym} 220 1370 0 0 {name=l_XMEN2_d lab=ce1}
 C {lab_pin.sym} 180 1400 0 0 {name=l_XMEN2_g lab=CLK}
 C {lab_pin.sym} 220 1430 0 0 {name=l_XMEN2_s lab=VSS}
 C {lab_pin.sym} 220 1400 0 0 {name=l_XMEN2_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MCP
-W=1.68
-L=0.15
-nf=1
-mult=1
-ad=0.487
-pd=3.94
-as=0.487
-ps=3.94
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1430 0 0 {name=l_XMCP_d lab=CEQ}
-C {lab_pin.sym} 380 1400 0 0 {name=l_XMCP_g lab=CEQB}
-C {lab_pin.sym} 420 1370 0 0 {name=l_XMCP_s lab=VDD}
-C {lab_pin.sym} 420 1400 0 0 {name=l_XMCP_b lab=VDD}
-T {CEQ = NOT CEQB: 1.68/0.84 into six dummy gates and 8 fF of wire (~20 fF), so the dummies turn on within ~30 ps of the equalizers turning off} 400 1460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MCN
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MBP
 W=0.84
 L=0.15
 nf=1
@@ -432,13 +414,88 @@ as=0.244
 ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1430 0 0 {name=l_XMBP_d lab=CALEQB}
+C {lab_pin.sym} 380 1400 0 0 {name=l_XMBP_g lab=CALEQ}
+C {lab_pin.sym} 420 1370 0 0 {name=l_XMBP_s lab=VDD}
+C {lab_pin.sym} 420 1400 0 0 {name=l_XMBP_b lab=VDD}
+T {CALEQB inverter: minimum 2:1 into the transmission gate PMOS and the CEQ pull-down (~8 fF); static within calibration and reads} 400 1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MBN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.122
+pd=1.42
+as=0.122
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1370 0 0 {name=l_XMCN_d lab=CEQ}
-C {lab_pin.sym} 580 1400 0 0 {name=l_XMCN_g lab=CEQB}
-C {lab_pin.sym} 620 1430 0 0 {name=l_XMCN_s lab=VSS}
-C {lab_pin.sym} 620 1400 0 0 {name=l_XMCN_b lab=VSS}
+C {lab_pin.sym} 620 1370 0 0 {name=l_XMBN_d lab=CALEQB}
+C {lab_pin.sym} 580 1400 0 0 {name=l_XMBN_g lab=CALEQ}
+C {lab_pin.sym} 620 1430 0 0 {name=l_XMBN_s lab=VSS}
+C {lab_pin.sym} 620 1400 0 0 {name=l_XMBN_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=MTP
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1430 0 0 {name=l_XMTP_d lab=CEQ}
+C {lab_pin.sym} 780 1400 0 0 {name=l_XMTP_g lab=CALEQB}
+C {lab_pin.sym} 820 1370 0 0 {name=l_XMTP_s lab=CLK}
+C {lab_pin.sym} 820 1400 0 0 {name=l_XMTP_b lab=VDD}
+T {CEQ = CLK AND CALEQ through a transmission gate from CLK (PMOS 4, NMOS 2, ~1 kohm into ~20 fF: six dummy gates and 10 fF of wire): the dummies turn on with CLK falling, as XMCE turns off one gate later, so the charge of the one goes into the other and the lines stay within a few mV of common mode and 0.05 mV of each other through the change; from an inverter after CEQB the dummies lagged, and the lines swung 40 mV and 0.3 mV into phib} 800 1460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MTN
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1370 0 0 {name=l_XMTN_d lab=CEQ}
+C {lab_pin.sym} 980 1400 0 0 {name=l_XMTN_g lab=CALEQ}
+C {lab_pin.sym} 1020 1430 0 0 {name=l_XMTN_s lab=CLK}
+C {lab_pin.sym} 1020 1400 0 0 {name=l_XMTN_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MCD
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1370 0 0 {name=l_XMCD_d lab=CEQ}
+C {lab_pin.sym} 1180 1400 0 0 {name=l_XMCD_g lab=CALEQB}
+C {lab_pin.sym} 1220 1430 0 0 {name=l_XMCD_s lab=VSS}
+C {lab_pin.sym} 1220 1400 0 0 {name=l_XMCD_b lab=VSS}
+T {CEQ pull-down in reads (CALEQ low, the gate open): w=1, static} 1200 1460 0 0 0.15 0.15 {}
 C {capa.sym} 0 1600 0 0 {name=CW1 value=2.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 1570 0 0 {name=l_cw1_p lab=BLA}
 C {lab_pin.sym} 0 1630 0 0 {name=l_cw1_m lab=VSS}
@@ -486,7 +543,7 @@ T {CLK: 30 um, column clock pin to sa_core and the CEQB gate} 1200 1650 0 0 0.12
 C {capa.sym} 1320 1600 0 0 {name=CW12 value=6.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1320 1570 0 0 {name=l_cw12_p lab=CALEQ}
 C {lab_pin.sym} 1320 1630 0 0 {name=l_cw12_m lab=VSS}
-T {CALEQ: 30 um, pin to trimdac and the CEQB gate} 1320 1670 0 0 0.12 0.12 {}
+T {CALEQ: 30 um, pin to trimdac, the CEQB gate and the CEQ gate} 1320 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1440 1600 0 0 {name=CW13 value=8.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1440 1570 0 0 {name=l_cw13_p lab=CEQB}
 C {lab_pin.sym} 1440 1630 0 0 {name=l_cw13_m lab=VSS}
@@ -494,7 +551,7 @@ T {CEQB: 40 um, CEQB gate to the three pch} 1440 1650 0 0 0.12 0.12 {}
 C {capa.sym} 1560 1600 0 0 {name=CW14 value=8.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1560 1570 0 0 {name=l_cw14_p lab=CEQ}
 C {lab_pin.sym} 1560 1630 0 0 {name=l_cw14_m lab=VSS}
-T {CEQ: 40 um, CEQ inverter to the three pch} 1560 1670 0 0 0.12 0.12 {}
+T {CEQ: 40 um, CEQ gate to the three pch} 1560 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1680 1600 0 0 {name=CW15 value=4.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1680 1570 0 0 {name=l_cw15_p lab=SEL}
 C {lab_pin.sym} 1680 1630 0 0 {name=l_cw15_m lab=VSS}

@@ -56,7 +56,7 @@ inst=[
  ('xdac','trimdac',['VREFL','VREFH','T4','T3','T2','T1','T0','CALEQ','VBP','VBN','VDD','VSS']),
 ]
 out=HDR+'G {}\nK {}\nV {}\nS {}\nE {}\n'
-out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer\nrelease the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK\nfall. CEQB = NAND(CALEQ, CLK) holds the calibration equalizer of each pch on while CLK is high in\ncalibration and lets the lines float from CLK fall, as in a read; CEQ = NOT CEQB drives its charge\ndummies; a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}\n'
+out+='T {column: the read path of one SRAM column (two bit columns, precharge, 2:1 mux, write driver,\nsense amplifier, trim DAC). PCHG = PCHB AND NOT (WE AND NOT CLK): the precharge and equalizer\nrelease the lines at CLK rise in every cycle, calibration too; in a write cycle they start at CLK\nfall. CEQB = NAND(CALEQ, CLK) holds the calibration equalizer of each pch on while CLK is high in\ncalibration and lets the lines float from CLK fall, as in a read; CEQ = CLK AND CALEQ drives its\ncharge dummies; a third pch on BLM/BLMB equalizes the sense amplifier side of the mux.} 0 -300 0 0 0.3 0.3 {}\n'
 x0=0
 for k,(n,c,nets) in enumerate(inst):
     x=(k%4)*400; y=(k//4)*400
@@ -74,8 +74,8 @@ for i,p in enumerate(ports):
 # NAND(CALEQ, CLK) holds the pch's calibration equalizers on while the lines float in
 # calibration's CLK high, so the held cells' leakage is not trimmed out as offset, and opens them
 # at CLK fall, before sa_core's first phase, so the lines take sa_core's own kick in calibration as
-# in every read and the code cancels it too; CEQ = NOT CEQB turns the charge dummies on as the
-# equalizers turn off
+# in every read and the code cancels it too; CEQ = CLK AND CALEQ, passed from CLK, turns the
+# charge dummies on as the equalizers turn off
 fets=[
  # name, sym, D, G, S, B, W, comment
  ('XMIP','pfet_01v8','PCHBN','PCHB','VDD','VDD',2.52,'PCHBN inverter: 2.52/1.26, a fan-out of 4 into one NOR2 input (~10 fF)'),
@@ -90,12 +90,15 @@ fets=[
  ('XMP3','pfet_01v8','PCHG','PCHBN','pn2','VDD',5.36,''),
  ('XMN1','nfet_01v8','PCHG','PCHBN','VSS','VSS',2,'NOR2 parallel NMOS: w=2 each, PCHG falls (precharge on) into ~60 fF in ~40 ps'),
  ('XMN3','nfet_01v8','PCHG','WCK','VSS','VSS',2,''),
- ('XMEP1','pfet_01v8','CEQB','CALEQ','VDD','VDD',1.68,'CEQB = NAND(CALEQ, CLK): parallel PMOS 1.68 each, CEQB rises (the calibration equalizers off) into ~20 fF (three gates of w=2, 8 fF of wire) in ~30 ps after CLK falls, well before phib (0.2 ns)'),
- ('XMEP2','pfet_01v8','CEQB','CLK','VDD','VDD',1.68,''),
- ('XMEN1','nfet_01v8','CEQB','CALEQ','ce1','VSS',1.68,'series NMOS 1.68 each: CEQB falls at CLK rise about as fast'),
+ ('XMEP1','pfet_01v8','CEQB','CALEQ','VDD','VDD',1.68,'CEQB = NAND(CALEQ, CLK) into ~25 fF (three XMCE gates, 10 fF of wire). PMOS on CALEQ 1.68: it only holds CEQB high in reads'),
+ ('XMEP2','pfet_01v8','CEQB','CLK','VDD','VDD',4,'PMOS on CLK w=4: CEQB is up (90 %) about 0.1 ns after CLK falls, before phib starts'),
+ ('XMEN1','nfet_01v8','CEQB','CALEQ','ce1','VSS',1.68,'series NMOS 1.68 each: CEQB falls at CLK rise, where nothing waits on it'),
  ('XMEN2','nfet_01v8','ce1','CLK','VSS','VSS',1.68,''),
- ('XMCP','pfet_01v8','CEQ','CEQB','VDD','VDD',1.68,'CEQ = NOT CEQB: 1.68/0.84 into six dummy gates and 8 fF of wire (~20 fF), so the dummies turn on within ~30 ps of the equalizers turning off'),
- ('XMCN','nfet_01v8','CEQ','CEQB','VSS','VSS',0.84,''),
+ ('XMBP','pfet_01v8','CALEQB','CALEQ','VDD','VDD',0.84,'CALEQB inverter: minimum 2:1 into the transmission gate PMOS and the CEQ pull-down (~8 fF); static within calibration and reads'),
+ ('XMBN','nfet_01v8','CALEQB','CALEQ','VSS','VSS',0.42,''),
+ ('XMTP','pfet_01v8','CEQ','CALEQB','CLK','VDD',4,'CEQ = CLK AND CALEQ through a transmission gate from CLK (PMOS 4, NMOS 2, ~1 kohm into ~20 fF: six dummy gates and 10 fF of wire): the dummies turn on with CLK falling, as XMCE turns off one gate later, so the charge of the one goes into the other and the lines stay within a few mV of common mode and 0.05 mV of each other through the change; from an inverter after CEQB the dummies lagged, and the lines swung 40 mV and 0.3 mV into phib'),
+ ('XMTN','nfet_01v8','CEQ','CALEQ','CLK','VSS',2,''),
+ ('XMCD','nfet_01v8','CEQ','CALEQB','VSS','VSS',1,'CEQ pull-down in reads (CALEQ low, the gate open): w=1, static'),
 ]
 for k,(n,m,d,g,s_,b,w,cm) in enumerate(fets):
     x=(k%7)*200; y=1000+(k//7)*200
@@ -119,9 +122,9 @@ wires = [
  ('PCHB', 15, 'sa_core to the PCHG gate'),
  ('PCHG', 40, 'PCHG gate to both pch and the write driver'),
  ('VBP', 30, 'trimdac to the plate switches'), ('VBN', 30, 'trimdac to the plate switches'),
- ('CLK', 30, 'column clock pin to sa_core and the CEQB gate'), ('CALEQ', 30, 'pin to trimdac and the CEQB gate'),
+ ('CLK', 30, 'column clock pin to sa_core and the CEQB gate'), ('CALEQ', 30, 'pin to trimdac, the CEQB gate and the CEQ gate'),
  ('CEQB', 40, 'CEQB gate to the three pch'),
- ('CEQ', 40, 'CEQ inverter to the three pch'),
+ ('CEQ', 40, 'CEQ gate to the three pch'),
  ('SEL', 20, 'pin to the mux'), ('WE', 20, 'pin to the write driver'), ('DIN', 20, 'pin to the write driver'),
  ('Q', 20, 'sa_core to the pin'), ('QB', 20, 'sa_core to the pin'),
 ]

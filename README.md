@@ -31,7 +31,7 @@ plan. Every open row stands in signoff/pending with its figures.
  +--v----v--+          +--v----v--+
  | bitcol A |          | bitcol B |   2 accessed kit-cell rows + 62 held rows, estimated bitline load
  +--+----+--+          +--+----+--+
- |  pch A   |<-PCHG->  |  pch B   |   PMOS precharge + equalizer (PCHG: PCHB, WE, CLK), calibration equalizer (CEQB)
+ |  pch A   |<-PCHG->  |  pch B   |   PMOS precharge + equalizer (PCHG: PCHB, WE, CLK), calibration equalizer (CEQB, dummies CEQ)
     BLA BLBA              BLB BLBB
        \_____   ______/
           | cmux  |<- SEL              transmission-gate 2:1 (SEL=0: column A)
@@ -47,7 +47,7 @@ plan. Every open row stands in signoff/pending with its figures.
              VBP         VBN
           +---+-----------+---+
           |     trimdac       |<-- VREFL, VREFH (references; they also sink the plates' charge)
-          +---------^---------+<-- CALEQ (half step; CEQB = not CALEQ to the three pch)
+          +---------^---------+<-- CALEQ (half step; CEQB = not (CALEQ and CLK), CEQ = not CEQB to the three pch)
                     | T[4:0]
           calfsm (SystemVerilog; acts on CLK's falling edge) <-- CLK, RST_N, CAL, Q ; --> CAL_DONE
 ```
@@ -188,13 +188,14 @@ would be 1.3 ns, and storage, which starts 1.21 ns after CLK falls at tt on the 
 header), would get under 0.1 ns before CLK rising ends it (about 0.3 ns at 1.0 / 1.5 ns).
 **SEL, WE and DIN change only while PCHB is low, and hold from before CLK rises until PCHB next
 falls** (changing them at CLK fall would let the write driver or the other column reach the
-bitlines while the amplifier decides). CALEQ is high during calibration (CALEQ = not CAL_DONE):
-each pch's calibration equalizer (CEQB = not CALEQ) then stays on, so the held cells' leakage
-cannot split the lines and is not trimmed out as offset, while the precharge releases the lines at
-CLK rise and restores them in CLK low exactly as in a read, so the code calibration finds cancels
-the offset that reads see; and trimdac puts VBP one 1 mV segment lower (the half step), so the code
-calibration holds is the nearest one. CALEQ must be low in reads: the calibration equalizer would
-short the read's split. **With CAL low at RST_N's release**, calfsm stays idle with the code at
+bitlines while the amplifier decides). CALEQ is high during calibration (CALEQ = not CAL_DONE).
+The precharge then releases the lines at CLK rise and restores them in CLK low exactly as in a
+read; each pch's calibration equalizer (CEQB = not (CALEQ and CLK)) holds them together while CLK
+is high, so the held cells' leakage cannot split them and is not trimmed out as offset, and opens
+at CLK fall, so through sa_core's evaluation the lines float and take its own kick as in a read.
+The code calibration finds thus cancels the offset that reads see. trimdac puts VBP one 1 mV
+segment lower (the half step), so the code calibration holds is the nearest one. CALEQ must be low
+in reads: the calibration equalizer would short the read's split. **With CAL low at RST_N's release**, calfsm stays idle with the code at
 10000 (16) and CAL_DONE low, so CALEQ = not CAL_DONE would stay high: hold CALEQ low then, for the
 column to read (untrimmed, code 16). The trim references sit at vbmid -+ 16 mV, vbmid = 0.09 V.
 

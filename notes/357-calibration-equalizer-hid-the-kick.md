@@ -16,22 +16,35 @@
   lines as it turned off: the inputs' common mode in the calibration's evaluations stood 36 mV
   above a read's (calres's cm_step_mv -36 mV, tt), and the worst residual of 8 tt samples rose to
   3.68 mV. Failed.
-- Fix (attempt 2): attempt 1 with two charge dummies in each pch (PMOS w=1 l=0.18, half of XMCE,
-  drain and source on the line, gate CEQ = NOT CEQB), whose channels form as XMCE's falls away.
-  cm_step_mv is -0.7 to -2.8 mV at tt, ff_hot and sf_hot (-4.9 and -5.7 mV on the one sample that
-  ends at the top of the trim range, below).
-- Runs (signoff sim calres, extracted core, 8 samples):
-  - The same mismatch draw as the fault (a scratch copy with the dummies as column-level devices
-    after every block, so that no block's draw moves): sample 8 ends on code 4, residual 1.08 mV;
-    the worst of the 8 at tt is 1.35 mV.
+- Attempt 2: attempt 1 with two charge dummies in each pch (PMOS w=1 l=0.18, half of XMCE, drain
+  and source on the line, gate CEQ = NOT CEQB from an inverter), whose channels form as XMCE's
+  falls away. The common-mode step over the transfer fell to -0.7 to -2.8 mV (extracted core), and
+  on the fault's mismatch draw (a scratch copy with the dummies as column-level devices after every
+  block, so that no block's draw moves) sample 8 ended on code 4 at 1.08 mV, the worst of the 8 at
+  tt 1.35 mV. But the gates were slow (CEQB up 0.21 ns after CLK fell) and CEQ followed CEQB, so
+  the lines swung 40 to 50 mV of common mode and up to 0.3 mV apart while XMCE had turned off and the
+  dummies had not yet turned on, into phib's start: with sa_core's schematic, whose transfer starts
+  0.18 ns after CLK falls, the common mode over the transfer stood 5 to 8 mV above a read's; with
+  a faster CEQB (PMOS w=4) the split at phib's start reached 0.26 to 0.32 mV (extracted core, limit
+  0.25). Failed.
+- Fix (attempt 3): CEQ = CLK AND CALEQ, passed from CLK through a transmission gate (pulled low in
+  reads), so the dummies turn on as CLK falls and XMCE turns off one gate later (CEQB's PMOS on CLK
+  w=4). The lines stay within a few mV of common mode and about 0.05 mV of each other through the
+  change, which ends about 0.1 ns after CLK falls, before phib starts (a scratch copy of calcol's
+  deck that saves the gates and lines, extracted core, tt).
+- Runs of the fix (signoff sim, extracted core; calres 8 samples):
+  - calres residual, worst of 8: 0.99 mV tt; 0.61 sf_hot and 0.86 ff_hot on the other 7 samples.
+    cm_step_mv -2.8 to 2.6 mV.
   - With the dummies in pch, where they belong, every device after them draws other mismatch
     (ngspice draws in netlist order), so the samples are new ones. On this draw sample 5 needs code
-    31 and lies beyond the trim range at ff_hot and sf_hot (10.0 mV at sf_hot). The column before
-    the repair (CEQB = NOT CALEQ, the same devices) on the same draw gives 10.0 mV too, so the
-    miss is the short trim range (trim_range_floor), not the repair.
-- calcol's calibration_false_input now counts the split at phib's start in the calibration's
-  evaluations (what the equalizer left when it opened, and the held rows' leakage since): 0.16 mV
-  ff_hot, 0.15 sf_hot, 0.18 tt (nominal, schematic cells, extracted core). At latch fire, with
-  the kick and the leakage through the evaluation, it reads 0.67 / 0.78 / 0.37 mV. The leakage
-  through the evaluation (about 0.5 ns) is trimmed with the held rows' data of the calibration,
-  as a read with those data carries it.
+    31 and lies beyond the trim range at ff_hot (no figure: its search ends at its range) and
+    sf_hot (10.0 mV). The column before the repair (CEQB = NOT CALEQ, the same devices) on the same
+    draw gives 10.0 mV at sf_hot too, so that miss is the short trim range (trim_range_floor), not
+    the repair.
+- calcol now reads its inputs as sa_core's first phase starts, as calres does.
+  calibration_false_input (the split there in the calibration's evaluations: what the equalizer
+  left when it opened, and the held rows' leakage since) is 0.040 mV ff_hot, 0.015 sf_hot, 0.044
+  tt (nominal, extracted core). At latch fire, with the kick and the leakage through the
+  evaluation, the split reads 0.59 / 0.71 / 0.40 mV. The leakage through the evaluation (about
+  0.5 ns) is trimmed with the held rows' data of the calibration, as a read with those data
+  carries it.
