@@ -68,7 +68,7 @@ Rdin dins din 200
 * ---- the column, the FSM on its trim pins, CALEQ from CAL_DONE ----
 Xcol wl0a wl1a wl0b wl1b sel we din clk t4 t3 t2 t1 t0 vrefl vrefh caleq q qb vdd vss column
 Xfsm clk rst_n cal q t4 t3 t2 t1 t0 done vdd vss calfsm_x
-* CALEQ inverter: drives the column's CALEQ gates (trimdac's and the CEQB inverter's) and a few fF
+* CALEQ inverter: drives the column's CALEQ gates (trimdac's, the CEQB and CEQ gates') and a few fF
 * of wire; 2:1, w=1
 XMQP caleq done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQN caleq done vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,7 +3,7 @@ Design review
 
 The result of the design review of sabreadpath's plan: findings DR1 to DR9 on its first version,
 DR10 to DR14 on its revision 2, the four cases met while the first cut was built (C1 to C4), and
-the findings of a reading of each bench against its row on the first cut (B1 to B8) and a later one (B9). Each row
+the findings of a reading of each bench against its row on the first cut (B1 to B8) and later ones (B9, B10). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it, with what that run printed.
 
@@ -11,9 +11,9 @@ Severity: *serious* (a row of the specification fails, or a figure is not what i
 *major* (a row fails at some corners or a margin is gone), *minor* (a figure or bench detail).
 
 Runs are named as follows. "Extracted" is the sign-off (``signoff run signoff/sabreadpath.toml``,
-the command CI runs) in CI's run on a clean clone of commit 537a489, named in the README's Results
+the command CI runs) in CI's run on a clean clone of commit 74358ab, named in the README's Results
 section; its figures are on sa_core's extracted netlist (the other cells schematics with estimated
-wire loads). "schematic" figures come from one run of every bench on sa_core's schematic, nominal, every corner a row names (``signoff sim signoff/sabreadpath.toml BENCH... --schematic --samples 0``, the command in the README's Results section; the benches that hold pch on 537a489, the others on 9498eb8). "sim BENCH CORNER" is
+wire loads). "schematic" figures come from one run of every bench on sa_core's schematic, nominal, every corner a row names (``signoff sim signoff/sabreadpath.toml BENCH... --schematic --samples 0``, the command in the README's Results section; the benches that hold pch on 74358ab, the others on 9498eb8). "sim BENCH CORNER" is
 ``signoff sim signoff/sabreadpath.toml BENCH --corner CORNER --samples 0`` on 9498eb8 unless the row names another commit,
 nominal devices. "scratch" is a deck of sa_core alone outside the project, run once, named in the
 note it comes from. Open items stand in ``signoff/pending``, which CI prints; design failures met
@@ -67,7 +67,7 @@ on the way are in ``notes/``.
      - the access budget left out the phase generator
      - major
      - tCH = 1.2 ns and a CLK-fall-to-Q share of 1.0 ns at ss_cold
-     - access prints both parts at every corner. Reworked core: schematic 1.89 ns tt (CLK fall to Q 0.80), 2.29 ss_cold (1.20), met at every corner; extracted 2.58 tt (1.48), 3.45 ss_cold (2.36), 2.91 fs_cold: unmet at three corners, the drawn phase lines and latch wire (notes/353, 354); listed.
+     - access prints both parts at every corner. Reworked core: schematic 1.89 ns tt (CLK fall to Q 0.80), 2.29 ss_cold (1.20), met at every corner; extracted 2.58 tt (1.48), 3.46 ss_cold (2.37), 2.91 fs_cold: unmet at three corners, the drawn phase lines and latch wire (notes/353, 354); listed.
    * - DR9
      - the CI time did not close
      - major
@@ -87,12 +87,12 @@ on the way are in ``notes/``.
      - the plates cannot settle with the tap path as built, and a partial reset stores the previous read (the trip point follows the search)
      - serious
      - sources reset fully to VSS every cycle (phir), so no split survives; the tap path of two predecoded switches (tau/window 0.10 to 0.13); the offset and residual searches run from both sides and print their difference as hysteresis. Plates still 11 to 29 mV above their taps at storage end: the sources still pump when storage ends (notes/325)
-     - offset and calres hysteresis rows (own, at most 0.25 mV, every corner); dacsettle at every corner and the end codes; prevdata. Reworked core: schematic offset hysteresis 0.31 / 0.39 mV tt, 5.2 / 6.8 ss_cold, 7.0 / 8.7 fs_cold, at most 0.16 at the hot corners; calres (in the column) 1.55 tt, 11.3 ss_cold, 13.0 fs_cold, 0.17 sf_hot. Extracted: offset 1.0 / 0.95 tt, 0.46 / 0.22 ff_hot, 0.07 / 0.15 sf_hot, 5.8 / 8.2 fs_cold, no figure at ss_cold; calres 1.41 tt, 0.60 ff_hot, 0.45 sf_hot, 8.46 fs_cold. Small reads leave the SR latch on its previous decision where the latch is slow (its wire; -40 C), notes/354; listed. Plates: see DR7.
+     - offset and calres hysteresis rows (own, at most 0.25 mV, every corner); dacsettle at every corner and the end codes; prevdata. Reworked core: schematic offset hysteresis 0.31 / 0.39 mV tt, 5.2 / 6.8 ss_cold, 7.0 / 8.7 fs_cold, at most 0.16 at the hot corners; calres (in the column) 1.66 tt, 11.5 ss_cold, 13.3 fs_cold, 0.29 sf_hot. Extracted: offset 1.0 / 0.95 tt, 0.46 / 0.22 ff_hot, 0.07 / 0.15 sf_hot, 5.8 / 8.2 fs_cold, no figure at ss_cold; calres 1.38 tt, 0.73 ff_hot, 0.59 sf_hot, 8.71 fs_cold. Small reads leave the SR latch on its previous decision where the latch is slow (its wire; -40 C), notes/354; listed. Plates: see DR7.
    * - DR13
      - the bitline budget measured the end of storage; what counts is the split at its start and the shift of the next read
      - serious
      - pch precharge w=4, equalizer w=3, a third pch on BLM/BLMB, PCHG low from CLK falling in a write cycle (notes/301); wdrv's WE device on top (notes/302)
-     - prevdata at every corner: own rows prev_data_shift (at most 0.5 mV) and bitline_split_storage (at most 3 mV). Reworked core, extracted: bitline split at storage start 0.82..2.68 mV (met); prev_data_shift 0.37 mV tt, 0.24 ff_hot, 0.17 sf_hot, no figure at ss_cold and fs_cold (a small read's Q still moving in its window; listed). Schematic (its storage starts 0.7 ns after CLK falls, before the bitlines have equalized: the taps are set for the drawn core): split 1.76..12.6 mV, prev_data_shift 0.17..4.1 mV.
+     - prevdata at every corner: own rows prev_data_shift (at most 0.5 mV) and bitline_split_storage (at most 3 mV). Reworked core, extracted: bitline split at storage start 0.81..2.63 mV (met); prev_data_shift 0.34 mV tt, 0.20 ff_hot, 0.05 sf_hot, 2.81 fs_cold, no figure at ss_cold (a small read's Q still moving in its window; listed). Schematic (its storage starts 0.7 ns after CLK falls, before the bitlines have equalized: the taps are set for the drawn core): split 1.39..13.1 mV, prev_data_shift 0.09..4.3 mV.
    * - DR14
      - frozen sources and long stops (accepted in part)
      - major
@@ -111,8 +111,8 @@ on the way are in ``notes/``.
    * - C3
      - calibration trims the held cells' leakage out as offset
      - serious
-     - CALEQ holds each pch's calibration equalizer (PMOS w=2, gate CEQB = not CALEQ) on through calibration, while the precharge releases the lines as in a read (PCHG = PCHB and not (WE and not CLK)); notes/356
-     - calcol: the column calibrates with every held cell alike, then the trip point at the amplifier's inputs; rows calibration_false_input and column_residual (tt, ff_hot, sf_hot). Schematic false input 0.234 mV tt, 0.202 ff_hot, 0.198 sf_hot, residual 1.80 / 1.88 / 1.80 mV (met); extracted false input 0.200 mV tt, 0.184 ff_hot, 0.198 sf_hot, residual 0.71 / 1.60 / 0.53 mV (met).
+     - each pch's calibration equalizer (PMOS w=2, gate CEQB = not (CALEQ and CLK), with charge dummies) holds the lines together while CLK is high in calibration, while the precharge releases them as in a read (PCHG = PCHB and not (WE and not CLK)); notes/356, 357
+     - calcol: the column calibrates with every held cell alike, then the trip point at the amplifier's inputs as its first phase starts; rows calibration_false_input and column_residual (tt, ff_hot, sf_hot). Schematic false input 0.00004 mV tt, 0.035 ff_hot, 0.047 sf_hot, residual 1.83 / 2.08 / 1.82 mV (met); extracted false input 0.044 mV tt, 0.040 ff_hot, 0.015 sf_hot, residual 1.80 / 1.25 / 0.89 mV (met).
    * - C4
      - the allowed trim gain gave a range of only 2.9 sigma
      - major
@@ -147,12 +147,12 @@ on the way are in ``notes/``.
      - calres searched from one side only, so it inherited the previous decision's error
      - major
      - calres runs two interleaved searches (after a 1, after a 0) and prints their mean and their difference (own row calres_hysteresis)
-     - calres at every corner, 20 samples, in the column since B9. Extracted residual worst of 20 samples 1.77 mV tt, 1.23 ff_hot, 1.30 sf_hot (met), 4.60 fs_cold, no figure at ss_cold; hysteresis 1.41 mV tt, 0.45 sf_hot, 8.46 fs_cold (listed).
+     - calres at every corner, 20 samples, in the column since B9. Extracted residual worst of 20 samples 1.35 mV tt (met); at ff_hot and sf_hot 18 of 20 within 0.86 mV, two beyond the trim range (3.1 to 10 mV); 4.33 fs_cold, no figure at ss_cold; hysteresis 1.38 mV tt, 0.59 sf_hot, 8.71 fs_cold (listed).
    * - B7
      - power printed a figure even when its reads were wrong
      - major
      - power prints p_col_uw only when all seven reads are right
-     - power at tt. Reworked core: 713 uW (schematic) and 1209 uW (extracted) at tt with 0 wrong reads (limit 400, unmet, listed): the drawn core's wire and the phase lines' drivers.
+     - power at tt. Reworked core: 720 uW (schematic) and 1217 uW (extracted) at tt with 0 wrong reads (limit 400, unmet, listed): the drawn core's wire and the phase lines' drivers.
    * - B8
      - no schematic outside bitcol carried estimated wire loads
      - major
@@ -163,3 +163,8 @@ on the way are in ``notes/``.
      - serious
      - calibration releases the lines as reads; a CEQB equalizer holds them; calres runs in the column (notes/356)
      - calres: residual_offset, read_residual
+   * - B10
+     - calres took inputs after sa_core's kick; the calibration equalizer shorted that kick
+     - major
+     - equalizer off from CLK fall, charge dummies; inputs read at phib's start (notes/357)
+     - calres: read_residual; calcol: calibration_false_input

@@ -10,15 +10,18 @@ buffers of an inference accelerator; later work is a 16-column macro.
 **State.** The sense amplifier's core is drawn (layout/, DRC clean, LVS matched) and every row of
 the sign-off simulates its extracted netlist. Since its phase generator and latch were reworked for
 their drawn wire (notes/353, 354), the column reads back with no error at every corner. Its
-calibration releases the bitlines as a read does, with each column's calibration equalizer holding
-them together (notes/356), so the residual offset measured in reads, each after a real read of a 1
-or a 0, is at most 1.77 mV at tt over 20 mismatch samples (1.23 at ff_hot, 1.30 at sf_hot).
-It still misses, on the drawn core: the residual at the cold corners (4.60 mV at fs_cold, no figure
-at ss_cold); the offset before trim (sigma 8.4 mV at tt against 8), with a
+calibration releases the bitlines as a read does; each column's calibration equalizer holds them
+together while CLK is high and lets them float through the evaluation, so the code cancels the
+amplifier's own kick on the lines too (notes/356, 357). The residual offset measured in reads, each
+after a real read of a 1 or a 0, is at most 1.35 mV at tt over 20 mismatch samples; at ff_hot and
+sf_hot 18 of 20 samples are within 0.86 mV and two lie beyond the trim range (3.1 to 10 mV).
+It still misses, on the drawn core: the residual at the cold corners (4.33 mV at fs_cold, no figure
+at ss_cold); the trim range (18.0 to 22.9 mV against 28.5, hence the two hot-corner samples); the
+offset before trim (sigma 8.4 mV at tt against 8), with a
 first-stage gain of 1.0 to 2.9 against 4; the cold corners' small reads (at -40 C the latch
 regenerates slowly, and at ss_cold the storage is cut short by CLK, so reads near the trip point
 follow the previous decision: no figure at ss_cold); the trim gain (0.58 to 0.74 against 0.92 to
-1.0); access at the cold corners (3.45 ns at ss_cold); the cycle at ss_cold; the evaluation time
+1.0); access at the cold corners (3.46 ns at ss_cold); the cycle at ss_cold; the evaluation time
 (0.78 ns against 0.6); and power (1.2 mW against 0.4). Most of these come from the drawn core's
 wire, about 500 fF in a core of 3973 um2 against a goal of 600; the next step is a compact floor
 plan. Every open row stands in signoff/pending with its figures.
@@ -76,7 +79,7 @@ doc/design_review.rst (the design review's table), docs/ (crossings results, lay
 Two runs give every figure:
 
 - **extracted**: `signoff run signoff/sabreadpath.toml` (the sign-off that CI runs) in CI's run on a
-  clean clone of commit 537a489 (CI section; the commits after it change documents and comments
+  clean clone of commit 74358ab (CI section; the commits after it change documents and comments
   only), with sa_core's extracted netlist (its layout key) in every row and the other five cells as
   schematics with estimated wire loads; the offset and residual rows over 20 mismatch samples at
   each corner, the others nominal. Every failing row stands in signoff/pending.
@@ -85,7 +88,7 @@ Two runs give every figure:
   trim idle calres access rw250 rw400 power calcol prevdata calhalf longstop phases --schematic
   --samples 0` (it leaves out the mismatch samples, so no sigma or sampled residual is given on the
   schematic): the benches that hold pch (bitline and those of the whole column: calres, access,
-  rw250, rw400, power, calcol, prevdata, longstop) on commit 537a489, the others on 9498eb8, whose
+  rw250, rw400, power, calcol, prevdata, longstop) on commit 74358ab, the others on 9498eb8, whose
   sa_core and trimdac are the same. The schematic has no wire: it shows what the circuit does
   without the drawn core's 500 fF, and the taps are set for the drawn core, so it misses rows the
   drawn core meets (storage_window at ff_hot, bitline_split_storage) as well.
@@ -102,15 +105,15 @@ cases, each with its run, are in doc/design_review.rst.
 |---|---|---|---|
 | offset_pretrim | <= 8 mV | sigma not run (nominal only): vos -0.74 mV tt (1.3 V), -0.86 (vdd), -0.70 to -1.14 over the corners | sigma (sample standard deviation of the 20 samples' vos, read from the run's logs: the sign-off prints no sigma while a corner has none) 8.4 / 9.0 mV tt (1.3 V / vdd), 10.6 / 8.8 ff_hot, 9.2 / 8.4 sf_hot, 9.0 / 13.1 fs_cold (7 samples no figure); ss_cold no sample prints vos (0 of 10 met) |
 | offset_pretrim_stretch | <= 4 mV | as offset_pretrim | as offset_pretrim (0 of 10 met) |
-| residual_offset | <= 2.5 mV | samples not run; nominal 1.05 mV tt, 1.16 ss_cold, 1.24 ff_hot, 1.30 fs_cold, 1.49 sf_hot (calres) | worst of 20 samples 1.77 tt, 1.23 ff_hot, 1.30 sf_hot, 4.60 fs_cold (3 samples no figure); ss_cold no figure (3 of 5 met) |
+| residual_offset | <= 2.5 mV | samples not run; nominal 1.05 mV tt, 1.14 ss_cold, 1.36 ff_hot, 1.22 fs_cold, 1.63 sf_hot (calres) | worst of 20 samples 1.35 tt; ff_hot and sf_hot: 18 of 20 at most 0.86 and 0.61, samples 5 and 10 beyond the trim range (ff_hot no figure and 3.13, sf_hot 9.99 and 3.60); 4.33 fs_cold (5 samples no figure); ss_cold no figure (1 of 5 met) |
 | trim_quantization | <= 1.0 mV | 0.931 tt, 1.15 ss_cold, 0.837 ff_hot, 1.03 sf_hot; fs_cold no figure (2 of 5 met) | 0.754 tt, 0.582 ff_hot, 0.656 sf_hot; ss_cold and fs_cold no figure (3 of 5 met) |
 | trim_range | reported | 27.9 tt, 34.8 ss_cold, 24.0 ff_hot, 27.0 sf_hot; fs_cold no figure | 22.9 tt, 18.0 ff_hot, 20.1 sf_hot; ss_cold and fs_cold no figure |
-| access_time | <= 2.5 ns | tt 1.89; worst 2.29 ss_cold (5 of 5 met) | tt 2.58; worst 3.45 ss_cold (2 of 5 met) |
+| access_time | <= 2.5 ns | tt 1.89; worst 2.29 ss_cold (5 of 5 met) | tt 2.58; worst 3.46 ss_cold (2 of 5 met) |
 | readback_tt | <= 0 bits | worst 0 tt (1 of 1 met) | worst 0 tt (1 of 1 met) |
 | readback_250mhz | <= 0 bits | tt 0; worst 0 tt (5 of 5 met) | tt 0; worst 0 tt (5 of 5 met) |
 | read_400mhz | <= 0 bits | worst 0 tt (1 of 1 met) | worst 0 tt (1 of 1 met) |
 | idle_current | <= 1 uA | worst 0.102 ff_hot (1 of 1 met) | worst 0.139 ff_hot (1 of 1 met) |
-| column_power | <= 400 uW | worst 713 tt (0 of 1 met) | worst 1209 tt (0 of 1 met) |
+| column_power | <= 400 uW | worst 720 tt (0 of 1 met) | worst 1217 tt (0 of 1 met) |
 | core_area | reported (goal 600 um2) | - | 3973 um2 |
 | model_delay | <= 15 % | not built | not built |
 | cal_bench | <= 0 cases | not built | not built |
@@ -123,7 +126,7 @@ cases, each with its run, are in doc/design_review.rst.
 | small_input_gain | >= 0.9 | tt 1; worst 1 tt vicm=1.3 (10 of 10 met) | tt 0.994; worst 0.897 ss_cold vicm=1.3 (9 of 10 met) |
 | first_stage_gain | >= 4 | tt 2.21; worst 1.71 fs_cold vicm=vdd (0 of 10 met) | tt 1.46; worst 1.04 ff_hot vicm=1.3 (0 of 10 met) |
 | offset_hysteresis | <= 0.25 mV | tt 0.312; worst 8.74 fs_cold vicm=vdd (4 of 10 met) | 1.0 / 0.95 tt, 0.46 / 0.22 ff_hot, 0.07 / 0.15 sf_hot, 5.8 / 8.2 fs_cold; ss_cold no figure (3 of 10 met) |
-| calres_hysteresis | <= 0.25 mV | 1.55 tt, 11.3 ss_cold, 1.15 ff_hot, 13.0 fs_cold, 0.169 sf_hot (1 of 5 met) | 1.41 tt, 0.60 ff_hot, 0.45 sf_hot, 8.46 fs_cold; ss_cold no figure (0 of 5 met) |
+| calres_hysteresis | <= 0.25 mV | 1.66 tt, 11.5 ss_cold, 1.30 ff_hot, 13.3 fs_cold, 0.287 sf_hot (0 of 5 met) | 1.38 tt, 0.73 ff_hot, 0.59 sf_hot, 8.71 fs_cold; ss_cold no figure (0 of 5 met) |
 | di_room | >= 100 mV | tt 1192; worst 604 sf_hot vicm=vdd (10 of 10 met) | tt 1219; worst 497 ss_cold vicm=vdd (10 of 10 met) |
 | di_common_drop | <= 450 mV | tt 1.2; worst 165 sf_hot vicm=vdd (10 of 10 met) | tt 5.29; worst 400 ss_cold vicm=vdd (10 of 10 met) |
 | plate_settling | <= 0.2 mV | tt 0.405; worst 2.91 ff_hot (2 of 5 met) | tt 0.0603; worst 0.517 ss_cold (4 of 5 met) |
@@ -132,16 +135,16 @@ cases, each with its run, are in doc/design_review.rst.
 | trim_half_step | 0.4 .. 0.6 | 0.508 tt, 0.514 ss_cold, 0.500 ff_hot, 0.485 sf_hot; fs_cold no figure (4 of 5 met) | 0.505 tt, 0.500 ff_hot, 0.500 sf_hot; ss_cold and fs_cold no figure (3 of 5 met) |
 | fsm_half_step_nearest | <= 0 | worst 0 tt (1 of 1 met) | worst 0 tt (1 of 1 met) |
 | held_cells_leak_62x | 61.4 .. 62.6 | worst 62 tt (1 of 1 met) | worst 62 tt (1 of 1 met) |
-| bitline_read_swing | >= 150 mV | tt 532; worst 274 fs_cold (5 of 5 met) | tt 532; worst 274 fs_cold (5 of 5 met) |
+| bitline_read_swing | >= 150 mV | tt 515; worst 265 fs_cold (5 of 5 met) | tt 515; worst 265 fs_cold (5 of 5 met) |
 | held_leak_fraction | <= 0.1 | tt 3.89e-06; worst 0.000967 ff_hot (5 of 5 met) | tt 3.89e-06; worst 0.000967 ff_hot (5 of 5 met) |
-| write_time | <= 1.2 ns | tt 0.236; worst 0.350 fs_cold (5 of 5 met) | tt 0.236; worst 0.350 fs_cold (5 of 5 met) |
+| write_time | <= 1.2 ns | tt 0.242; worst 0.357 fs_cold (5 of 5 met) | tt 0.242; worst 0.357 fs_cold (5 of 5 met) |
 | fsm_code_top | >= 31 | worst 31 tt (1 of 1 met) | worst 31 tt (1 of 1 met) |
 | fsm_code_bottom | <= 0 | worst 0 tt (1 of 1 met) | worst 0 tt (1 of 1 met) |
-| column_residual | <= 2.5 mV | tt 1.80; worst 1.88 ff_hot (3 of 3 met) | tt 0.707; worst 1.60 ff_hot (3 of 3 met) |
-| read_residual | <= 2.5 mV | samples not run (calres nominal: as residual_offset) | worst of 8 samples 1.77 tt, 0.76 sf_hot (2 of 2 met) |
-| calibration_false_input | <= 0.25 mV | tt 0.234; worst 0.234 tt (3 of 3 met) | tt 0.200; worst 0.200 tt (3 of 3 met) |
-| prev_data_shift | <= 0.5 mV | 0.589 tt, 3.69 ss_cold, 0.168 ff_hot, 4.11 fs_cold, 0.284 sf_hot (2 of 5 met) | 0.368 tt, 0.244 ff_hot, 0.169 sf_hot; ss_cold and fs_cold no figure (3 of 5 met) |
-| bitline_split_storage | <= 3 mV | tt 3.26; worst 12.6 sf_hot (2 of 5 met) | tt 1.32; worst 2.68 ss_cold (5 of 5 met) |
+| column_residual | <= 2.5 mV | tt 1.83; worst 2.08 ff_hot (3 of 3 met) | tt 1.80; worst 1.80 tt (3 of 3 met) |
+| read_residual | <= 2.5 mV | samples not run (calres nominal: as residual_offset) | worst of 8 samples 0.99 tt; sf_hot 9.99 on sample 5, beyond the trim range, the other 7 at most 0.61 (1 of 2 met) |
+| calibration_false_input | <= 0.25 mV | tt 4.5e-05; worst 0.047 sf_hot (3 of 3 met) | tt 0.044; worst 0.044 tt (3 of 3 met) |
+| prev_data_shift | <= 0.5 mV | 0.438 tt, 3.57 ss_cold, 0.085 ff_hot, 4.25 fs_cold, 0.230 sf_hot (3 of 5 met) | 0.345 tt, 0.195 ff_hot, 0.052 sf_hot, 2.81 fs_cold; ss_cold no figure (3 of 5 met) |
+| bitline_split_storage | <= 3 mV | tt 4.31; worst 13.1 sf_hot (2 of 5 met) | tt 1.38; worst 2.63 ss_cold (5 of 5 met) |
 | half_step_residual | <= 1.0 mV | worst 0.147 tt (1 of 1 met) | worst 0.213 tt (1 of 1 met) |
 | long_stop_recovery | <= 0 | tt 0; worst 0 tt (5 of 5 met) | tt 0; worst 0 tt (5 of 5 met) |
 | long_stop_time | >= 1 us | worst 20 ff_hot (2 of 2 met) | worst 20 ff_hot (2 of 2 met) |
@@ -218,13 +221,13 @@ ground and at the supply (row long_stop_recovery).
 ## CI
 
 `.ci/run` prints its own time on its last line. A whole run on a clean clone with an empty HOME on
-this machine (8 cores), commit 537a489, took 62 min 06 s on 2026-12-26: set-up, build (the column
+this machine (8 cores), commit 74358ab, took 50 min 40 s on 2026-12-26: set-up, build (the column
 top, the FSM, sa_core's layout), tests, the sign-off of signoff/sabreadpath.toml (about 375 ngspice
 runs; calres's 100 runs of the whole column, about 2.5 min each, and the offset bench's 200
 mismatch runs are most of it) and of signoff/sa_core.toml. Verdicts: signoff/sa_core.toml SIGNOFF
 PASS (DRC, LVS, extraction, idle row, planted fault; the lock check is N/A in a clone with nothing
 beside it), signoff/sabreadpath.toml SIGNOFF OPEN (every failing row on signoff/pending); `make
-test`: 52 tests and the logic benches passed. That is over the 30 minute aim, and a machine 1.9
+test`: 52 tests and the logic benches passed. That is over the 30 minute aim, and a machine 2.4
 times slower than this one would exceed CI's hard limit of 120 minutes. calres simulates the whole
 column because the release of its bitlines is part of the residual (notes/356), and it runs its
 cheapest setting that keeps its trip points (trapezoidal steps at reltol 5e-4 with KLU, its

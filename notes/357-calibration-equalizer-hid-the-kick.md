@@ -32,15 +32,21 @@
   w=4). The lines stay within a few mV of common mode and about 0.05 mV of each other through the
   change, which ends about 0.1 ns after CLK falls, before phib starts (a scratch copy of calcol's
   deck that saves the gates and lines, extracted core, tt).
-- Runs of the fix (signoff sim, extracted core; calres 8 samples):
-  - calres residual, worst of 8: 0.99 mV tt; 0.61 sf_hot and 0.86 ff_hot on the other 7 samples.
-    cm_step_mv -2.8 to 2.6 mV.
+- Runs of the fix (extracted core):
+  - CI's sign-off of 74358ab, calres over 20 samples: worst 1.35 mV at tt (the first 8: 0.99).
+    At ff_hot and sf_hot 18 of 20 samples are within 0.86 and 0.61 mV; samples 5 and 10 end on
+    codes 31 and 0 and lie beyond the trim range (no figure and 3.13 mV at ff_hot, 9.99 and 3.60 mV
+    at sf_hot). cm_step_mv -2.8 to 2.6 mV.
   - With the dummies in pch, where they belong, every device after them draws other mismatch
-    (ngspice draws in netlist order), so the samples are new ones. On this draw sample 5 needs code
-    31 and lies beyond the trim range at ff_hot (no figure: its search ends at its range) and
-    sf_hot (10.0 mV). The column before the repair (CEQB = NOT CALEQ, the same devices) on the same
-    draw gives 10.0 mV at sf_hot too, so that miss is the short trim range (trim_range_floor), not
-    the repair.
+    (ngspice draws in netlist order), so the samples are new ones. The same devices with CEQB held
+    at NOT CALEQ (the equalizer on through calibration, as before the repair), in a scratch copy,
+    on the same draw, signoff sim: sample 5 on code 31 (no
+    figure at ff_hot, 10.0 mV at sf_hot), sample 10 on code 0 (3.76 mV at sf_hot). So those misses
+    are the short trim range at the hot corners (trim_range_floor), not the repair.
+  - calres_hysteresis, nominal: 1.38 mV tt, 0.73 ff_hot, 0.59 sf_hot. The column of 4a2424d
+    (before the repair, with the same input): 1.45, 0.64, 0.48. A variant with the dummies off in reads: 0.76 ff_hot,
+    0.45 sf_hot. Each trip point is bracketed to 0.15 mV, so these differences are within what the
+    bench resolves.
 - calcol now reads its inputs as sa_core's first phase starts, as calres does.
   calibration_false_input (the split there in the calibration's evaluations: what the equalizer
   left when it opened, and the held rows' leakage since) is 0.040 mV ff_hot, 0.015 sf_hot, 0.044
