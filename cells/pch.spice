@@ -19,7 +19,7 @@ XMPR BLB PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XMEQ BL PCHB BLB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * calibration equalizer: on while CEQB is low (calibration, CLK high). w=2 (about 1.5 kohm at
 * tt): the held rows' leakage, which splits floating lines by about 0.8 mV in a read's 1.3 ns at
-* ff_hot, leaves them a few uV apart when CLK falls. l=0.18: off in reads, it leaks between the
+* ff_hot, leaves them 0.02 to 0.05 mV apart when CLK falls. l=0.18: off in reads, it leaks between the
 * lines a thirtieth of what a minimum-length device would
 XMCE BL CEQB BLB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * charge dummies: half of XMCE on each line (w=1, the same l), drain and source on the line, gate

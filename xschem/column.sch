@@ -458,7 +458,7 @@ C {lab_pin.sym} 820 1430 0 0 {name=l_XMTP_d lab=CEQ}
 C {lab_pin.sym} 780 1400 0 0 {name=l_XMTP_g lab=CALEQB}
 C {lab_pin.sym} 820 1370 0 0 {name=l_XMTP_s lab=CLK}
 C {lab_pin.sym} 820 1400 0 0 {name=l_XMTP_b lab=VDD}
-T {CEQ = CLK AND CALEQ through a transmission gate from CLK (PMOS 4, NMOS 2, ~1 kohm into ~20 fF: six dummy gates and 10 fF of wire): the dummies turn on with CLK falling, as XMCE turns off one gate later, so the charge of the one goes into the other and the lines stay within a few mV of common mode and 0.05 mV of each other through the change; from an inverter after CEQB the dummies lagged, and the lines swung 40 mV and 0.3 mV into phib} 800 1460 0 0 0.15 0.15 {}
+T {CEQ = CLK AND CALEQ through a transmission gate from CLK (PMOS 4, NMOS 2, ~1 kohm into ~20 fF: six dummy gates and 10 fF of wire): the dummies turn on with CLK falling, as XMCE turns off one gate later, so the charge of the one goes into the other and the lines stay within a few mV of common mode and 0.05 mV of each other through the change (from an inverter after CEQB the dummies would turn on a gate late, and the lines would swing about 40 mV and 0.3 mV apart into phib)} 800 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MTN
 W=2
 L=0.15
@@ -495,7 +495,7 @@ C {lab_pin.sym} 1220 1370 0 0 {name=l_XMCD_d lab=CEQ}
 C {lab_pin.sym} 1180 1400 0 0 {name=l_XMCD_g lab=CALEQB}
 C {lab_pin.sym} 1220 1430 0 0 {name=l_XMCD_s lab=VSS}
 C {lab_pin.sym} 1220 1400 0 0 {name=l_XMCD_b lab=VSS}
-T {CEQ pull-down in reads (CALEQ low, the gate open): w=1, static} 1200 1460 0 0 0.15 0.15 {}
+T {CEQ pull-down in reads (CALEQ low, the transmission gate off): w=1, static} 1200 1460 0 0 0.15 0.15 {}
 C {capa.sym} 0 1600 0 0 {name=CW1 value=2.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 1570 0 0 {name=l_cw1_p lab=BLA}
 C {lab_pin.sym} 0 1630 0 0 {name=l_cw1_m lab=VSS}
@@ -539,7 +539,7 @@ T {VBN: 30 um, trimdac to the plate switches} 1080 1670 0 0 0.12 0.12 {}
 C {capa.sym} 1200 1600 0 0 {name=CW11 value=6.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 1570 0 0 {name=l_cw11_p lab=CLK}
 C {lab_pin.sym} 1200 1630 0 0 {name=l_cw11_m lab=VSS}
-T {CLK: 30 um, column clock pin to sa_core and the CEQB gate} 1200 1650 0 0 0.12 0.12 {}
+T {CLK: 30 um, column clock pin to sa_core, the CEQB gate and the CEQ transmission gate} 1200 1650 0 0 0.12 0.12 {}
 C {capa.sym} 1320 1600 0 0 {name=CW12 value=6.0f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1320 1570 0 0 {name=l_cw12_p lab=CALEQ}
 C {lab_pin.sym} 1320 1630 0 0 {name=l_cw12_m lab=VSS}

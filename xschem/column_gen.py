@@ -96,9 +96,9 @@ fets=[
  ('XMEN2','nfet_01v8','ce1','CLK','VSS','VSS',1.68,''),
  ('XMBP','pfet_01v8','CALEQB','CALEQ','VDD','VDD',0.84,'CALEQB inverter: minimum 2:1 into the transmission gate PMOS and the CEQ pull-down (~8 fF); static within calibration and reads'),
  ('XMBN','nfet_01v8','CALEQB','CALEQ','VSS','VSS',0.42,''),
- ('XMTP','pfet_01v8','CEQ','CALEQB','CLK','VDD',4,'CEQ = CLK AND CALEQ through a transmission gate from CLK (PMOS 4, NMOS 2, ~1 kohm into ~20 fF: six dummy gates and 10 fF of wire): the dummies turn on with CLK falling, as XMCE turns off one gate later, so the charge of the one goes into the other and the lines stay within a few mV of common mode and 0.05 mV of each other through the change; from an inverter after CEQB the dummies lagged, and the lines swung 40 mV and 0.3 mV into phib'),
+ ('XMTP','pfet_01v8','CEQ','CALEQB','CLK','VDD',4,'CEQ = CLK AND CALEQ through a transmission gate from CLK (PMOS 4, NMOS 2, ~1 kohm into ~20 fF: six dummy gates and 10 fF of wire): the dummies turn on with CLK falling, as XMCE turns off one gate later, so the charge of the one goes into the other and the lines stay within a few mV of common mode and 0.05 mV of each other through the change (from an inverter after CEQB the dummies would turn on a gate late, and the lines would swing about 40 mV and 0.3 mV apart into phib)'),
  ('XMTN','nfet_01v8','CEQ','CALEQ','CLK','VSS',2,''),
- ('XMCD','nfet_01v8','CEQ','CALEQB','VSS','VSS',1,'CEQ pull-down in reads (CALEQ low, the gate open): w=1, static'),
+ ('XMCD','nfet_01v8','CEQ','CALEQB','VSS','VSS',1,'CEQ pull-down in reads (CALEQ low, the transmission gate off): w=1, static'),
 ]
 for k,(n,m,d,g,s_,b,w,cm) in enumerate(fets):
     x=(k%7)*200; y=1000+(k//7)*200
@@ -122,7 +122,7 @@ wires = [
  ('PCHB', 15, 'sa_core to the PCHG gate'),
  ('PCHG', 40, 'PCHG gate to both pch and the write driver'),
  ('VBP', 30, 'trimdac to the plate switches'), ('VBN', 30, 'trimdac to the plate switches'),
- ('CLK', 30, 'column clock pin to sa_core and the CEQB gate'), ('CALEQ', 30, 'pin to trimdac, the CEQB gate and the CEQ gate'),
+ ('CLK', 30, 'column clock pin to sa_core, the CEQB gate and the CEQ transmission gate'), ('CALEQ', 30, 'pin to trimdac, the CEQB gate and the CEQ gate'),
  ('CEQB', 40, 'CEQB gate to the three pch'),
  ('CEQ', 40, 'CEQ gate to the three pch'),
  ('SEL', 20, 'pin to the mux'), ('WE', 20, 'pin to the write driver'), ('DIN', 20, 'pin to the write driver'),
