@@ -220,14 +220,14 @@ let dv_a1 = -9
 while nf le 61
   let k = nf - 1
   let tf = -1
-  let tph = -1
+  let tpb = -1
   let dvf = -9
   let vxk = -9
   let qk = -9
   let twe = -1
   meas tran tf when v(clk)=$&hv fall=$&nf
   if tf gt 0
-    meas tran tph when v(xcol.xsa.phib)=$&v09 fall=1 td=$&tf
+    meas tran tpb when v(xcol.xsa.phib)=$&v09 fall=1 td=$&tf
     let tw0 = tf - 0.3e-9
     meas tran twe when v(mask)=0.001 fall=1 td=$&tw0
     let tmid = tf - 0.6e-9
@@ -239,8 +239,8 @@ while nf le 61
       meas tran qk find v(q) at=$&tq
     end
   end
-  if (tph gt tf) and (twe gt 0) and (tph gt twe)
-    meas tran dvf find dvd at=$&tph
+  if (tpb gt tf) and (twe gt 0) and (tpb gt twe)
+    meas tran dvf find dvd at=$&tpb
   end
   if (dvf lt -5) or (qk lt -5)
     let nrfail = nrfail + 1

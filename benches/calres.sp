@@ -158,7 +158,6 @@ let vbpn_mv = (v(xcol.vbp)[nend] - v(xcol.vbn)[nend])*1e3
 print cal_code vbpn_mv
 * ---- reads k = 24..51: the fall of cycle k is CLK fall k + 1; its decision is read at CLK rise
 * k + 2 (the rise of cycle k + 1) and in the window 0.25 ns before it ----
-let cm_read = -9
 let k = 24
 while k le 51
   let nf = k + 1
@@ -197,18 +196,6 @@ while k le 51
     else
       echo "calres: test read k = $&k: no input (phib's start or the window's end not found, or the window still open at phib's start)"
     end
-    let tds1 = -1
-    let tds2 = -1
-    let cav = -9
-    if tf gt 0
-      meas tran tds1 when v(xcol.xsa.ds)=$&hv rise=1 td=$&tf
-    end
-    if tds1 gt tf
-      meas tran tds2 when v(xcol.xsa.ds)=$&hv fall=1 td=$&tds1
-    end
-    if (tds2 gt tds1) and (tds1 gt tf) and (tr gt tds2)
-      meas tran cav avg cmd from=$&tds1 to=$&tds2
-    end
     if g eq 1
       set sname = A
     else
@@ -219,27 +206,40 @@ while k le 51
     else
       echo "test $sname $&din $&qw $&qr" >> trips.txt
     end
-    if k eq 51
-      let cm_read = cav
-    end
   end
   let k = k + 1
 end
-* ---- the inputs' common mode: the last calibration evaluation that calfsm reads (CLK fall 23,
-* k = 22) against the last test read (CLK fall 52) ----
-let tfc = -1
-let tds1 = -1
-let tds2 = -1
+* ---- the inputs' common mode over sa_core's transfer (ds high, ending before the next CLK rise):
+* the last calibration evaluation that calfsm reads (CLK fall 23, k = 22) and the last test read
+* (CLK fall 52, k = 51) ----
 let cm_cal = -9
-meas tran tfc when v(clk)=$&hv fall=23
-if tfc gt 0
-  meas tran tds1 when v(xcol.xsa.ds)=$&hv rise=1 td=$&tfc
-end
-if tds1 gt tfc
-  meas tran tds2 when v(xcol.xsa.ds)=$&hv fall=1 td=$&tds1
-end
-if (tds2 gt tds1) and (tds1 gt tfc)
-  meas tran cm_cal avg cmd from=$&tds1 to=$&tds2
+let cm_read = -9
+let j = 0
+while j lt 2
+  let nfc = 23 + 29*j
+  let nrc = nfc + 1
+  let tfc = -1
+  let trc = -1
+  let tds1 = -1
+  let tds2 = -1
+  let cav = -9
+  meas tran tfc when v(clk)=$&hv fall=$&nfc
+  meas tran trc when v(clk)=$&hv rise=$&nrc
+  if tfc gt 0
+    meas tran tds1 when v(xcol.xsa.ds)=$&hv rise=1 td=$&tfc
+  end
+  if tds1 gt tfc
+    meas tran tds2 when v(xcol.xsa.ds)=$&hv fall=1 td=$&tds1
+  end
+  if (tds2 gt tds1) and (tds1 gt tfc) and (trc gt tds2)
+    meas tran cav avg cmd from=$&tds1 to=$&tds2
+  end
+  if j eq 0
+    let cm_cal = cav
+  else
+    let cm_read = cav
+  end
+  let j = j + 1
 end
 if (cm_cal gt -5) and (cm_read gt -5)
   let cm_cal_mv = cm_cal*1e3
