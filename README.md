@@ -79,8 +79,9 @@ doc/design_review.rst (the design review's table), docs/ (crossings results, lay
 Two runs give every figure:
 
 - **extracted**: `signoff run signoff/sabreadpath.toml` (the sign-off that CI runs) in CI's run on a
-  clean clone of commit 74358ab (CI section; the commits after it change documents and comments
-  only), with sa_core's extracted netlist (its layout key) in every row and the other five cells as
+  clean clone of commit 74358ab (CI section; the commits after it change documents and comments,
+  and in 6f76183 the order of calres's common-mode measures and a name in calcol: calres rerun
+  nominal at all five corners writes the same trips.txt and figures), with sa_core's extracted netlist (its layout key) in every row and the other five cells as
   schematics with estimated wire loads; the offset and residual rows over 20 mismatch samples at
   each corner, the others nominal. Every failing row stands in signoff/pending.
 - **schematic**: one run of every bench on sa_core's schematic, nominal devices, every corner a row
